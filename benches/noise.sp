@@ -1,0 +1,39 @@
+Perwa noise figure at mid scale
+.param vdd=1.2
+.include circuits/coils.spice
+.include circuits/lna.spice
+
+Vdd vdd 0 {vdd}
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+
+* mid-scale code 1000 and test low, through 10 kohm
+Rtrim3 trim3 vdd 10k
+Rtrim2 trim2 0 10k
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+Rtest test 0 10k
+
+* Both terminations are noiseless. perwa.rf adds the source's noise at 290 K.
+Vport1 p1 0 dc 0 ac 1
+Rport1 p1 in 50 noisy=0
+Rport2 out 0 50 noisy=0
+Cmixer out 0 100f
+
+.nodeset v(xdut.xbias.pbias)=0.65 v(xdut.xbias.nbias)=0.55
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) vdd#branch
+
+* noise first, so that its spectrum is the plot noise1
+noise v(out) vport1 lin 61 3.5G 9.5G
+setplot noise1
+wrdata noise.txt onoise_spectrum inoise_spectrum
+
+op
+let idd_ma = -i(vdd)*1000
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,49 @@
+* Two-stage LNA core, drawn; coils and bias are outside
+
+* The coil terminals are the plan's (xp, xt, g1, d1, pk); the stage-1 load resistor
+* sits across d1 and vdd beside the coil L3, so d1 also stands for the load feed.
+.subckt lna_core rfin rfout vdd vss ib1 ib2 xp xt g1 d1 pk
+
+* input DC block, 1.9 pF: 24 ohm at 3.5 GHz
+XC1 rfin xp cap_cmim w=36u l=36u
+
+* stage 1
+* 24 fingers of 5 um at 5.2 mA: gm near 45 mS for gm RL of about 10
+XM1 d1 g1 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
+* one finger of M1, so the mirror ratio is 24
+XMb1 ib1 ib1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* 23 kohm gate feed: noise and loading at g1 stay under 0.1 dB
+XRg1 ib1 g1 vss rhigh w=0.5u l=7u b=0
+* 470 ohm feedback sets the 50 ohm input together with the transformer
+XRF d1 feedback vss rppd w=2u l=3.364u b=0
+* 1.9 pF, 24 ohm at 3.5 GHz against 470 ohm
+XCF feedback xt cap_cmim w=36u l=36u
+* 383 ohm load, carries almost no DC because L3 feeds the drain
+XRL1 vdd d1 vss rppd w=2u l=2.691u b=0
+
+* interstage DC block, 1.0 pF against Cgs of M2
+XCc d1 g2 cap_cmim w=26u l=26u
+
+* stage 2
+* 24 fingers of 4 um at 4 mA
+XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
+* one finger of M2, mirror ratio 24
+XMb2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
+* 63 ohm in series with LP, low so that the output sits near 50 ohm
+XRL2 d2 pk vss rppd w=4u l=0.7u b=0
+
+* output DC block, 3 pF: 15 ohm at 3.5 GHz
+XCo d2 rfout cap_cmim w=45u l=45u
+
+* estimated wire loads on the RF nodes
+XWrfin rfin vss cparasitic c=15f
+XWxp xp vss cparasitic c=15f
+XWxt xt vss cparasitic c=15f
+XWg1 g1 vss cparasitic c=15f
+XWd1 d1 vss cparasitic c=15f
+XWg2 g2 vss cparasitic c=15f
+XWd2 d2 vss cparasitic c=15f
+XWpk pk vss cparasitic c=15f
+XWrfout rfout vss cparasitic c=15f
+.ends lna_core

@@ -1,0 +1,294 @@
+"""Tests of perwa.rf on small resistor decks run in ngspice."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from perwa import rf
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Pad values as written in the decks
+SERIES = 50 / 3
+SHUNT = 200 / 3
+LOAD_CAPACITANCE = 100e-15
+
+
+def run_deck(name, directory):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    shutil.copy(CASES / name, directory)
+    result = subprocess.run([ngspice, "-b", name], cwd=directory, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def run_cli(*arguments, directory=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, "-m", "perwa.rf", *arguments],
+                          capture_output=True, text=True, env=environment, timeout=60)
+
+
+def printed_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def pad_s21(frequency, load_capacitance=0.0):
+    """S21 of the T pad from its ABCD matrix, with an optional capacitor at the output."""
+    series = np.array([[1, SERIES], [0, 1]])
+    shunt = np.array([[1, 0], [1 / SHUNT, 1]])
+    load = np.array([[1, 0], [2j * np.pi * frequency * load_capacitance, 1]])
+    (a, b), (c, d) = series @ shunt @ series @ load
+    return 2 / (a + b / rf.Z0 + c * rf.Z0 + d)
+
+
+def code8(directory):
+    port1 = rf.read_table(rf.sp_file(directory, 8, 1), rf.SP_VECTORS, complex_values=True)
+    port2 = rf.read_table(rf.sp_file(directory, 8, 2), rf.SP_VECTORS, complex_values=True)
+    return port1, port2
+
+
+def drop_line(path, prefix):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if line.split()[:1] != [prefix]]
+    assert len(kept) == len(lines) - 1
+    path.write_text("".join(kept))
+
+
+# Simulated decks
+
+def test_termination_is_matched(tmp_path):
+    run_deck("rf_termination.sp", tmp_path)
+    s = rf.s_parameters(*code8(tmp_path))
+    assert np.max(rf.db(s[:, 0, 0])) < -40
+
+
+def test_pad_s21_matches_resistors(tmp_path):
+    run_deck("rf_pad.sp", tmp_path)
+    s = rf.s_parameters(*code8(tmp_path))
+    expected = rf.db(pad_s21(1e9))
+    assert abs(expected + 6.0206) < 1e-3
+    assert np.max(np.abs(rf.db(s[:, 1, 0]) - expected)) < 0.01
+    assert np.max(np.abs(rf.db(s[:, 0, 1]) - expected)) < 0.01
+
+
+def test_pad_stability_matches_hand_values(tmp_path):
+    run_deck("rf_pad.sp", tmp_path)
+    k, delta = rf.stability(rf.s_parameters(*code8(tmp_path)))
+    assert np.allclose(k, 2.125, rtol=1e-6)
+    assert np.allclose(delta, 0.25, rtol=1e-6)
+
+
+def test_pad_noise_figure(tmp_path):
+    run_deck("rf_pad_noise.sp", tmp_path)
+    table = rf.read_table(tmp_path / rf.NOISE_FILE, rf.NOISE_VECTORS, complex_values=False)
+    nf = rf.noise_figure_db(table.vectors["inoise_spectrum"])
+    assert np.max(np.abs(nf - 6.02)) < 0.01
+    assert np.max(np.abs(nf + rf.db(pad_s21(1e9)))) < 0.01
+
+    result = run_cli("noise", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(printed_figures(result.stdout)["nf_max_db"] - 6.02) < 0.01
+
+
+def test_cli_sp_figures(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert list(figures) == ["s21_min_db", "s21_6g5_db", "s11_max_db", "s22_max_db",
+                             "s12_max_db", "k_min", "delta_max"]
+    expected = rf.db(pad_s21(6.5e9, LOAD_CAPACITANCE))
+    assert abs(figures["s21_6g5_db"] - expected) < 0.01
+    assert abs(figures["s21_min_db"] - rf.db(pad_s21(9.5e9, LOAD_CAPACITANCE))) < 0.01
+
+
+def test_cli_refuses_infinite_figure(tmp_path):
+    run_deck("rf_pad.sp", tmp_path)
+    result = run_cli("sp", directory=tmp_path)
+    assert result.returncode != 0
+    assert "s11_max_db is not a finite number" in result.stderr
+    assert result.stdout == ""
+
+
+# Bad data
+
+def test_swapped_ports(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    port1 = tmp_path / "sp_code8_port1.txt"
+    port2 = tmp_path / "sp_code8_port2.txt"
+    data1 = port1.read_text()
+    port1.write_text(port2.read_text())
+    port2.write_text(data1)
+
+    with pytest.raises(rf.RfError, match="swapped"):
+        rf.s_parameters(*code8(tmp_path))
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "swapped" in result.stderr
+
+
+def test_undriven_port(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    port1, port2 = code8(tmp_path)
+    port2.vectors["v(p2)"] = np.zeros_like(port2.vectors["v(p2)"])
+    with pytest.raises(rf.RfError, match="undriven"):
+        rf.s_parameters(port1, port2)
+
+
+def test_missing_run_file(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    (tmp_path / "sp_code15_port2.txt").unlink()
+
+    with pytest.raises(rf.RfError, match="not found"):
+        rf.read_table(rf.sp_file(tmp_path, 15, 2), rf.SP_VECTORS, complex_values=True)
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "sp_code15_port2.txt: file not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_frequency_point(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    for port in (1, 2):
+        drop_line(tmp_path / f"sp_code8_port{port}.txt", "6.50000000e+09")
+    port1, port2 = code8(tmp_path)
+    with pytest.raises(rf.RfError, match="no frequency point at 6.5e"):
+        rf.point_index(port1.frequency, 6.5e9)
+
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "sp_code8_port1.txt: no frequency point at 6.5e+09 Hz" in result.stderr
+
+
+def test_missing_band_end_in_noise(tmp_path):
+    run_deck("rf_pad_noise.sp", tmp_path)
+    drop_line(tmp_path / rf.NOISE_FILE, "9.50000000e+09")
+    result = run_cli("noise", str(tmp_path))
+    assert result.returncode != 0
+    assert "noise.txt: no frequency point at 9.5e+09 Hz" in result.stderr
+
+
+def test_mismatched_frequency_lists(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    port1, port2 = code8(tmp_path)
+    port2.frequency = port2.frequency * (1 + 1e-3)
+    with pytest.raises(rf.RfError, match="frequency lists differ"):
+        rf.s_parameters(port1, port2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("2.50000000e-01", "2.5000000oe-01", "not a number"),
+    ("2.50000000e-01", "2.50000000e-01 0.0", "columns"),
+    ("2.50000000e-01", "", "columns"),
+    ("2.50000000e-01", "nan", "NaN"),
+])
+def test_garbled_line(tmp_path, old, new, message):
+    run_deck("rf_pad.sp", tmp_path)
+    path = tmp_path / "sp_code0_port2.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[40] = lines[40].replace(old, new, 1)
+    path.write_text("".join(lines))
+
+    with pytest.raises(rf.RfError, match=message):
+        rf.read_table(path, rf.SP_VECTORS, complex_values=True)
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "sp_code0_port2.txt:41: " in result.stderr
+
+
+@pytest.mark.parametrize("header, message", [
+    (" frequency v(p1) v(p1) v(p2) v(p2) v(in) v(in) v(outp) v(outp)", "expected"),
+    (" frequency v(p1) v(p1) v(p2) v(p2) v(in) v(in)", "expected"),
+    (" v(p1) v(p1) v(p2) v(p2) v(in) v(in) v(out) v(out)", "frequency"),
+    (" frequency v(p1) v(p1) v(p2) v(p2) v(in) v(out) v(in) v(out)", "complex"),
+])
+def test_wrong_header(tmp_path, header, message):
+    path = tmp_path / "table.txt"
+    path.write_text(header + "\n 1.0e9" + " 1.0" * (len(header.split()) - 1) + "\n")
+    with pytest.raises(rf.RfError, match=message):
+        rf.read_table(path, rf.SP_VECTORS, complex_values=True)
+
+
+# Worst over a band
+
+BAND_FREQUENCY = np.array([3.4e9, 3.5e9, 5.0e9, 6.5e9, 8.0e9, 9.5e9, 9.6e9])
+
+
+@pytest.mark.parametrize("values", [
+    [-50.0, 14.0, 12.0, 13.0, 13.5, 15.0, -50.0],
+    [-50.0, 15.0, 13.5, 13.0, 13.0, 12.0, -50.0],
+    [-50.0, 12.0, 14.0, 13.0, 13.5, 15.0, -50.0],
+    [-50.0, 15.0, 13.5, 13.0, 12.0, 14.0, -50.0],
+])
+def test_band_min(values):
+    assert rf.band_min(BAND_FREQUENCY, np.array(values), *rf.BAND) == 12.0
+
+
+@pytest.mark.parametrize("values", [
+    [20.0, -9.0, -7.0, -12.0, -11.0, -10.0, 20.0],
+    [20.0, -10.0, -11.0, -12.0, -7.0, -9.0, 20.0],
+    [20.0, -7.0, -11.0, -12.0, -8.0, -9.0, 20.0],
+    [20.0, -9.0, -11.0, -12.0, -8.0, -7.0, 20.0],
+])
+def test_band_max(values):
+    assert rf.band_max(BAND_FREQUENCY, np.array(values), *rf.BAND) == -7.0
+
+
+def test_band_end_within_tolerance():
+    frequency = np.array([3.4999999e9, 6.5e9, 9.5000001e9])
+    assert rf.band_max(frequency, np.array([1.0, 2.0, 3.0]), *rf.BAND) == 3.0
+
+
+def test_band_end_missing():
+    frequency = np.array([3.5e9, 6.5e9, 9.4e9])
+    with pytest.raises(rf.RfError, match="9.5e"):
+        rf.band_max(frequency, np.array([1.0, 2.0, 3.0]), *rf.BAND)
+
+
+# Stability and noise known answers
+
+def test_stability_of_matched_pad():
+    a = 0.3
+    s = np.array([[[0, a], [a, 0]]], dtype=complex)
+    k, delta = rf.stability(s)
+    assert k[0] == pytest.approx((1 + a ** 4) / (2 * a ** 2))
+    assert delta[0] == pytest.approx(a ** 2)
+
+
+def test_stability_at_unit_k():
+    s = np.array([[[0.5, 0.5], [0.5, 0.5]]], dtype=complex)
+    k, delta = rf.stability(s)
+    assert k[0] == pytest.approx(1.0)
+    assert delta[0] == pytest.approx(0.0)
+
+
+def test_stability_needs_reverse_and_forward_gain():
+    s = np.array([[[0.1, 0.0], [3.0, 0.2]]], dtype=complex)
+    with pytest.raises(rf.RfError, match="undefined"):
+        rf.stability(s)
+
+
+def test_noise_figure_of_noiseless_and_doubled_noise():
+    thermal = np.sqrt(4 * rf.BOLTZMANN * rf.T0 * rf.Z0)
+    nf = rf.noise_figure_db(np.array([0.0, thermal]))
+    assert nf[0] == 0.0
+    assert nf[1] == pytest.approx(10 * np.log10(2))
+
+
+def test_cli_usage():
+    result = run_cli("gain")
+    assert result.returncode != 0
+    assert "usage" in result.stderr

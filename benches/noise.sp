@@ -25,7 +25,6 @@ Cmixer out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) vdd#branch
 
 * noise first, so that its spectrum is the plot noise1
 noise v(out) vport1 lin 61 3.5G 9.5G

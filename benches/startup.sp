@@ -1,0 +1,47 @@
+Perwa start-up from a supply ramp
+.param vdd=1.2 ramp=1m
+.include circuits/coils.spice
+.include circuits/lna.spice
+
+Vdd vdd 0 pwl(0 0 {ramp} {vdd} {ramp+0.2m} {vdd})
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+
+* mid-scale code 1000 and test low, through 10 kohm
+Rtrim3 trim3 vdd 10k
+Rtrim2 trim2 0 10k
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+Rtest test 0 10k
+
+* 50 ohm source and load
+Rport1 in 0 50
+Rport2 out 0 50
+Cmixer out 0 100f
+
+.control
+set num_threads=1
+* 1 ms ramp
+save vdd#branch v(vdd) @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids]
+tran 1u 1.2m
+meas tran idd_average avg i(vdd) from=1.15m to=1.2m
+meas tran supply avg v(vdd) from=1.15m to=1.2m
+meas tran reference_fast avg @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] from=1.15m to=1.2m
+meas tran startup_leg avg @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids] from=1.15m to=1.2m
+let idd_ma = -idd_average*1000
+let power_mw = idd_ma*supply
+let startup_leg_pct = 100*startup_leg/reference_fast
+echo "idd_ma = $&idd_ma"
+echo "power_mw = $&power_mw"
+echo "startup_leg_pct = $&startup_leg_pct"
+set reference_fast = $&reference_fast
+
+* ten times slower ramp, reference only
+alterparam ramp=10m
+reset
+save @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids]
+tran 10u 10.2m
+meas tran reference_slow avg @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] from=10.15m to=10.2m
+let reference_change_pct = 100*abs($reference_fast/reference_slow - 1)
+echo "reference_change_pct = $&reference_change_pct"
+.endc
+.end

@@ -4,15 +4,14 @@ import csv
 import io
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+from perwa.spice import ROOT, SimulationError, kit_header, signoff_header, simulate, top_includes
+
 TABLE = os.path.join(ROOT, "trim", "table.csv")
 BUILT_TABLE = os.path.join(ROOT, "build", "trim", "table.csv")
 POINTS = os.path.join(ROOT, "build", "trim", "points.csv")
@@ -21,34 +20,18 @@ MID_CODE = 8
 CODES = range(16)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
+TABLE_POINTS = [(process, passives) for process in PROCESSES for passives in PASSIVES]
 SUPPLY = 1.2
 TEMPERATURE = 27
 LIMIT_DB = 1.0
 WORKERS = int(os.environ.get("PERWA_WORKERS", "4"))
 
 
-class TrimError(ValueError):
+class TrimError(SimulationError):
     pass
 
 
 # Decks
-
-def kit_header(process, passives):
-    """The kit's corner libraries, as signoff writes them for one corner."""
-    models = os.path.join(KIT_MODELS, "models")
-    dio = process if process in ("tt", "ss", "ff") else "tt"
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{passives}",
-        f".lib {models}/cornerCAP.lib cap_{passives}",
-        f".lib {models}/cornerHBT.lib hbt_{passives}",
-        f".lib {models}/cornerDIO.lib dio_{dio}",
-        f".temp {TEMPERATURE}",
-        f".include {ROOT}/circuits/lna_core.spice",
-        f".include {ROOT}/circuits/bias.spice",
-    ])
-
 
 def bits(code):
     return {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
@@ -61,8 +44,7 @@ def deck(header, reading=True, codes=CODES):
         "Perwa trim point",
         header,
         f".param vdd={SUPPLY} test_level=1 {parameters}",
-        f".include {ROOT}/circuits/coils.spice",
-        f".include {ROOT}/circuits/lna.spice",
+        top_includes(),
         "Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd})",
         "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna",
     ]
@@ -98,34 +80,6 @@ def deck(header, reading=True, codes=CODES):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def simulate(text, folder):
-    """Run one deck in its own folder and return the figures that it echoes."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as file:
-        file.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-            file.write(f"osdi {KIT_MODELS}/osdi/{model}.osdi\n")
-    with open(os.path.join(folder, "trim.sp"), "w") as file:
-        file.write(text)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "trim.log"), "w") as file:
-        file.write(result.stdout + result.stderr)
-    return parse_figures(result.stdout + result.stderr, result.returncode, folder)
-
-
-def parse_figures(log, returncode, where):
-    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
-    if returncode != 0 or errors:
-        raise TrimError(f"{where}: ngspice failed: {(errors or ['exit %d' % returncode])[0].strip()}")
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE):
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise TrimError(f"{where}: unparsed figure line {match.group(0)!r}") from None
-    return figures
 
 
 def point_result(figures, where):
@@ -223,18 +177,21 @@ def lookup(rows, reading):
 
 # Commands
 
-def build_table(out=BUILT_TABLE, points_out=POINTS):
-    corners = [(process, passives) for process in PROCESSES for passives in PASSIVES]
+def simulate_points(cells=None):
+    """Reading and S21 at every code at the fifteen table points."""
     work = tempfile.mkdtemp(prefix="perwa-trim-")
 
     def run(corner):
         folder = os.path.join(work, "_".join(corner))
-        return point_result(simulate(deck(kit_header(*corner)), folder), folder)
+        return point_result(simulate(deck(kit_header(*corner, TEMPERATURE, cells)), folder), folder)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(run, corners))
+        return list(pool.map(run, TABLE_POINTS))
 
-    typical = results[corners.index(("tt", "typ"))][1][MID_CODE]
+
+def build_table(out=BUILT_TABLE, points_out=POINTS):
+    results = simulate_points()
+    typical = results[TABLE_POINTS.index(("tt", "typ"))][1][MID_CODE]
     readings = [reading for reading, _ in results]
     best = [best_code(gains, typical) for _, gains in results]
     slope, intercept = fit(readings, best)
@@ -245,7 +202,7 @@ def build_table(out=BUILT_TABLE, points_out=POINTS):
     least_significant = abs(1 / slope)
     lines = ["process,passives,reading_ma,best_code,untrimmed_error_db,table_code,trimmed_error_db"]
     worst_residual = worst_error = 0.0
-    for (process, passives), (reading, gains), code in zip(corners, results, best):
+    for (process, passives), (reading, gains), code in zip(TABLE_POINTS, results, best):
         table_code, _ = lookup(rows, reading)
         untrimmed = gains[MID_CODE] - typical
         trimmed = gains[table_code] - typical
@@ -253,10 +210,10 @@ def build_table(out=BUILT_TABLE, points_out=POINTS):
         worst_error = max(worst_error, abs(trimmed))
         lines.append(f"{process},{passives},{reading:.3f},{code},{untrimmed:.3f},{table_code},{trimmed:.3f}")
     clashes = []
-    for i in range(len(corners)):
-        for j in range(i + 1, len(corners)):
+    for i in range(len(TABLE_POINTS)):
+        for j in range(i + 1, len(TABLE_POINTS)):
             if abs(readings[i] - readings[j]) < least_significant and abs(best[i] - best[j]) > 1:
-                clashes.append(f"{'/'.join(corners[i])} and {'/'.join(corners[j])}")
+                clashes.append(f"{'/'.join(TABLE_POINTS[i])} and {'/'.join(TABLE_POINTS[j])}")
     with open(points_out, "w") as file:
         file.write("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -267,13 +224,27 @@ def build_table(out=BUILT_TABLE, points_out=POINTS):
     print(f"identification_clashes = {len(clashes)}")
     for clash in clashes:
         print(f"  reading cannot tell {clash} apart")
-    return worst_error
+
+
+def points(table=TABLE):
+    """The committed table applied at the fifteen points, on the cells that signoff hands over."""
+    rows, typical = read_table(table)
+    results = simulate_points(os.environ["SIGNOFF_NETLIST"])
+    worst = 0.0
+    for (process, passives), (reading, gains) in zip(TABLE_POINTS, results):
+        code, note = lookup(rows, reading)
+        if note:
+            print(f"note: {process}/{passives}: {note}", file=sys.stderr)
+        error = abs(gains[code] - typical)
+        worst = max(worst, error)
+        print(f"error_{process}_{passives}_db = {error:.4f}")
+    print(f"worst_error_db = {worst:.4f}")
 
 
 def check(folder=None, table=TABLE):
     """The trim bench: read, look up, simulate S21 at the code, compare with typical."""
     folder = folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    header = "\n".join(f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    header = signoff_header()
     rows, typical = read_table(table)
     reading_figures = simulate(deck(header, reading=True, codes=[MID_CODE]), os.path.join(folder, "reading"))
     if "reading_ma" not in reading_figures or f"s21_code{MID_CODE}_db" not in reading_figures:
@@ -297,10 +268,12 @@ def main(argv):
             build_table()
         elif argv[1:] == ["check"]:
             check()
+        elif argv[1:] == ["points"]:
+            points()
         else:
-            print("usage: python3 -m perwa.trim table|check", file=sys.stderr)
+            print("usage: python3 -m perwa.trim table|check|points", file=sys.stderr)
             return 2
-    except (TrimError, OSError, KeyError) as error:
+    except (SimulationError, OSError, KeyError) as error:
         print(f"perwa.trim: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,67 @@
+Perwa impulse ringing, codes 0, 8 and 15
+.param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
+.include circuits/coils.spice
+.include circuits/lna.spice
+
+Vdd vdd 0 {vdd}
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+
+* trim and test pins through 10 kohm
+Vtrim3 drive3 0 {vdd*bit3}
+Vtrim2 drive2 0 {vdd*bit2}
+Vtrim1 drive1 0 {vdd*bit1}
+Vtrim0 drive0 0 {vdd*bit0}
+Rtrim3 drive3 trim3 10k
+Rtrim2 drive2 trim2 10k
+Rtrim1 drive1 trim1 10k
+Rtrim0 drive0 trim0 10k
+Rtest test 0 10k
+
+* 10 mV, 40 ps pulse with 10 ps edges through 50 ohm, 50 ohm and 100 fF load
+Vpulse p1 0 pulse(0 10m 0.2n 10p 10p 40p 1)
+Rport1 p1 in 50
+Rport2 out 0 50
+Cmixer out 0 100f
+
+.nodeset v(xdut.xbias.pbias)=0.65 v(xdut.xbias.nbias)=0.55
+
+.control
+set num_threads=1
+set worst = 0
+foreach code 0 15 8
+  if $code = 0
+    alterparam bit3=0
+    alterparam bit2=0
+    alterparam bit1=0
+    alterparam bit0=0
+  end
+  if $code = 15
+    alterparam bit3=1
+    alterparam bit2=1
+    alterparam bit1=1
+    alterparam bit0=1
+  end
+  if $code = 8
+    alterparam bit3=1
+    alterparam bit2=0
+    alterparam bit1=0
+    alterparam bit0=0
+  end
+  reset
+  save v(out)
+  tran 1p 8n 0 1p
+
+  * Peak response in the first ns against the last ns. A mode that grows or rings on keeps the late peak up.
+  meas tran early_high max v(out) from=0.2n to=1.2n
+  meas tran early_low min v(out) from=0.2n to=1.2n
+  meas tran late_high max v(out) from=7n to=8n
+  meas tran late_low min v(out) from=7n to=8n
+  let ratio = max(abs(late_high), abs(late_low))/max(abs(early_high), abs(early_low))
+  echo "decay_ratio_code{$code} = $&ratio"
+  if ratio > $worst
+    set worst = $&ratio
+  end
+end
+echo "decay_ratio = $worst"
+.endc
+.end

@@ -1,0 +1,74 @@
+"""Decks on the kit's corner libraries, run in ngspice one thread each."""
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+CELLS = ("lna_core", "bias")
+
+
+class SimulationError(ValueError):
+    pass
+
+
+def kit_header(process, passives, temperature, cells=None):
+    """The kit's corner libraries and the cells, as signoff writes them for one corner.
+
+    cells is a netlist file that holds the leaf cells; the default is their schematics.
+    """
+    models = os.path.join(KIT_MODELS, "models")
+    diode = process if process in ("tt", "ss", "ff") else "tt"
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passives}",
+        f".lib {models}/cornerCAP.lib cap_{passives}",
+        f".lib {models}/cornerHBT.lib hbt_{passives}",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
+        f".temp {temperature}",
+    ]
+    if cells:
+        lines.append(f".include {cells}")
+    else:
+        lines += [f".include {ROOT}/circuits/{cell}.spice" for cell in CELLS]
+    return "\n".join(lines)
+
+
+def signoff_header():
+    """Corner and cells that signoff hands to a command bench."""
+    return "\n".join(f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+
+def top_includes():
+    return "\n".join(f".include {ROOT}/circuits/{name}.spice" for name in ("coils", "lna"))
+
+
+def simulate(text, folder, name="run"):
+    """Run one deck in its own folder and return the figures that it echoes as 'name = value'."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as file:
+        file.write("set num_threads=1\nset ng_nomodcheck\n")
+        for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+            file.write(f"osdi {KIT_MODELS}/osdi/{model}.osdi\n")
+    with open(os.path.join(folder, f"{name}.sp"), "w") as file:
+        file.write(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as file:
+        file.write(log)
+    return parse_figures(log, result.returncode, folder)
+
+
+def parse_figures(log, returncode, where):
+    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
+    if returncode != 0 or errors:
+        raise SimulationError(f"{where}: ngspice failed: {(errors or ['exit %d' % returncode])[0].strip()}")
+    figures = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE):
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{where}: unparsed figure line {match.group(0)!r}") from None
+    return figures

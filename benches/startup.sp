@@ -21,15 +21,17 @@ Cmixer out 0 100f
 .control
 set num_threads=1
 * 1 ms ramp
-save vdd#branch v(vdd) @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids]
+save vdd#branch v(vdd) @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup.nsg13_lv_pmos[ids]
 tran 1u 1.2m
 meas tran idd_average avg i(vdd) from=1.15m to=1.2m
 meas tran supply avg v(vdd) from=1.15m to=1.2m
 meas tran reference_fast avg @n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids] from=1.15m to=1.2m
-meas tran startup_leg avg @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids] from=1.15m to=1.2m
+* Once running, the injection device carries only leakage and the pull-up carries the leg's current.
+meas tran startup_inject avg @n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids] from=1.15m to=1.2m
+meas tran startup_pullup avg @n.xdut.xbias.xstart_pullup.nsg13_lv_pmos[ids] from=1.15m to=1.2m
 let idd_ma = -idd_average*1000
 let power_mw = idd_ma*supply
-let startup_leg_pct = 100*startup_leg/reference_fast
+let startup_leg_pct = 100*(abs(startup_inject) + abs(startup_pullup))/reference_fast
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power_mw"
 echo "startup_leg_pct = $&startup_leg_pct"

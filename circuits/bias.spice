@@ -25,7 +25,7 @@ xtest_pullup pdac testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; turns every D
 xsense vdd test vss vss sg13_lv_nmos w=0.87u l=0.13u ng=1 ; 0.36 mA at tt, follows the amplifier NMOS
 xsense_pmos vss testb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; 0.33 mA at tt, follows the PMOS corner that moves the reference
 * The resistor leg makes the reading follow rppd too, since the gain error follows both.
-xsense_resistor vdd sense_tap vss rppd w=10u l=15.75u b=0 ; 2.85 mA at 1.2 V, four times the two transistor legs together
+xsense_resistor vdd sense_tap vss rppd w=10u l=13u b=0 ; 3.3 mA at 1.2 V, five times the two transistor legs together
 xsense_switch sense_tap test vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; a few ohm, small beside the resistor
 
 * Trim bit 0

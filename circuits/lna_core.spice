@@ -8,11 +8,11 @@
 XC1 rfin xp cap_cmim w=36u l=36u
 
 * stage 1
-* 24 fingers of 5 um at 5.2 mA: gm near 45 mS for gm RL of about 10
+* 24 fingers of 5 um: 5.6 mA and gm of 43 mS at tt, set for gain with 16 mW
 XM1 d1 g1 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
-* one finger of M1, so the mirror ratio is 24
+* one finger of M1; the higher VDS of M1 makes the ratio 26 rather than 24
 XMb1 ib1 ib1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-* 23 kohm gate feed: noise and loading at g1 stay under 0.1 dB
+* 23 kohm gate feed, 460 times the source resistance, so its noise is negligible
 XRg1 ib1 g1 vss rhigh w=0.5u l=7u b=0
 * 470 ohm feedback sets the 50 ohm input together with the transformer
 XRF d1 feedback vss rppd w=2u l=3.364u b=0
@@ -25,12 +25,12 @@ XRL1 vdd d1 vss rppd w=2u l=2.691u b=0
 XCc d1 g2 cap_cmim w=26u l=26u
 
 * stage 2
-* 24 fingers of 4 um at 4 mA
+* 24 fingers of 4 um: 4.3 mA and gm of 34 mS at tt, drives 50 ohm and 100 fF
 XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
-* one finger of M2, mirror ratio 24
+* one finger of M2
 XMb2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
-* 63 ohm in series with LP, low so that the output sits near 50 ohm
+* 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
 XRL2 d2 pk vss rppd w=4u l=0.7u b=0
 
 * output DC block, 3 pF: 15 ohm at 3.5 GHz

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan,
+and later a second time from the plan alone. Each finding below names its failing case, its
+severity, the fix that the design took and the test or run that covers it. Runs named
+``make review-*`` write their results to ``doc/runs/``. All figures here come from the
+schematic with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Stage headroom was sized at the corner with the most margin. With the constant-gm law the
+       load drop is largest at 85 C, 1.08 V, code 15 and bcs rppd, where M1 would leave
+       saturation.
+     - high
+     - M1's DC is fed through the coil L3, so its load resistor takes no headroom, and stage 2's
+       load is 63 ohm in series with LP. The corner ff_hot keeps the low-headroom case as a row.
+     - Every row at ff_hot and ss_hot. ``make review-headroom`` gives VDS - VDSAT of M1 and M2 at
+       ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.27 V
+       against the rule of 0.15 V.
+   * - 2
+     - The gain split did not reach 10 dB at ss_hot with 4 mA a stage and a 92 ohm load.
+     - high
+     - Stage 1 carries 5.6 mA and stage 2 4.3 mA at tt, with a 383 ohm load on stage 1 beside L3.
+     - s21_band at every corner. ``make review-stages`` gives 14.8 dB and 12.2 dB for stage 1 and
+       -0.4 dB and 0.7 dB for stage 2 at 3.5 and 9.5 GHz at ss_hot, with S21 of 15.8 and 13.1 dB.
+   * - 3
+     - The noise budget did not close at ss_hot.
+     - high
+     - The larger stage-1 current of finding 2.
+     - nf_band at every corner (3.7 dB at ss_hot). ``make review-stages`` gives the NF at the
+       stage-1 output and at rfout; stage 2 adds 7 % of the added noise at 3.5 GHz and 21 % at
+       9.5 GHz.
+   * - 4
+     - The trim reading follows rppd while the gain error follows the transistors, and the
+       table was judged on its own three points.
+     - high
+     - The table is a least-squares line of best code against reading over fifteen points. A
+       reading from an NMOS sense leg alone tripped the identification rule on 37 pairs, since it
+       could not see rppd, so the test-mode reading gained legs that follow the PMOS and rppd
+       (see the second review, case 1).
+     - trim and trim_mismatch. ``make review-trim`` gives reading, best code and the error before
+       and after trim at the fifteen points: no pair trips the rule, the worst fit residual is
+       0.59 codes and the worst error after trim 0.14 dB.
+   * - 5
+     - A bias leg stacked a PMOS VSG, an NMOS VGS and a switch, 1.30 V against 1.08 V.
+     - high
+     - The DAC legs are switched in their PMOS gate lines, so a DAC output is the mirror diode's
+       VGS and one PMOS VDSAT. Each beta-multiplier branch is one PMOS VSG, one NMOS VDSAT and
+       I R.
+     - startup at ss_cold. ``make review-headroom`` gives VDS - VDSAT of both reference branches
+       and both fixed DAC legs at codes 0 and 15, cold and hot, at 1.08 V. The least is 0.10 V.
+   * - 6
+     - The start-up row could not see a half start or a start-up leg that never releases.
+     - medium
+     - The startup bench prints the start-up leg's current and the reference current against a
+       ramp ten times slower.
+     - Project rows startup_leg (at most 1 % of the reference) and startup_reference (within 2 %),
+       at every corner, cold and hot.
+   * - 7
+     - The NF bench counted the output termination's noise.
+     - low
+     - Both terminations are noiseless, and perwa.rf adds the source's noise at 290 K.
+     - ``tests/test_rf.py``: a 6 dB resistive pad at 290 K reads 6.02 dB.
+   * - 8
+     - A low-frequency sweep from rfin to rfout misses the in-band circuit, so the cubic term
+       would be wrong.
+     - low
+     - The model takes its cubic term from each stage's gate-voltage sweep.
+     - Not built yet. The model, its bench and the two-tone comparison are on the pending list.
+   * - 9
+     - The worst power case and the corner with the most current were wrong.
+     - low
+     - The power row is judged at the mid-scale code at tt.
+     - power (12.6 mW at tt). The datasheet table of power at code 15 and at the hot, fast,
+       high-supply case comes with the datasheet and is not written yet.
+
+Second review
+-------------
+
+The second review worked two cases through the plan by reading alone. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The mid-code supply current follows rppd and the constant-gm law, not the transistors that
+       set the gain error, and no sense leg fits in the 16 mW budget. The trim row alone tests
+       the corners where the two spreads move together.
+     - high
+     - A static test pin turns both stage currents off and three sense legs on, so the reading
+       is the sense legs' alone: an NMOS of the amplifier length, a PMOS (its corner moves the
+       reference current) and an rppd resistor. Their weights were fitted to the fifteen points.
+     - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
+       trim (worst 0.14 dB). ``make review-trim`` records the points.
+   * - 2
+     - K and |delta| can pass while the amplifier has a growing internal mode, which the AC runs
+       and the slow start-up transient do not show.
+     - high
+     - No change to the circuit was needed.
+     - Project row ringing: at every corner and codes 0, 8 and 15 a 40 ps pulse is applied at
+       rfin with 50 ohm terminations, and the output peak 7 to 8 ns later must be below 1 % of
+       the first peak. The largest share is 7e-6, at ff_hot.

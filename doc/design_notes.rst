@@ -45,7 +45,8 @@ the NMOS corner well, but not rppd. The gain error follows rppd as much as the t
 (about 0.55 dB for 10 % of sheet resistance). We take this to be because the constant-gm
 current sets gm as the inverse of rppd, while the loads that set the gain are mostly coils and
 the 50 ohm port. Thirty-seven pairs of table points tripped the
-identification rule, and the worst error after trim was 0.80 dB. A resistor leg fixed most of
+identification rule, and the worst error after trim was 0.80 dB in a run of ``python3 -m perwa.trim
+table`` on that bias. A resistor leg fixed most of
 them. Three pairs that differed in the PMOS corner remained, because the PMOS corner moves the
 reference current. A PMOS sense leg removed them. The weights of the three legs
 were fitted by least squares to the best codes of the fifteen points. After the input match was
@@ -56,6 +57,6 @@ Mismatch after trim
 -------------------
 
 The test-mode reading does not see mismatch, so the trim cannot correct it. In the trim bench's
-ten mismatch samples at tt the error after trim reaches 0.51 dB. This meets the 1.0 dB limit.
+ten mismatch samples at tt the error after trim reaches 0.51 dB in CI's signoff run. This meets the 1.0 dB limit.
 The mirror diodes Mb1 and Mb2 are one finger at the amplifier length, and larger diodes are the
 first change to try in the corner work.

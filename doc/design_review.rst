@@ -32,14 +32,15 @@ First review
    * - 2
      - The gain split did not reach 10 dB at ss_hot with 4 mA a stage and a 92 ohm load.
      - high
-     - Stage 1 carries 5.6 mA and stage 2 4.3 mA at tt, with a 383 ohm load on stage 1 beside L3.
+     - Stage 1 carries 5.4 mA and stage 2 4.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
+       L3 and shunt peaking on stage 2.
      - s21_band at every corner. ``make review-stages`` gives 14.8 dB and 12.2 dB for stage 1 and
        -0.4 dB and 0.7 dB for stage 2 at 3.5 and 9.5 GHz at ss_hot, with S21 of 15.8 and 13.1 dB.
    * - 3
      - The noise budget did not close at ss_hot.
      - high
      - The larger stage-1 current of finding 2.
-     - nf_band at every corner (3.7 dB at ss_hot). ``make review-stages`` gives the NF at the
+     - nf_band at every corner (3.7 dB at ss_hot in CI's signoff run). ``make review-stages`` gives the NF at the
        stage-1 output and at rfout; stage 2 adds 7 % of the added noise at 3.5 GHz and 21 % at
        9.5 GHz.
    * - 4
@@ -83,7 +84,7 @@ First review
      - The worst power case and the corner with the most current were wrong.
      - low
      - The power row is judged at the mid-scale code at tt.
-     - power (12.6 mW at tt). The datasheet table of power at code 15 and at the hot, fast,
+     - power (12.4 mW at tt in CI's signoff run). The datasheet table of power at code 15 and at the hot, fast,
        high-supply case comes with the datasheet and is not written yet.
 
 Second review
@@ -109,7 +110,7 @@ The second review worked two cases through the plan by reading alone. Both held 
        is the sense legs' alone: an NMOS of the amplifier length, a PMOS (its corner moves the
        reference current) and an rppd resistor. Their weights were fitted to the fifteen points.
      - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
-       trim (worst 0.14 dB). ``make review-trim`` records the points.
+       trim (0.14 dB in CI's signoff run). ``make review-trim`` records the points.
    * - 2
      - K and |delta| can pass while the amplifier has a growing internal mode, which the AC runs
        and the slow start-up transient do not show.
@@ -117,4 +118,4 @@ The second review worked two cases through the plan by reading alone. Both held 
      - No change to the circuit was needed.
      - Project row ringing: at every corner and codes 0, 8 and 15 a 40 ps pulse is applied at
        rfin with 50 ohm terminations, and the output peak 7 to 8 ns later must be below 1 % of
-       the first peak. The largest share is 7e-6, at ff_hot.
+       the first peak. The largest share in CI's signoff run is 7e-6, at ff_hot.

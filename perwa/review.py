@@ -51,6 +51,10 @@ def stages(folder):
     for frequency in (3.5e9, 9.5e9):
         bandwidth = frequency * 1e-3
         body = [
+            "op",
+            "let current1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]*1000",
+            "let current2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]*1000",
+            'echo "current1 = $&current1"', 'echo "current2 = $&current2"',
             f"ac lin 1 {frequency} {frequency}",
             "let stage1 = abs(v(xdut.d1)/v(in))",
             "let stage2 = abs(v(out)/v(xdut.d1))",
@@ -67,6 +71,9 @@ def stages(folder):
         total = noise_factor(figures["inoise_total"], bandwidth)
         rows.append((frequency, figures, first, total))
 
+    currents = rows[0][1]
+    print(f"Drain currents: M1 {currents['current1']:.2f} mA, M2 {currents['current2']:.2f} mA")
+    print()
     print("| Frequency | Stage 1 gain | Stage 2 gain | S21 | NF at d1 | NF at rfout | Stage 2 share of added noise |")
     print("|---|---|---|---|---|---|---|")
     for frequency, figures, first, total in rows:

@@ -1,6 +1,6 @@
 Perwa trim point
-.include /tmp/pytest-of-root/pytest-15/test_cli_fails_without_table0/header.spice
-.include /tmp/pytest-of-root/pytest-15/test_cli_fails_without_table0/cells.spice
+.include /tmp/pytest-of-root/pytest-18/test_cli_fails_without_table0/header.spice
+.include /tmp/pytest-of-root/pytest-18/test_cli_fails_without_table0/cells.spice
 .param vdd=1.2 test_level=1 bit0=0 bit1=0 bit2=0 bit3=1
 .include /work/main/circuits/coils.spice
 .include /work/main/circuits/lna.spice

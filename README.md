@@ -51,12 +51,12 @@ otherwise. The core is not drawn yet, so no figure comes from an extracted layou
 
 | Figure | Limit | Result |
 |---|---|---|
-| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | at most 16 mW | 12.6 mW |
+| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | at most 16 mW | 12.4 mW |
 | Supply current after a 1 ms ramp, every corner at -40 and 85 C | at least 2 mA | 6.1 mA or more |
-| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | at most 1.0 dB | 0.06 dB or less |
+| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | at most 1.0 dB | 0.10 dB or less |
 | The same over ten mismatch samples at tt | at most 1.0 dB | 0.51 dB |
 | The committed table at all fifteen table points (project row) | at most 1.0 dB | 0.14 dB |
-| S21 spread before trim, 27 C (printed) | | 0.8 dB at ss |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | | 0.83 and 0.91 dB |
 
 The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot (-9.76 dB). The
 model rows are not built yet and stand in `signoff/pending` with every other open item.

@@ -37,7 +37,7 @@ def bits(code):
     return {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def deck(header, reading=True, codes=CODES):
+def deck(header):
     """Mid-code reading in test mode, then S21 at 6.5 GHz at each code in normal mode."""
     parameters = " ".join(f"{name}={value}" for name, value in bits(MID_CODE).items())
     lines = [
@@ -61,19 +61,18 @@ def deck(header, reading=True, codes=CODES):
         ".nodeset v(xdut.xbias.pbias)=0.65 v(xdut.xbias.nbias)=0.55",
         ".control",
         "set num_threads=1",
+        "save vdd#branch",
+        "tran 1u 300u",
+        "meas tran idd_average avg i(vdd) from=250u to=300u",
+        "let reading = -idd_average*1000",
+        'echo "reading_ma = $&reading"',
     ]
-    if reading:
-        lines += [
-            "tran 1u 300u",
-            "meas tran idd_average avg i(vdd) from=250u to=300u",
-            "let reading = -idd_average*1000",
-            'echo "reading_ma = $&reading"',
-        ]
     lines.append("alterparam test_level=0")
-    for code in codes:
+    for code in CODES:
         lines += [f"alterparam {name}={value}" for name, value in bits(code).items()]
         lines += [
             "reset",
+            "save v(out)",
             "ac lin 1 6.5G 6.5G",
             "let gain = db(2*v(out))",
             f'echo "s21_code{code}_db = $&gain"',
@@ -242,24 +241,19 @@ def points(table=TABLE):
 
 
 def check(folder=None, table=TABLE):
-    """The trim bench: read, look up, simulate S21 at the code, compare with typical."""
+    """The trim bench: read, look up the code, and compare S21 at that code with typical."""
     folder = folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    header = signoff_header()
     rows, typical = read_table(table)
-    reading_figures = simulate(deck(header, reading=True, codes=[MID_CODE]), os.path.join(folder, "reading"))
-    if "reading_ma" not in reading_figures or f"s21_code{MID_CODE}_db" not in reading_figures:
-        raise TrimError("reading run gave no figures")
-    reading = reading_figures["reading_ma"]
+
+    # One run holds one mismatch draw, so the reading and every code's S21 share it.
+    reading, gains = point_result(simulate(deck(signoff_header()), folder, "trim"), folder)
     code, note = lookup(rows, reading)
     if note:
         print(f"note: {note}", file=sys.stderr)
-    trimmed = simulate(deck(header, reading=False, codes=[code]), os.path.join(folder, "trimmed"))
-    if f"s21_code{code}_db" not in trimmed:
-        raise TrimError("trimmed run gave no S21")
     print(f"idd_ma = {reading:.4f}")
     print(f"code = {code}")
-    print(f"s21_spread_db = {abs(reading_figures[f's21_code{MID_CODE}_db'] - typical):.4f}")
-    print(f"s21_error_db = {abs(trimmed[f's21_code{code}_db'] - typical):.4f}")
+    print(f"s21_spread_db = {abs(gains[MID_CODE] - typical):.4f}")
+    print(f"s21_error_db = {abs(gains[code] - typical):.4f}")
 
 
 def main(argv):

@@ -225,9 +225,9 @@ def build_table(out=BUILT_TABLE, points_out=POINTS):
         print(f"  reading cannot tell {clash} apart")
 
 
-def points(table=TABLE):
+def points(table=None):
     """The committed table applied at the fifteen points, on the cells that signoff hands over."""
-    rows, typical = read_table(table)
+    rows, typical = read_table(table or TABLE)
     results = simulate_points(os.environ["SIGNOFF_NETLIST"])
     worst = 0.0
     for (process, passives), (reading, gains) in zip(TABLE_POINTS, results):
@@ -240,10 +240,10 @@ def points(table=TABLE):
     print(f"worst_error_db = {worst:.4f}")
 
 
-def check(folder=None, table=TABLE):
+def check(folder=None, table=None):
     """The trim bench: read, look up the code, and compare S21 at that code with typical."""
     folder = folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    rows, typical = read_table(table)
+    rows, typical = read_table(table or TABLE)
 
     # One run holds one mismatch draw, so the reading and every code's S21 share it.
     reading, gains = point_result(simulate(deck(signoff_header()), folder, "trim"), folder)

@@ -99,11 +99,23 @@ def test_garbled_table_fails(tmp_path, damage):
         trim.read_table(str(path))
 
 
-def test_cli_fails_without_table(tmp_path, monkeypatch):
+def test_cli_fails_without_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim, "TABLE", str(tmp_path / "missing.csv"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trim.main(["trim", "check"]) == 1
+    assert "no trim table" in capsys.readouterr().err
+    assert not (tmp_path / "trim.sp").exists()
+
+
+def test_cli_fails_when_simulation_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "TABLE", KNOWN)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert trim.main(["trim", "check"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
 
 
 def test_simulation_error_fails():

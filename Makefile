@@ -4,7 +4,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 .PHONY: all build trim-table sim test pytest signoff review review-trim review-stages review-headroom plots
 

@@ -6,29 +6,27 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+from perwa.rf import BOLTZMANN, T0, Z0
 from perwa.spice import SimulationError, kit_header, simulate, top_includes
+from perwa.trim import bits
 
-BOLTZMANN = 1.380649e-23
-SOURCE_TEMPERATURE = 290.0
-SOURCE_RESISTANCE = 50.0
 WORKERS = int(os.environ.get("PERWA_WORKERS", "4"))
 
 # Devices whose saturation margin the plan's headroom rules name
-STAGES = {"M1": "xcore.xm1", "M2": "xcore.xm2"}
+STAGES = {"M1": ("xcore.xm1", "nsg13_lv_nmos"), "M2": ("xcore.xm2", "nsg13_lv_nmos")}
 BIAS_LEGS = {
-    "reference, diode branch": "xbias.xref_pmos_mirror",
-    "reference, resistor branch": "xbias.xref_nmos_wide",
-    "ib1 fixed leg": "xbias.xib1_fixed",
-    "ib2 fixed leg": "xbias.xib2_fixed",
+    "reference, diode branch": ("xbias.xref_pmos_mirror", "nsg13_lv_pmos"),
+    "reference, resistor branch": ("xbias.xref_nmos_wide", "nsg13_lv_nmos"),
+    "ib1 fixed leg": ("xbias.xib1_fixed", "nsg13_lv_pmos"),
+    "ib2 fixed leg": ("xbias.xib2_fixed", "nsg13_lv_pmos"),
 }
 
 
 def bench(header, vdd, code, body):
-    bits = [(code >> bit) & 1 for bit in range(4)]
     lines = ["Perwa review run", header, f".param vdd={vdd}", top_includes(),
              "Vdd vdd 0 {vdd}",
              "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna"]
-    for bit, level in enumerate(bits):
+    for bit, level in enumerate(bits(code).values()):
         lines.append(f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k")
     lines += ["Rtest test 0 10k",
               "Vport1 p1 0 dc 0 ac 1",
@@ -41,7 +39,7 @@ def bench(header, vdd, code, body):
 
 
 def noise_factor(inoise_rms, bandwidth):
-    return 1 + inoise_rms ** 2 / (4 * BOLTZMANN * SOURCE_TEMPERATURE * SOURCE_RESISTANCE * bandwidth)
+    return 1 + inoise_rms ** 2 / (4 * BOLTZMANN * T0 * Z0 * bandwidth)
 
 
 def stages(folder):
@@ -83,11 +81,14 @@ def stages(folder):
               f"| {100 * (total - first) / (total - 1):.0f} % |")
 
 
+def figure_name(name):
+    return name.replace(",", "").replace(" ", "_")
+
+
 def margin_lines(devices):
     lines = []
-    for name, path in devices.items():
-        model = "nsg13_lv_pmos" if "pmos" in path or "xib" in path else "nsg13_lv_nmos"
-        key = name.replace(",", "").replace(" ", "_")
+    for name, (path, model) in devices.items():
+        key = figure_name(name)
         lines += [f"let m = abs(@n.xdut.{path}.{model}[vds]) - abs(@n.xdut.{path}.{model}[vdss])",
                   f'echo "{key} = $&m"']
     return lines
@@ -102,8 +103,7 @@ def headroom(folder):
 
     def run(case):
         process, passives, temperature, code = case
-        # A transient ramp starts the reference as the supply would.
-        body = ["tran 1u 200u", "op"] + margin_lines(devices)
+        body = ["op"] + margin_lines(devices)
         where = os.path.join(folder, f"headroom_{process}_{passives}_{temperature}_{code}")
         return simulate(bench(kit_header(process, passives, temperature), 1.08, code, body), where)
 
@@ -114,7 +114,7 @@ def headroom(folder):
     print("|---|---|---|---|" + "---|" * len(devices))
     worst = {}
     for (process, passives, temperature, code), figures in zip(cases, results):
-        values = [figures[name.replace(",", "").replace(" ", "_")] for name in devices]
+        values = [figures[figure_name(name)] for name in devices]
         for name, value in zip(devices, values):
             worst[name] = min(worst.get(name, value), value)
         print(f"| {process} | {passives} | {temperature} C | {code} | " + " | ".join(f"{value:.3f} V" for value in values) + " |")

@@ -23,7 +23,6 @@ PASSIVES = ("typ", "bcs", "wcs")
 TABLE_POINTS = [(process, passives) for process in PROCESSES for passives in PASSIVES]
 SUPPLY = 1.2
 TEMPERATURE = 27
-LIMIT_DB = 1.0
 WORKERS = int(os.environ.get("PERWA_WORKERS", "4"))
 
 

@@ -29,6 +29,7 @@ XCc d1 g2 cap_cmim w=26u l=26u
 XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
 * one finger of M2
 XMb2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* same 23 kohm gate feed as stage 1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
 * 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
 XRL2 d2 pk vss rppd w=4u l=0.7u b=0

@@ -57,18 +57,18 @@ xbit3_pass_p pdac trimb3 gate3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same as the 
 xbit3_pullup gate3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the off leg at VSG = 0
 
 * Output ib1
-xib1_fixed ib1 pdac vdd vdd sg13_lv_pmos w=147.2u l=1u ng=16 ; 16 units, code-independent part of the DAC
-xib1_bit0 ib1 gate0 vdd vdd sg13_lv_pmos w=9.2u l=1u ng=1 ; 1 unit of 9 uA for 216 uA at code 8, 9.2u finger
-xib1_bit1 ib1 gate1 vdd vdd sg13_lv_pmos w=18.4u l=1u ng=2 ; 2 units
-xib1_bit2 ib1 gate2 vdd vdd sg13_lv_pmos w=36.8u l=1u ng=4 ; 4 units
-xib1_bit3 ib1 gate3 vdd vdd sg13_lv_pmos w=73.6u l=1u ng=8 ; 8 units
+xib1_fixed ib1 pdac vdd vdd sg13_lv_pmos w=294.4u l=1u ng=32 ; 16 units, code-independent part of the DAC
+xib1_bit0 ib1 gate0 vdd vdd sg13_lv_pmos w=18.4u l=1u ng=2 ; 1 unit of 18 uA for 432 uA at code 8, 9.2u finger
+xib1_bit1 ib1 gate1 vdd vdd sg13_lv_pmos w=36.8u l=1u ng=4 ; 2 units
+xib1_bit2 ib1 gate2 vdd vdd sg13_lv_pmos w=73.6u l=1u ng=8 ; 4 units
+xib1_bit3 ib1 gate3 vdd vdd sg13_lv_pmos w=147.2u l=1u ng=16 ; 8 units
 
 * Output ib2
 * The 7.1u finger was set in simulation, since the plain width ratio to the ib1 finger gives 1 % too much current.
-xib2_fixed ib2 pdac vdd vdd sg13_lv_pmos w=113.6u l=1u ng=16 ; 16 units, code-independent part of the DAC
-xib2_bit0 ib2 gate0 vdd vdd sg13_lv_pmos w=7.1u l=1u ng=1 ; 1 unit of 7 uA for 168 uA at code 8
-xib2_bit1 ib2 gate1 vdd vdd sg13_lv_pmos w=14.2u l=1u ng=2 ; 2 units
-xib2_bit2 ib2 gate2 vdd vdd sg13_lv_pmos w=28.4u l=1u ng=4 ; 4 units
-xib2_bit3 ib2 gate3 vdd vdd sg13_lv_pmos w=56.8u l=1u ng=8 ; 8 units
+xib2_fixed ib2 pdac vdd vdd sg13_lv_pmos w=227.2u l=1u ng=32 ; 16 units, code-independent part of the DAC
+xib2_bit0 ib2 gate0 vdd vdd sg13_lv_pmos w=14.2u l=1u ng=2 ; 1 unit of 14 uA for 336 uA at code 8
+xib2_bit1 ib2 gate1 vdd vdd sg13_lv_pmos w=28.4u l=1u ng=4 ; 2 units
+xib2_bit2 ib2 gate2 vdd vdd sg13_lv_pmos w=56.8u l=1u ng=8 ; 4 units
+xib2_bit3 ib2 gate3 vdd vdd sg13_lv_pmos w=113.6u l=1u ng=16 ; 8 units
 
 .ends bias

@@ -1,7 +1,7 @@
 * Two-stage LNA core, drawn; coils and bias are outside
 
-* The coil terminals are the plan's (xp, xt, g1, d1, pk); the stage-1 load resistor
-* sits across d1 and vdd beside the coil L3, so d1 also stands for the load feed.
+* xp, xt and g1 take the tapped input transformer, d1 the stage-1 feed coil, pk the foot of the
+* peaking coil. The stage-1 load resistor sits across d1 and vdd beside the feed coil.
 .subckt lna_core rfin rfout vdd vss ib1 ib2 xp xt g1 d1 pk
 
 * input DC block, 1.9 pF: 24 ohm at 3.5 GHz
@@ -10,8 +10,8 @@ XC1 rfin xp cap_cmim w=36u l=36u
 * stage 1
 * 24 fingers of 5 um: 5.6 mA and gm of 43 mS at tt, set for gain with 16 mW
 XM1 d1 g1 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
-* one finger of M1; the higher VDS of M1 makes the ratio 26 rather than 24
-XMb1 ib1 ib1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* two fingers of M1, which halved the S21 spread over mismatch against one; four gained nothing more
+XMb1 ib1 ib1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * 23 kohm gate feed, 460 times the source resistance, so its noise is negligible
 XRg1 ib1 g1 vss rhigh w=0.5u l=7u b=0
 * 470 ohm feedback sets the 50 ohm input together with the transformer
@@ -27,8 +27,8 @@ XCc d1 g2 cap_cmim w=26u l=26u
 * stage 2
 * 24 fingers of 4 um: 4.3 mA and gm of 34 mS at tt, drives 50 ohm and 100 fF
 XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
-* one finger of M2
-XMb2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* two fingers of M2, as for Mb1
+XMb2 ib2 ib2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * same 23 kohm gate feed as stage 1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
 * 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
@@ -37,14 +37,4 @@ XRL2 d2 pk vss rppd w=4u l=0.7u b=0
 * output DC block, 3 pF: 15 ohm at 3.5 GHz
 XCo d2 rfout cap_cmim w=45u l=45u
 
-* estimated wire loads on the RF nodes
-XWrfin rfin vss cparasitic c=15f
-XWxp xp vss cparasitic c=15f
-XWxt xt vss cparasitic c=15f
-XWg1 g1 vss cparasitic c=15f
-XWd1 d1 vss cparasitic c=15f
-XWg2 g2 vss cparasitic c=15f
-XWd2 d2 vss cparasitic c=15f
-XWpk pk vss cparasitic c=15f
-XWrfout rfout vss cparasitic c=15f
 .ends lna_core

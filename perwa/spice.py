@@ -5,7 +5,6 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 CELLS = ("lna_core", "bias")
 
 
@@ -13,12 +12,23 @@ class SimulationError(ValueError):
     pass
 
 
+def kit_models():
+    """The kit's ngspice folder under PDK_ROOT; there is no default, so that no other copy is run."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not os.path.isdir(folder):
+        raise SimulationError(f"PDK_ROOT={root} holds no ihp-sg13g2 ngspice models ({folder})")
+    return folder
+
+
 def kit_header(process, passives, temperature, cells=None):
     """The kit's corner libraries and the cells, as signoff writes them for one corner.
 
     cells is a netlist file that holds the leaf cells; the default is their schematics.
     """
-    models = os.path.join(KIT_MODELS, "models")
+    models = os.path.join(kit_models(), "models")
     diode = process if process in ("tt", "ss", "ff") else "tt"
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -47,11 +57,12 @@ def top_includes():
 
 def simulate(text, folder, name="run"):
     """Run one deck in its own folder and return the figures that it echoes as 'name = value'."""
+    osdi = os.path.join(kit_models(), "osdi")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as file:
         file.write("set num_threads=1\nset ng_nomodcheck\n")
         for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-            file.write(f"osdi {KIT_MODELS}/osdi/{model}.osdi\n")
+            file.write(f"osdi {osdi}/{model}.osdi\n")
     with open(os.path.join(folder, f"{name}.sp"), "w") as file:
         file.write(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

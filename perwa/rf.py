@@ -214,6 +214,22 @@ def sp_figures(directory):
     return figures
 
 
+def code_figures(directory, code):
+    """Gain, match and stability at one code of an sp run."""
+    port1 = read_table(sp_file(directory, code, 1), SP_VECTORS, complex_values=True)
+    port2 = read_table(sp_file(directory, code, 2), SP_VECTORS, complex_values=True)
+    check_points(port1, (*BAND, *STABILITY_BAND))
+    frequency = port1.frequency
+    s = s_parameters(port1, port2)
+    k, delta = stability(s)
+    return {
+        "s21_min_db": band_min(frequency, db(s[:, 1, 0]), *BAND),
+        "s11_max_db": band_max(frequency, db(s[:, 0, 0]), *BAND),
+        "k_min": band_min(frequency, k, *STABILITY_BAND),
+        "delta_max": band_max(frequency, delta, *STABILITY_BAND),
+    }
+
+
 def noise_figures(directory):
     table = read_table(os.path.join(directory, NOISE_FILE), NOISE_VECTORS,
                        complex_values=False)

@@ -45,13 +45,22 @@ def printed_figures(output):
     return figures
 
 
-def pad_s21(frequency, load_capacitance=0.0):
-    """S21 of the T pad from its ABCD matrix, with an optional capacitor at the output."""
+def pad_abcd(frequency, load_capacitance=0.0):
+    """ABCD matrix of the T pad, with an optional capacitor at the output."""
     series = np.array([[1, SERIES], [0, 1]])
     shunt = np.array([[1, 0], [1 / SHUNT, 1]])
     load = np.array([[1, 0], [2j * np.pi * frequency * load_capacitance, 1]])
-    (a, b), (c, d) = series @ shunt @ series @ load
+    return series @ shunt @ series @ load
+
+
+def pad_s21(frequency, load_capacitance=0.0):
+    (a, b), (c, d) = pad_abcd(frequency, load_capacitance)
     return 2 / (a + b / rf.Z0 + c * rf.Z0 + d)
+
+
+def pad_s11(frequency, load_capacitance=0.0):
+    (a, b), (c, d) = pad_abcd(frequency, load_capacitance)
+    return (a + b / rf.Z0 - c * rf.Z0 - d) / (a + b / rf.Z0 + c * rf.Z0 + d)
 
 
 def code8(directory):
@@ -121,6 +130,35 @@ def test_cli_refuses_infinite_figure(tmp_path):
     assert result.returncode != 0
     assert "s11_max_db is not a finite number" in result.stderr
     assert result.stdout == ""
+
+
+# One code of an sp run
+
+def test_code_figures_of_loaded_pad(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    figures = rf.code_figures(tmp_path, 15)
+    port1, _ = code8(tmp_path)
+    band = rf.in_band(port1.frequency, *rf.BAND)
+    expected_s11 = max(rf.db(pad_s11(frequency, LOAD_CAPACITANCE)) for frequency in port1.frequency[band])
+    assert abs(figures["s21_min_db"] - rf.db(pad_s21(9.5e9, LOAD_CAPACITANCE))) < 0.01
+    assert abs(figures["s11_max_db"] - expected_s11) < 0.01
+
+
+def test_code_figures_stability_of_pad(tmp_path):
+    run_deck("rf_pad.sp", tmp_path)
+    figures = rf.code_figures(tmp_path, 0)
+    assert figures["k_min"] == pytest.approx(2.125, rel=1e-6)
+    assert figures["delta_max"] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_code_figures_need_both_ports_of_their_code(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    (tmp_path / "sp_code15_port2.txt").unlink()
+    assert rf.code_figures(tmp_path, 0)["k_min"] > 1
+    with pytest.raises(rf.RfError, match="sp_code15_port2.txt: file not found"):
+        rf.code_figures(tmp_path, 15)
+    with pytest.raises(rf.RfError, match="sp_code4_port1.txt: file not found"):
+        rf.code_figures(tmp_path, 4)
 
 
 # Bad data

@@ -144,19 +144,19 @@ def codes_last(lines, code):
 
 # Runs
 
-def table_code(process, passives, rows, folder):
+def table_code(process, passives, rows, folder, cells):
     """Code of the committed table for one process and passives, from the trim deck's reading."""
     where = os.path.join(folder, f"reading_{process}_{passives}")
-    reading, _ = point_result(simulate(deck(kit_header(process, passives, TEMPERATURE)), where), where)
+    reading, _ = point_result(simulate(deck(kit_header(process, passives, TEMPERATURE, cells)), where), where)
     code, note = lookup(rows, reading)
     return reading, code, note
 
 
-def measure(case, options, folder):
+def measure(case, options, folder, cells):
     if case.code is None:
         raise SimulationError("no table code, since the reading failed")
     where = os.path.join(folder, case.name())
-    header = kit_header(case.process, case.passives, case.temperature)
+    header = kit_header(case.process, case.passives, case.temperature, cells)
     if case.bench == "startup":
         printed = simulate(bench_deck("startup", header, case.supply, options), where)
         figures = {name: printed.get(name) for name in STARTUP_ROWS}
@@ -211,7 +211,7 @@ def print_table(header, rows):
         print("| " + " | ".join(row) + " |")
 
 
-def run(folder=FOLDER):
+def run(cells=None, folder=FOLDER):
     corners, options, rows = configuration()
     table_rows, _ = read_table(TABLE)
     shutil.rmtree(folder, ignore_errors=True)
@@ -226,14 +226,14 @@ def run(folder=FOLDER):
     # Table codes from the trim deck's reading
     points = sorted({corner_point(corner) for corner in corners})
     with ThreadPoolExecutor(WORKERS) as pool:
-        readings = dict(zip(points, pool.map(lambda point: guarded(table_code, *point, table_rows, folder), points)))
+        readings = dict(zip(points, pool.map(lambda point: guarded(table_code, *point, table_rows, folder, cells), points)))
 
     cases = crossing_cases()
     for corner in corners:
         result, _ = readings[corner_point(corner)]
         cases += corner_cases(corner, result[1] if result else None)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda case: guarded(measure, case, options, folder), cases))
+        results = list(pool.map(lambda case: guarded(measure, case, options, folder, cells), cases))
 
     print("Codes of the committed trim table, from the trim deck's reading at 1.2 V and 27 C:")
     print()
@@ -303,15 +303,15 @@ def samples(folder):
 
 def main(argv):
     try:
-        if argv[1:] == ["run"]:
-            return run()
+        if argv[1:2] == ["run"]:
+            return run(argv[2:])
         if len(argv) == 3 and argv[1] == "samples":
             samples(argv[2])
             return 0
     except (ValueError, OSError, KeyError) as error:
         print(f"perwa.crossings: {error}", file=sys.stderr)
         return 1
-    print("usage: python3 -m perwa.crossings run | samples FOLDER", file=sys.stderr)
+    print("usage: python3 -m perwa.crossings run [NETLIST ...] | samples FOLDER", file=sys.stderr)
     return 2
 
 

@@ -184,13 +184,16 @@ def noise_figure_db(inoise, source_resistance=Z0):
     return 10 * np.log10(factor)
 
 
+def code_run(directory, code):
+    """Frequency and S-matrix of one code of an sp run."""
+    port1 = read_table(sp_file(directory, code, 1), SP_VECTORS, complex_values=True)
+    port2 = read_table(sp_file(directory, code, 2), SP_VECTORS, complex_values=True)
+    check_points(port1, (*BAND, S21_FREQUENCY, *STABILITY_BAND))
+    return port1.frequency, s_parameters(port1, port2)
+
+
 def sp_figures(directory):
-    results = {}
-    for code in CODES:
-        port1 = read_table(sp_file(directory, code, 1), SP_VECTORS, complex_values=True)
-        port2 = read_table(sp_file(directory, code, 2), SP_VECTORS, complex_values=True)
-        check_points(port1, (*BAND, S21_FREQUENCY, *STABILITY_BAND))
-        results[code] = (port1.frequency, s_parameters(port1, port2))
+    results = {code: code_run(directory, code) for code in CODES}
 
     # Gain and match at the middle code
     frequency, s = results[8]
@@ -216,11 +219,7 @@ def sp_figures(directory):
 
 def code_figures(directory, code):
     """Gain, match and stability at one code of an sp run."""
-    port1 = read_table(sp_file(directory, code, 1), SP_VECTORS, complex_values=True)
-    port2 = read_table(sp_file(directory, code, 2), SP_VECTORS, complex_values=True)
-    check_points(port1, (*BAND, *STABILITY_BAND))
-    frequency = port1.frequency
-    s = s_parameters(port1, port2)
+    frequency, s = code_run(directory, code)
     k, delta = stability(s)
     return {
         "s21_min_db": band_min(frequency, db(s[:, 1, 0]), *BAND),

@@ -26,7 +26,7 @@ def kit_models():
 def kit_header(process, passives, temperature, cells=None):
     """The kit's corner libraries and the cells, as signoff writes them for one corner.
 
-    cells is a netlist file that holds the leaf cells; the default is their schematics.
+    cells lists the netlist files that hold the leaf cells; the default is their schematics.
     """
     models = os.path.join(kit_models(), "models")
     diode = process if process in ("tt", "ss", "ff") else "tt"
@@ -39,10 +39,11 @@ def kit_header(process, passives, temperature, cells=None):
         f".lib {models}/cornerDIO.lib dio_{diode}",
         f".temp {temperature}",
     ]
-    if cells:
-        lines.append(f".include {cells}")
-    else:
-        lines += [f".include {ROOT}/circuits/{cell}.spice" for cell in CELLS]
+    cells = cells or [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS]
+    for path in cells:
+        if not os.path.isfile(path):
+            raise SimulationError(f"{path}: no such netlist")
+        lines.append(f".include {os.path.abspath(path)}")
     return "\n".join(lines)
 
 

@@ -23,9 +23,9 @@ xtest_pass_n pbias testb pdac vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gate line swi
 xtest_pass_p pbias test pdac vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same as the NMOS
 xtest_pullup pdac testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; turns every DAC leg off in test mode
 xsense vdd test vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ; 0.30 mA at tt, follows the amplifier NMOS
-xsense_pmos vss testb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; 0.50 mA at tt, follows the PMOS corner that moves the reference
+xsense_pmos vss testb vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 ; 0.36 mA at tt, follows the PMOS corner that moves the reference
 * The resistor leg makes the reading follow rppd too, since the gain error follows both.
-xsense_resistor vdd sense_tap vss rppd w=10u l=15.5u b=0 ; 2.8 mA at 1.2 V, about three and a half times the two transistor legs together
+xsense_resistor vdd sense_tap vss rppd w=10u l=13.5u b=0 ; 3.2 mA at 1.2 V, about five times the two transistor legs together
 xsense_switch sense_tap test vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; a few ohm, small beside the resistor
 
 * Trim bit 0
@@ -57,21 +57,22 @@ xbit3_pass_p pdac trimb3 gate3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same as the 
 xbit3_pullup gate3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the off leg at VSG = 0
 
 * Output ib1
-* I = Inom (32 + code)/40 spans 0.8 to 1.175 Inom. The first range of 0.67 to 1.29 Inom left
-* S21 at 9.6 dB for code 0 at ss, -40 C, and no table point used its ends.
-xib1_fixed ib1 pdac vdd vdd sg13_lv_pmos w=353.28u l=1u ng=64 ; 32 units, code-independent part of the DAC
-xib1_bit0 ib1 gate0 vdd vdd sg13_lv_pmos w=11.04u l=1u ng=2 ; 1 unit of 10.8 uA for 432 uA at code 8, 5.52u finger
-xib1_bit1 ib1 gate1 vdd vdd sg13_lv_pmos w=22.08u l=1u ng=4 ; 2 units
-xib1_bit2 ib1 gate2 vdd vdd sg13_lv_pmos w=44.16u l=1u ng=8 ; 4 units
-xib1_bit3 ib1 gate3 vdd vdd sg13_lv_pmos w=88.32u l=1u ng=16 ; 8 units
+* I = Inom (24 + code)/32 spans 0.75 to 1.22 Inom. The first range of 0.67 to 1.29 Inom was
+* twice what the table points used, and 0.8 to 1.175 Inom left the slowest extracted point at
+* code 15 with no margin for mismatch.
+xib1_fixed ib1 pdac vdd vdd sg13_lv_pmos w=331.2u l=1u ng=48 ; 24 units, code-independent part of the DAC
+xib1_bit0 ib1 gate0 vdd vdd sg13_lv_pmos w=13.8u l=1u ng=2 ; 1 unit of 13.5 uA for 432 uA at code 8, 6.9u finger
+xib1_bit1 ib1 gate1 vdd vdd sg13_lv_pmos w=27.6u l=1u ng=4 ; 2 units
+xib1_bit2 ib1 gate2 vdd vdd sg13_lv_pmos w=55.2u l=1u ng=8 ; 4 units
+xib1_bit3 ib1 gate3 vdd vdd sg13_lv_pmos w=110.4u l=1u ng=16 ; 8 units
 
-* Output ib2
-* The ib2 finger keeps the ratio 7.1/9.2 to the ib1 finger that was set in simulation, since the
-* plain ratio of the two currents gives 1 % too much current.
-xib2_fixed ib2 pdac vdd vdd sg13_lv_pmos w=272.64u l=1u ng=64 ; 32 units, code-independent part of the DAC
-xib2_bit0 ib2 gate0 vdd vdd sg13_lv_pmos w=8.52u l=1u ng=2 ; 1 unit of 8.4 uA for 336 uA at code 8, 4.26u finger
-xib2_bit1 ib2 gate1 vdd vdd sg13_lv_pmos w=17.04u l=1u ng=4 ; 2 units
-xib2_bit2 ib2 gate2 vdd vdd sg13_lv_pmos w=34.08u l=1u ng=8 ; 4 units
-xib2_bit3 ib2 gate3 vdd vdd sg13_lv_pmos w=68.16u l=1u ng=16 ; 8 units
+* Output ib2, the same DAC as ib1
+* ib2 was 336 uA at code 8. The extracted core left 0.24 dB of S21 margin at ss, -40 C, and
+* 30 % more stage-2 current gave 0.9 dB, the most S21 for the power of four variants.
+xib2_fixed ib2 pdac vdd vdd sg13_lv_pmos w=331.2u l=1u ng=48 ; 24 units, code-independent part of the DAC
+xib2_bit0 ib2 gate0 vdd vdd sg13_lv_pmos w=13.8u l=1u ng=2 ; 1 unit of 13.5 uA for 432 uA at code 8, 6.9u finger
+xib2_bit1 ib2 gate1 vdd vdd sg13_lv_pmos w=27.6u l=1u ng=4 ; 2 units
+xib2_bit2 ib2 gate2 vdd vdd sg13_lv_pmos w=55.2u l=1u ng=8 ; 4 units
+xib2_bit3 ib2 gate3 vdd vdd sg13_lv_pmos w=110.4u l=1u ng=16 ; 8 units
 
 .ends bias

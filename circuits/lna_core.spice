@@ -25,14 +25,15 @@ XRL1 vdd d1 vss rppd w=2u l=2.691u b=0
 XCc d1 g2 cap_cmim w=26u l=26u
 
 * stage 2
-* 24 fingers of 4 um: 4.3 mA and gm of 34 mS at tt, drives 50 ohm and 100 fF
+* 24 fingers of 4 um: 5.5 mA at tt, drives 50 ohm and 100 fF
 XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
 * two fingers of M2, as for Mb1
 XMb2 ib2 ib2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * same 23 kohm gate feed as stage 1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
 * 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
-XRL2 d2 pk vss rppd w=4u l=0.7u b=0
+* 14 um wide for 10.4 mA at ff, 85 C, 1.32 V, code 15 within 1.2 mA/um and 0.3 mA a contact
+XRL2 d2 pk vss rppd w=14u l=3.12u b=0
 
 * output DC block, 3 pF: 15 ohm at 3.5 GHz
 XCo d2 rfout cap_cmim w=45u l=45u

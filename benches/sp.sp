@@ -1,6 +1,7 @@
 Perwa S-parameters, codes 0, 8 and 15
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
 .include circuits/coils.spice
+.include circuits/bias.spice
 .include circuits/lna.spice
 
 Vdd vdd 0 {vdd}

@@ -32,7 +32,7 @@ XMb2 ib2 ib2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * same 23 kohm gate feed as stage 1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
 * 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
-* 14 um wide for 10.4 mA at ff, 85 C, 1.32 V, code 15 within 1.2 mA/um and 0.3 mA a contact
+* 14 um wide for the 9.6 mA of M2 at ff, 85 C, 1.32 V, code 15, within 1.2 mA/um and 0.3 mA a contact
 XRL2 d2 pk vss rppd w=14u l=3.12u b=0
 
 * output DC block, 3 pF: 15 ohm at 3.5 GHz

@@ -56,7 +56,37 @@ about 20 % more current cleared it.
 Mismatch after trim
 -------------------
 
-The test-mode reading does not see mismatch, so the trim cannot correct it. In the trim bench's
-ten mismatch samples at tt the error after trim reaches 0.51 dB in CI's signoff run. This meets the 1.0 dB limit.
-The mirror diodes Mb1 and Mb2 are one finger at the amplifier length, and larger diodes are the
-first change to try in the corner work.
+The test-mode reading does not see mismatch, so the trim cannot correct it. In the first circuit
+the trim bench's ten mismatch samples at tt gave 0.51 dB after trim in CI's signoff run, within
+the 1.0 dB limit, and the mirror diodes were the first change to try (next note).
+
+Mirror diodes of one finger
+---------------------------
+
+Mb1 and Mb2 were one finger each against 24-finger stages, so one small device's mismatch set
+each stage current. Over the trim bench's ten mismatch samples at tt (``signoff sim
+signoff/perwa.toml trim --samples 10``, schematic with estimated wire loads) the worst S21 error
+at 6.5 GHz was 0.51 dB. With two fingers of the stage finger and twice the DAC current the same
+seeds gave 0.28 dB, and four fingers gave 0.26 dB, so two fingers were kept. The two variants were
+run on copies of the schematic. The extra mirror current costs about 0.5 mW at tt.
+
+Code 0 too weak at ss and -40 C
+-------------------------------
+
+The crossing run (``make crossings``, schematic) gave 9.56 dB of S21 at code 0 at ss_cold, against
+12.16 dB at code 8. The DAC then spanned 0.67 to 1.29 of the nominal current, while the fifteen
+table points used only codes 5 to 11. The DAC law is now I = Inom (32 + code)/40, from 0.8 to
+1.175 of nominal, with the same current at code 8. The same run on the narrower DAC gave
+10.90 dB at code 0 at ss_cold, and the table points use codes 2 to 14.
+
+Identification rule at the finer step
+-------------------------------------
+
+The finer DAC step makes one LSB of the trim reading smaller, and the rule that two points within
+one LSB must not differ by more than one best code then tripped for ss/bcs against ff/typ.
+A least-squares fit of the three sense-leg weights to the fractional best codes left it tripped,
+because the rule is judged on whole codes and the fit leaves about 0.4 codes of residual. A grid
+of 27 sizes of the three legs, each simulated at the fifteen points, cleared it with the NMOS leg
+at 0.75 um, the PMOS leg at 2.4 um and the resistor 15.5 um long. The closest pair then lies
+3 % of an LSB beyond the rule, so the margin is thin, and the table build prints the count of
+clashes every time it runs.

@@ -46,7 +46,7 @@ def main():
     axes[0].set_xlim(0, 14)
     axes[1].set_xlim(0, 14)
     axes[0].legend(fontsize=7)
-    figure.suptitle("Perwa schematic, mid-scale code, from signoff sim of the sp and noise benches", fontsize=9)
+    figure.suptitle("Perwa, extracted core, mid-scale code, from signoff sim of the sp and noise benches", fontsize=9)
     figure.tight_layout()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     figure.savefig(OUT, dpi=80)

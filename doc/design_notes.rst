@@ -73,20 +73,60 @@ run on copies of the schematic. The extra mirror current costs about 0.5 mW at t
 Code 0 too weak at ss and -40 C
 -------------------------------
 
-The crossing run (``make crossings``, schematic) gave 9.56 dB of S21 at code 0 at ss_cold, against
-12.16 dB at code 8. The DAC then spanned 0.67 to 1.29 of the nominal current, while the fifteen
-table points used only codes 5 to 11. The DAC law is now I = Inom (32 + code)/40, from 0.8 to
-1.175 of nominal, with the same current at code 8. The same run on the narrower DAC gave
-10.90 dB at code 0 at ss_cold, and the table points use codes 2 to 14.
+The first crossing run (``make crossings``, schematic) gave 9.56 dB of S21 at code 0 at ss_cold,
+against 12.16 dB at code 8. The DAC then spanned 0.67 to 1.29 of the nominal current, while the
+fifteen table points used only codes 5 to 11. A range of 0.8 to 1.175 raised code 0 there to
+10.90 dB on the schematic. On the extracted core, however, the spread of the table points grew
+by about 15 %, the slowest point needed code 15 with nothing to spare for mismatch, and code 0
+at ss_cold read 9.72 dB again. The DAC law is now I = Inom (24 + code)/32, from 0.75 to 1.22 of
+nominal with the same current at code 8, which leaves one to two codes at each end of the table.
+Code 0 at ss_cold stays below 10 dB and is listed as open. No slow part is trimmed to it, since
+the table gives the slow table points codes 6 to 13.
 
-Identification rule at the finer step
--------------------------------------
+Identification rule at a finer step
+-----------------------------------
 
-The finer DAC step makes one LSB of the trim reading smaller, and the rule that two points within
-one LSB must not differ by more than one best code then tripped for ss/bcs against ff/typ.
-A least-squares fit of the three sense-leg weights to the fractional best codes left it tripped,
-because the rule is judged on whole codes and the fit leaves about 0.4 codes of residual. A grid
-of 27 sizes of the three legs, each simulated at the fifteen points, cleared it with the NMOS leg
-at 0.75 um, the PMOS leg at 2.4 um and the resistor 15.5 um long. The closest pair then lies
-3 % of an LSB beyond the rule, so the margin is thin, and the table build prints the count of
-clashes every time it runs.
+A finer DAC step makes one LSB of the trim reading smaller, and the rule that two points within
+one LSB must not differ by more than one best code then tripped, first for ss/bcs against
+ff/typ. A least-squares fit of the three sense-leg weights to the fractional best codes left it
+tripped, because the rule is judged on whole codes and the fit leaves about 0.4 codes of
+residual. The legs were then chosen from grids of 27 and 36 sizes, each simulated at the
+fifteen points on the extracted core. The NMOS leg is 0.75 um wide, the PMOS leg 1.7 um, and the
+resistor 13.5 um long, and the closest pair lies 1.4 LSB apart. The table build prints the count
+of clashes every time it runs.
+
+S21 lost to extraction
+----------------------
+
+The first drawn core gave 10.24 dB of S21 at ss_cold against 12.29 dB on the schematic. The
+extraction models each transistor finger by finger, which alone cost 1.1 dB, and the wiring cost
+0.9 dB. Contacts over the middle of each finger, offset drain and source strips and short drain
+plates won back 0.85 dB from an earlier draft. Of the circuit changes tried on the extraction at
+ss_cold, a larger peaking coil (up to 5.5 nH) gave at most 0.04 dB and a smaller feed coil gave
+up S11. Bias current helped most when spent in stage 2: 15 % more in stage 1 gave 0.32 dB,
+15 % more in stage 2 gave 0.49 dB and 30 % more gave 0.91 dB. Stage 2 now runs on the same DAC
+as stage 1.
+
+Current density in RL2
+----------------------
+
+RL2 was 4 um wide and carries all of M2's DC through LP. The SG13G2 process specification
+(Sec. 2.15) allows 1.2 mA/um in rppd and 0.3 mA a contact, while M2 draws up to 9.6 mA at ff, 85 C, 1.32 V
+and code 15. RL2 is now 14 um wide and 3.12 um long, with the same 63 ohm. In the layout the
+wider resistor first shorted g2 to d2, which LVS found, and it was moved over the drain plate.
+
+Feedback-resistor fault hidden by the layout key
+------------------------------------------------
+
+Once the macro's configuration simulated the extracted core, the planted fault that makes RF
+ten times as long in the schematic alone no longer reached any run, and it went uncaught. A real
+slip of this kind would be in both views, so the patch now changes the schematic and the layout
+script, and RF was redrawn upright above stage 1 so that ten times its length fits.
+
+Core's configuration without a bias layout
+------------------------------------------
+
+Listing the bias block as a cell with no layout in the core's own configuration failed the row
+core_s21_band, whose figure signoff would not take while a listed cell had no layout. The sp
+deck now includes the bias netlist itself. The macro's configuration lists bias, so signoff
+supplies it there, and the core's configuration does not, so the deck's own copy is used.

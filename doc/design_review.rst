@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had only the specification and the plan,
 and later a second time from the plan alone. Each finding below names its failing case, its
 severity, the fix that the design took and the test or run that covers it. Runs named
-``make review-*`` write their results to ``doc/runs/``. All figures here come from the
-schematic with estimated wire loads.
+``make review-*`` and ``make crossings`` write their results to ``doc/runs/``. A figure from
+CI's signoff run comes from the extracted core with the bias block as a schematic. The
+``make review-stages`` and ``make review-headroom`` runs use the schematic.
 
 First review
 ------------
@@ -27,22 +28,23 @@ First review
      - M1's DC is fed through the coil L3, so its load resistor takes no headroom, and stage 2's
        load is 63 ohm in series with LP. The corner ff_hot keeps the low-headroom case as a row.
      - Every row at ff_hot and ss_hot. ``make review-headroom`` gives VDS - VDSAT of M1 and M2 at
-       ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.27 V
-       against the rule of 0.15 V.
+       ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.17 V, for
+       M2, against the rule of 0.15 V.
    * - 2
      - The gain split did not reach 10 dB at ss_hot with 4 mA a stage and a 92 ohm load.
      - high
-     - Stage 1 carries 5.4 mA and stage 2 4.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
+     - Stage 1 carries 5.5 mA and stage 2 5.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
        L3 and shunt peaking on stage 2.
-     - s21_band at every corner. ``make review-stages`` gives 14.8 dB and 12.2 dB for stage 1 and
-       -0.4 dB and 0.7 dB for stage 2 at 3.5 and 9.5 GHz at ss_hot, with S21 of 15.8 and 13.1 dB.
+     - s21_band at every corner (11.06 dB at ss_cold in CI's signoff run). ``make review-stages``
+       gives 15.0 dB and 12.1 dB for stage 1 and 0.5 dB and 1.8 dB for stage 2 at 3.5 and
+       9.5 GHz at ss_hot, with S21 of 16.9 and 14.3 dB.
    * - 3
      - The noise budget did not close at ss_hot.
      - high
      - The larger stage-1 current of finding 2.
-     - nf_band at every corner (3.7 dB at ss_hot in CI's signoff run). ``make review-stages`` gives the NF at the
-       stage-1 output and at rfout; stage 2 adds 7 % of the added noise at 3.5 GHz and 21 % at
-       9.5 GHz.
+     - nf_band at every corner (3.65 dB at ss_hot in CI's signoff run). ``make review-stages``
+       gives the NF at the stage-1 output and at rfout. Stage 2 adds 6 % of the added noise at
+       3.5 GHz and 17 % at 9.5 GHz.
    * - 4
      - The trim reading follows rppd while the gain error follows the transistors, and the
        table was judged on its own three points.
@@ -52,8 +54,8 @@ First review
        could not see rppd, so the test-mode reading gained legs that follow the PMOS and rppd
        (see the second review, case 1).
      - trim and trim_mismatch. ``make review-trim`` gives reading, best code and the error before
-       and after trim at the fifteen points: no pair trips the rule, the worst fit residual is
-       0.59 codes and the worst error after trim 0.14 dB.
+       and after trim at the fifteen points of the extracted core. No pair trips the rule, the
+       worst fit residual is 1.01 codes and the worst error after trim 0.17 dB.
    * - 5
      - A bias leg stacked a PMOS VSG, an NMOS VGS and a switch, 1.30 V against 1.08 V.
      - high
@@ -61,7 +63,8 @@ First review
        VGS and one PMOS VDSAT. Each beta-multiplier branch is one PMOS VSG, one NMOS VDSAT and
        I R.
      - startup at ss_cold. ``make review-headroom`` gives VDS - VDSAT of both reference branches
-       and both fixed DAC legs at codes 0 and 15, cold and hot, at 1.08 V. The least is 0.10 V.
+       and both fixed DAC legs at codes 0 and 15, cold and hot, at 1.08 V. The least is 0.06 V,
+       in the ib2 leg, which stays in saturation.
    * - 6
      - The start-up row could not see a half start or a start-up leg that never releases.
      - medium
@@ -84,8 +87,8 @@ First review
      - The worst power case and the corner with the most current were wrong.
      - low
      - The power row is judged at the mid-scale code at tt.
-     - power (12.4 mW at tt in CI's signoff run). The datasheet table of power at code 15 and at the hot, fast,
-       high-supply case comes with the datasheet and is not written yet.
+     - power (14.3 mW at tt in CI's signoff run). The datasheet table of power at code 15 and at
+       the hot, fast, high-supply case comes with the datasheet and is not written yet.
 
 Second review
 -------------
@@ -110,7 +113,7 @@ The second review worked two cases through the plan by reading alone. Both held 
        is the sense legs' alone: an NMOS of the amplifier length, a PMOS (its corner moves the
        reference current) and an rppd resistor. Their weights were fitted to the fifteen points.
      - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
-       trim (0.14 dB in CI's signoff run). ``make review-trim`` records the points.
+       trim (0.17 dB in CI's signoff run). ``make review-trim`` records the points.
    * - 2
      - K and |delta| can pass while the amplifier has a growing internal mode, which the AC runs
        and the slow start-up transient do not show.
@@ -118,4 +121,70 @@ The second review worked two cases through the plan by reading alone. Both held 
      - No change to the circuit was needed.
      - Project row ringing: at every corner and codes 0, 8 and 15 a 40 ps pulse is applied at
        rfin with 50 ohm terminations, and the output peak 7 to 8 ns later must be below 1 % of
-       the first peak. The largest share in CI's signoff run is 7e-6, at ff_hot.
+       the first peak. The largest share in CI's signoff run is 1.1e-5, at ss_cold.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists and rerunning its benches on a clean
+clone. Its findings are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The S21 margin was thin before extraction, 11.51 dB at ss_cold on the schematic with
+       15 fF estimated wire loads. The drawn core adds its wiring and the plates of four large
+       MIM blocks.
+     - high
+     - The core is drawn and every row of the macro is judged on its extraction. The first
+       drawn core gave 10.24 dB at ss_cold. Runs of the sp bench there on the schematic, on the
+       extraction without its wiring capacitors and on the whole extraction put 1.1 dB of the
+       2.0 dB lost on the extraction's finger-by-finger devices and 0.9 dB on the wiring.
+       Stage 2 now takes the same bias current as stage 1, 30 % more than before, which gave
+       0.9 dB for about 1.2 mW at tt.
+     - s21_band and core_s21_band on the extracted core at every corner (11.06 dB at ss_cold in
+       CI's signoff runs). ``make crossings`` runs the sp bench on the extracted core at the
+       crossings.
+   * - 11
+     - A 16 nH stage-1 feed drawn as a spiral resonates near 5 GHz, and 63 fF across it lowered
+       S21 at fs, -40 C, 1.08 V, wcs from 11.58 to 10.52 dB.
+     - medium
+     - Each coil has a geometry that the kit's inductor generator draws: octagonal spirals on
+       TopMetal2 with 2.1 um spacing. The feed is 7 turns of 2 um, 150 um inside, 15.9 nH by
+       the modified Wheeler expression (Mohan et al., Simple Accurate Expressions for Planar
+       Spiral Inductances, Sec. II-A). Its oxide capacitance (Yue and Wong, Physical Modeling
+       of Spiral Inductors on Silicon, Sec. II) is 26.5 fF, half at each end, which puts its
+       self-resonance near 10.7 GHz. The line's DC resistance of about 22 ohm is a third of the
+       series loss that a Q of 10 allows at 6.5 GHz, so a wider and larger spiral, as in the
+       failing case, is not needed. The feed was kept.
+     - Project row s21_band_coil_capacitance: the sp bench at every corner with every coil's
+       estimated capacitance, lowest S21 at least 10 dB (10.88 dB at ss_cold in CI's signoff
+       run).
+   * - 12
+     - Mb1 and Mb2 were single fingers mirroring 24-finger stages, so one small device's
+       mismatch set each stage current.
+     - medium
+     - Two fingers of the stage finger each, with twice the DAC current. Over the trim bench's
+       ten mismatch samples at tt the worst error after trim fell from 0.51 to 0.28 dB with the
+       same seeds on the schematic. Four fingers gave 0.26 dB, so two were kept. Each diode is
+       drawn in its stage's row, with dummy fingers at both ends and between it and the stage.
+     - trim_mismatch (0.25 dB on the extracted core in CI's signoff run) and ``make
+       trim-mismatch-crossings`` (0.27 dB over ten samples each at sf and fs).
+   * - 13
+     - With PDK_ROOT unset the trim and review scripts fell back to a fixed kit path.
+     - low
+     - The kit headers fail with a clear message when PDK_ROOT is unset or holds no kit.
+     - ``tests/test_spice.py``.
+   * - 14
+     - The opening comment of the core's netlist explained its ports by reference to the plan.
+     - low
+     - The comment now describes the coil terminals themselves.
+     - ``tests/test_circuits.py`` looks for references to planning documents in the circuits'
+       comments.

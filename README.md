@@ -35,36 +35,53 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
 
 ## Results
 
-All figures come from the schematic with the kit's estimated wire loads (cparasitic) on the
-core's RF nodes and lumped coils of Q = 10 at 6.5 GHz. They were printed by `signoff run
-signoff/perwa.toml` in `bash .ci/run` on a clean clone, at the mid-scale code unless a row says
-otherwise. The core is not drawn yet, so no figure comes from an extracted layout.
+The core (lna_core) is drawn and every figure of the whole macro below comes from its extracted
+netlist, with the bias block as a schematic and lumped coils of Q = 10 at 6.5 GHz. The figures
+were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at the
+mid-scale code unless a row says otherwise. signoff marks each of these figures "on the
+schematic", since the bias block has no layout; its note "lna_core, extracted by Magic" in each
+run's netlist shows the core that was simulated.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 14.33 | 13.10 | 11.51 | 15.08 | 14.79 |
-| S21 at 6.5 GHz (dB) | | 16.39 | 15.17 | 13.52 | 17.06 | 16.77 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | at most 5.5 | 3.12 | 3.69 | 2.97 | 2.56 | 3.48 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.25 | -10.70 | -10.59 | -10.38 | -9.76 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.12 | 2.31 | 2.15 | 1.97 | 2.29 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.967 | 0.957 | 0.955 | 0.975 | 0.976 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.68 | 12.36 | 11.06 | 14.49 | 14.02 |
+| The same with each coil's estimated self-capacitance (dB) | at least 10 | 13.52 | 12.19 | 10.88 | 14.34 | 13.87 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | at most 5.5 | 3.08 | 3.65 | 2.93 | 2.53 | 3.45 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.91 | -11.31 | -11.19 | -10.51 | -9.97 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.16 | 2.33 | 2.16 | 2.03 | 2.35 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
 
 | Figure | Limit | Result |
 |---|---|---|
-| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | at most 16 mW | 12.4 mW |
-| Supply current after a 1 ms ramp, every corner at -40 and 85 C | at least 2 mA | 6.1 mA or more |
+| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | at most 16 mW | 14.3 mW |
+| Supply current after a 1 ms ramp, every corner at -40 and 85 C | at least 2 mA | 7.1 mA or more |
 | S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | at most 1.0 dB | 0.10 dB or less |
-| The same over ten mismatch samples at tt | at most 1.0 dB | 0.51 dB |
-| The committed table at all fifteen table points (project row) | at most 1.0 dB | 0.14 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | | 0.83 and 0.91 dB |
+| The same over ten mismatch samples at tt | at most 1.0 dB | 0.25 dB |
+| The committed table at all fifteen table points (project row) | at most 1.0 dB | 0.17 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | | 0.88 and 0.93 dB |
 
-The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot (-9.76 dB). The
-model rows are not built yet and stand in `signoff/pending` with every other open item.
+The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot (-9.97 dB). The
+core's own configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS and extraction
+and gives the same lowest S21 at every corner (core_s21_band, 11.06 dB at ss_cold). The model
+rows are not built yet and stand in `signoff/pending` with every other open item.
 
 ![S21, S11 and NF at the five corners](doc/plots/s21_s11_nf.png)
 
 The plot is made by `make plots` (needs matplotlib) from `signoff sim` runs of the sp and noise
-benches on the schematic.
+benches on the extracted core.
+
+## Layout
+
+The core is 195.4 by 52.2 um. `layout/lna_core.tcl` places the kit's generated devices in Magic
+and wires them, and `make layout` writes `build/layout/lna_core.gds`. Each stage is one row of
+29 fingers: a dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a
+dummy. The four MIM capacitors take most of the area, and the coils are supplied by the
+integrator. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the GDS as a
+second look beside the kit's deck (`make rules`).
+
+![Core layout, whole and both stage rows](doc/plots/lna_core_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot.py).
 
 ## Trim
 
@@ -72,21 +89,39 @@ The tester sets code 1000, raises `test` and reads the supply current at 1.2 V a
 mode both stage currents are off and three sense legs conduct. Their currents follow the NMOS
 corner, the PMOS corner (which moves the reference current) and rppd, weighted as the gain error
 follows them. `trim/table.csv` maps the reading to a code. It is generated by `python3 -m
-perwa.trim table` from fifteen schematic runs (tt, ss, ff, sf and fs, each with typical, bcs and
-wcs passives) as a least-squares line of best code against reading, and CI rebuilds it and
-compares. A reading beyond the table takes its nearest end and says so.
+perwa.trim table` from fifteen runs of the extracted core (tt, ss, ff, sf and fs, each with
+typical, bcs and wcs passives) as a least-squares line of best code against reading, and CI
+rebuilds it and compares. A reading beyond the table takes its nearest end and says so. The DAC
+sets each stage current to Inom (24 + code)/32, so one code step is about 3 % of the current.
+
+## Corners beyond CI
+
+`make crossings` runs the sp and startup benches on the extracted core once at the crossings of
+the specification's ranges (41 cases: ss cold and ff hot at 1.08 V with both passive corners,
+sf and fs at both temperature ends, both supplies and both passive corners, ss cold at 1.32 V,
+and every CI corner at codes 0, 15 and its own table code). Its record is
+`doc/runs/crossings.txt`. One case misses: code 0 at ss_cold gives 9.26 dB of S21. No slow part
+is trimmed to code 0, since the table gives the slow table points codes 6 to 13, and the case
+stands in `signoff/pending`. `make trim-mismatch-crossings` runs the trim bench with ten
+mismatch samples each at sf and fs, and its worst error after trim is 0.27 dB
+(`doc/runs/trim_mismatch_crossings.txt`).
 
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`,
-Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the
-project's machines.
+Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, GNU make, and
+`signoff`, the sign-off command installed on the project's machines.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the trim table, runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the layout, the extracted core and the trim table, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | writes the core's GDS to `build/layout/` |
+| `make extract` | writes the extracted core to `build/extracted/` with `signoff extract` |
+| `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
 | `make sim` | the sp and noise benches at tt, with their figures |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
+| `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
+| `make plots`, `make layout-plot` | the pictures in `doc/plots/` |
 | `bash .ci/run` | what CI runs: installs the Python packages, then `make test` |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While items stand in

@@ -105,6 +105,19 @@ proc device {name generator parameters x y {orient 0}} {
     getcell lna_core_$name $orient child 0 0
 }
 
+# Upright rppd above a row at x, its lower end dropped onto the drain plate through Metal3 of
+# half-width reach with Via2 cuts of half-width cut. Returns the top of its upper pad.
+proc load_resistor {name size x row_top plate_top reach cut} {
+    global resistor_gap implant_end pad_near pad_far
+    set rl [dict get $size l]
+    set y [expr {$row_top + $resistor_gap + $implant_end + $rl / 2}]
+    device $name rppd [dict merge $size {guard 0 bar 0 doports 0}] $x $y
+    set pad [expr {$y - $rl / 2 - ($pad_near + $pad_far) / 2}]
+    rect via2 {$x - $cut} {$pad - 0.1} {$x + $cut} {$pad + 0.1}
+    rect m3 {$x - $reach} $plate_top {$x + $reach} {$pad + 0.15}
+    expr {$y + $rl / 2 + $pad_near}
+}
+
 # One stage: amplifier and mirror diode in one row, with dummies at both ends and between them
 # Fingers left to right: dummy, amplifier, dummy, mirror, dummy, each finger count even. Gate
 # contacts sit above the row. The drain plate covers the upper half, the ground plate the lower.
@@ -266,14 +279,8 @@ pin g1 m6 {$xr - 0.82} {$yt + 1.2} {$xr + 0.82} {$yt + 2.9}
 # resistor grows into the free column above. Above the plate the strap turns down onto it.
 lassign [dict get $s1 drain] dx1 dy1 dx2 dy2
 set rw [dict get $rf_size w]
-set rl [dict get $rf_size l]
 set xf [expr {$x + 3.0}]
-set yf [expr {$yt + $resistor_gap + $implant_end + $rl / 2}]
-device rf rppd [dict merge $rf_size {guard 0 bar 0 doports 0}] $xf $yf
-set pad [expr {$yf - $rl / 2 - ($pad_near + $pad_far) / 2}]
-rect via2 {$xf - 0.35} {$pad - 0.1} {$xf + 0.35} {$pad + 0.1}
-rect m3 {$xf - 0.4} $dy2 {$xf + 0.4} {$pad + 0.15}
-set top [expr {$yf + $rl / 2 + $pad_near}]
+set top [load_resistor rf $rf_size $xf $yt $dy2 0.4 0.35]
 set plate [expr {$xcf + $cf_side / 2 - 0.2}]
 stack 2 6 {$xf - $rw / 2 + 0.07} $top {$xf + $rw / 2 - 0.07} {$top + 1.7}
 rect m6 {$plate - 2} $top {$xf} {$top + 1.7}
@@ -281,15 +288,10 @@ rect m6 {$plate - 2} {min($top, $ycf + $cf_side / 2 - 2.2)} $plate {$top + 1.7}
 
 # Stage-1 load from vdd to the drain
 set rw [dict get $rl1_size w]
-set rl [dict get $rl1_size l]
 set xl [expr {$x + 9.0}]
-set yl [expr {$yt + $resistor_gap + $implant_end + $rl / 2}]
-device rl1 rppd [dict merge $rl1_size {guard 0 bar 0 doports 0}] $xl $yl
-set pad [expr {$yl - $rl / 2 - ($pad_near + $pad_far) / 2}]
-rect via2 {$xl - $rw / 2 + 0.13} {$pad - 0.1} {$xl + $rw / 2 - 0.13} {$pad + 0.1}
-rect m3 {$xl - $rw / 2} $dy2 {$xl + $rw / 2} {$pad + 0.15}
-stack 2 6 {$xl - $rw / 2 - 0.1} {$yl + $rl / 2 + $pad_near} {$xl + $rw / 2 + 0.1} {$yl + $rl / 2 + 2.2}
-pin vdd m6 {$xl - $rw / 2 - 0.1} {$yl + $rl / 2 + $pad_near} {$xl + $rw / 2 + 0.1} {$yl + $rl / 2 + 2.2}
+set top [load_resistor rl1 $rl1_size $xl $yt $dy2 [expr {$rw / 2}] [expr {$rw / 2 - 0.13}]]
+stack 2 6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 2.2 - $pad_near}
+pin vdd m6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 2.2 - $pad_near}
 
 # Interstage DC block: top plate on d1, bottom plate on g2
 set sidec [expr {$cc_side + 1.2}]
@@ -313,14 +315,8 @@ rect m5 {$xcc + $sidec / 2 - 0.5} {$yt + 0.14} $xr {$yt + 1.34}
 # drops onto the drain plate. The pk stack holds 16 TopVia1 cuts.
 lassign [dict get $s2 drain] dx1 dy1 dx2 dy2
 set rw [dict get $rl2_size w]
-set rl [dict get $rl2_size l]
 set xl [expr {$dx1 + $rw / 2}]
-set yl [expr {$yt + $resistor_gap + $implant_end + $rl / 2}]
-device rl2 rppd [dict merge $rl2_size {guard 0 bar 0 doports 0}] $xl $yl
-set pad [expr {$yl - $rl / 2 - ($pad_near + $pad_far) / 2}]
-rect via2 {$xl - $rw / 2 + 0.13} {$pad - 0.1} {$xl + $rw / 2 - 0.13} {$pad + 0.1}
-rect m3 {$xl - $rw / 2} $dy2 {$xl + $rw / 2} {$pad + 0.15}
-set top [expr {$yl + $rl / 2 + $pad_near}]
+set top [load_resistor rl2 $rl2_size $xl $yt $dy2 [expr {$rw / 2}] [expr {$rw / 2 - 0.13}]]
 stack 2 6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 1.7}
 pin pk m6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 1.7}
 

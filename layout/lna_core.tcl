@@ -105,6 +105,24 @@ proc device {name generator parameters x y {orient 0}} {
     getcell lna_core_$name $orient child 0 0
 }
 
+# MIM with its outline's lower left corner at x on row_bottom; returns its centre and outline side
+proc mim {name side x} {
+    global row_bottom
+    set outline [expr {$side + 1.2}]
+    set xc [expr {$x + $outline / 2}]
+    set yc [expr {$row_bottom + $outline / 2}]
+    device $name cap_cmim [list w $side l $side doports 0] $xc $yc
+    list $xc $yc $outline
+}
+
+# Bottom-plate pin on a Metal5 tab, 1.8 um clear of the top plate for TopMetal1's wide spacing
+proc bottom_pin {name xc outline} {
+    global row_bottom
+    rect m5 {$xc - 2} {$row_bottom + $outline - 1} {$xc + 2} {$row_bottom + $outline + 3.6}
+    stack 5 6 {$xc - 2} {$row_bottom + $outline + 1} {$xc + 2} {$row_bottom + $outline + 3.6}
+    pin $name m6 {$xc - 2} {$row_bottom + $outline + 1} {$xc + 2} {$row_bottom + $outline + 3.6}
+}
+
 # Upright rppd above a row at x, its lower end dropped onto the drain plate through Metal3 of
 # half-width reach with Via2 cuts of half-width cut. Returns the top of its upper pad.
 proc load_resistor {name size x row_top plate_top reach cut} {
@@ -242,27 +260,15 @@ proc stage {n x0 finger main mirror} {
 }
 
 # Input DC block: top plate on rfin, bottom plate on xp
-set side1 [expr {$c1_side + 1.2}]
 set x 1.0
-set xc1 [expr {$x + $side1 / 2}]
-set yc1 [expr {$row_bottom + $side1 / 2}]
-device c1 cap_cmim [list w $c1_side l $c1_side doports 0] $xc1 $yc1
+lassign [mim c1 $c1_side $x] xc1 yc1 side1
 pin rfin m6 0 {$yc1 - 1} {$x + 1.6} {$yc1 + 1}
-
-# Bottom-plate pads on a Metal5 tab, 1.8 um clear of the top plate for TopMetal1's wide spacing
-rect m5 {$xc1 - 2} {$row_bottom + $side1 - 1} {$xc1 + 2} {$row_bottom + $side1 + 3.6}
-stack 5 6 {$xc1 - 2} {$row_bottom + $side1 + 1} {$xc1 + 2} {$row_bottom + $side1 + 3.6}
-pin xp m6 {$xc1 - 2} {$row_bottom + $side1 + 1} {$xc1 + 2} {$row_bottom + $side1 + 3.6}
+bottom_pin xp $xc1 $side1
 
 # Feedback capacitor: top plate on the feedback node, bottom plate on xt
-set sidef [expr {$cf_side + 1.2}]
 set x [expr {$x + $side1 + 2}]
-set xcf [expr {$x + $sidef / 2}]
-set ycf [expr {$row_bottom + $sidef / 2}]
-device cf cap_cmim [list w $cf_side l $cf_side doports 0] $xcf $ycf
-rect m5 {$xcf - 2} {$row_bottom + $sidef - 1} {$xcf + 2} {$row_bottom + $sidef + 3.6}
-stack 5 6 {$xcf - 2} {$row_bottom + $sidef + 1} {$xcf + 2} {$row_bottom + $sidef + 3.6}
-pin xt m6 {$xcf - 2} {$row_bottom + $sidef + 1} {$xcf + 2} {$row_bottom + $sidef + 3.6}
+lassign [mim cf $cf_side $x] xcf ycf sidef
+bottom_pin xt $xcf $sidef
 
 # Stage 1, with room for its gate feed between the capacitor and the row
 set x [expr {$x + $sidef + 5.55}]
@@ -294,11 +300,8 @@ stack 2 6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 2.2 - $pad_ne
 pin vdd m6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 2.2 - $pad_near}
 
 # Interstage DC block: top plate on d1, bottom plate on g2
-set sidec [expr {$cc_side + 1.2}]
 set x [expr {[dict get $s1 right] + 1.5}]
-set xcc [expr {$x + $sidec / 2}]
-set ycc [expr {$row_bottom + $sidec / 2}]
-device cc cap_cmim [list w $cc_side l $cc_side doports 0] $xcc $ycc
+lassign [mim cc $cc_side $x] xcc ycc sidec
 rect m6 $dx2 $dy1 {$x + 1} $dy2
 pin d1 m6 {[dict get $s1 right]} $dy1 {$x - 0.1} $dy2
 
@@ -321,11 +324,8 @@ stack 2 6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 1.7}
 pin pk m6 {$xl - $rw / 2 - 0.1} $top {$xl + $rw / 2 + 0.1} {$top + 1.7}
 
 # Output DC block: top plate on d2, bottom plate on rfout
-set sideo [expr {$co_side + 1.2}]
 set x [expr {[dict get $s2 right] + 1.5}]
-set xco [expr {$x + $sideo / 2}]
-set yco [expr {$row_bottom + $sideo / 2}]
-device co cap_cmim [list w $co_side l $co_side doports 0] $xco $yco
+lassign [mim co $co_side $x] xco yco sideo
 rect m6 $dx2 $dy1 {$x + 1} $dy2
 set x [expr {$x + $sideo}]
 rect m5 {$x - 1} {$yco - 2} {$x + 3.1} {$yco + 2}

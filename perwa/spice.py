@@ -56,14 +56,21 @@ def top_includes():
     return "\n".join(f".include {ROOT}/circuits/{name}.spice" for name in ("coils", "lna"))
 
 
-def simulate(text, folder, name="run"):
-    """Run one deck in its own folder and return the figures that it echoes as 'name = value'."""
+def simulate(text, folder, name="run", models=()):
+    """Run one deck in its own folder and return the figures that it echoes as 'name = value'.
+
+    models lists compiled Verilog-A models to load beside the kit's.
+    """
     osdi = os.path.join(kit_models(), "osdi")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as file:
         file.write("set num_threads=1\nset ng_nomodcheck\n")
         for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
             file.write(f"osdi {osdi}/{model}.osdi\n")
+        for model in models:
+            if not os.path.isfile(model):
+                raise SimulationError(f"{model}: no compiled model; run make model")
+            file.write(f"osdi {os.path.abspath(model)}\n")
     with open(os.path.join(folder, f"{name}.sp"), "w") as file:
         file.write(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -1,0 +1,188 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from perwa import model, rf
+
+KNOWN = {"gain": 0.13, "zero_frequency": 3.5e9, "pole_frequency": 5.5e9, "pole_quality": 0.8}
+CARD = {"rin": 50.0, "lin": 0.6e-9, "cin": 1.1e-12, "rout": 110.0, "noise_density": 0.4e-9,
+        "input_ip3": 0.17, **KNOWN}
+
+
+def fit_frequencies():
+    frequency = model.sweep_frequencies()
+    keep = np.abs(frequency - model.COMPARE_FREQUENCY) > 1e6
+    return frequency[keep]
+
+
+# Gain fit
+
+@pytest.mark.parametrize("pole_frequency, pole_quality", [(5.5e9, 0.8), (6e9, 0.4)])
+def test_known_two_pole_response_returns_its_poles(pole_frequency, pole_quality):
+    known = dict(KNOWN, pole_frequency=pole_frequency, pole_quality=pole_quality)
+    frequency = fit_frequencies()
+    fitted, rms = model.fit_gain(frequency, model.transfer(known, frequency))
+    expected = sorted(model.poles(known), key=lambda pole: (pole.real, pole.imag))
+    found = sorted(model.poles(fitted), key=lambda pole: (pole.real, pole.imag))
+    for want, got in zip(expected, found):
+        assert abs(got - want) <= 0.01 * abs(want)
+    assert fitted["zero_frequency"] == pytest.approx(known["zero_frequency"], rel=0.01)
+    assert rms < 1e-3
+
+
+def test_fit_refuses_a_response_with_a_bad_point():
+    frequency = fit_frequencies()
+    response = model.transfer(KNOWN, frequency)
+    response[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_gain(frequency, response)
+
+
+def test_input_fit_follows_a_series_rlc():
+    frequency = fit_frequencies()
+    fitted = model.fit_input(frequency, model.input_impedance(CARD, frequency))
+    for name in ("rin", "lin", "cin"):
+        assert fitted[name] == pytest.approx(CARD[name], rel=1e-6)
+
+
+# Cubic term
+
+def test_known_cubic_returns_its_ip3():
+    linear, cubic = 0.04, -0.09
+    voltage = np.linspace(0.6 - model.GATE_SPAN, 0.6 + model.GATE_SPAN, 41)
+    offset = voltage - 0.6
+    current = 5e-3 + linear * offset + 0.2 * offset ** 2 + cubic * offset ** 3
+    expected = math.sqrt(4 / 3 * abs(linear / cubic))
+    assert 20 * math.log10(model.stage_ip3(voltage, current) / expected) == pytest.approx(0, abs=0.1)
+
+
+def test_two_tone_run_of_a_known_cubic_gives_its_ip3():
+    coefficient = 20.0
+    amplitude = model.tone_amplitude(model.TONE_POWER_DBM)
+    time = np.arange(round((model.SETTLE + model.WINDOW) / model.TIME_STEP) + 1) * model.TIME_STEP
+    drive = amplitude * sum(np.cos(2 * np.pi * tone * time) for tone in model.TONES)
+    output = drive - coefficient * drive ** 3
+    intercept = math.sqrt(4 / (3 * coefficient))
+    expected = 10 * math.log10(intercept ** 2 / (8 * rf.Z0) / 1e-3)
+    assert model.two_tone_ip3(time, output, model.TONE_POWER_DBM) == pytest.approx(expected, abs=0.1)
+
+
+def test_stages_add_in_power_at_the_input():
+    assert model.input_ip3([1.0, 1.0], [1.0, 1.0]) == pytest.approx(1 / math.sqrt(2))
+
+
+def test_short_gate_sweep_fails():
+    with pytest.raises(model.ModelError):
+        model.stage_ip3([0.1, 0.2, 0.3], [1e-3, 2e-3, 3e-3])
+
+
+# Run output
+
+def write_sweep(path, frequency, rows=None):
+    names = rf.SP_VECTORS
+    with open(path, "w") as file:
+        file.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
+        for value in frequency:
+            file.write(f"{value:.6e} " + (rows or "1 0 0 0 0.5 0 0.1 0") + "\n")
+
+
+def write_noise(path):
+    with open(path, "w") as file:
+        file.write("frequency onoise_spectrum inoise_spectrum\n")
+        for value in np.linspace(3.5e9, 9.5e9, model.NOISE_POINTS[0]):
+            file.write(f"{value:.6e} 1e-9 1e-9\n")
+
+
+def test_run_with_a_missing_point_fails(tmp_path):
+    frequency = model.sweep_frequencies()
+    write_sweep(tmp_path / "transistors_port1.txt", np.delete(frequency, 20))
+    write_sweep(tmp_path / "transistors_port2.txt", np.delete(frequency, 20), "0 0 1 0 0 0 0.5 0")
+    write_noise(tmp_path / "transistors_noise.txt")
+    with pytest.raises(model.ModelError, match="frequencies differ"):
+        model.network(str(tmp_path), "transistors")
+
+
+def test_garbled_run_fails(tmp_path):
+    frequency = model.sweep_frequencies()
+    write_sweep(tmp_path / "transistors_port1.txt", frequency, "1 0 0 0 0.5 zero 0.1 0")
+    write_sweep(tmp_path / "transistors_port2.txt", frequency, "0 0 1 0 0 0 0.5 0")
+    write_noise(tmp_path / "transistors_noise.txt")
+    with pytest.raises(rf.RfError, match="not a number"):
+        model.network(str(tmp_path), "transistors")
+
+
+def test_short_gate_sweep_file_fails(tmp_path):
+    path = tmp_path / "stage1.txt"
+    path.write_text("v-sweep i(vdd)\n0.5 -1e-3\n0.502 -1.1e-3\n")
+    with pytest.raises(model.ModelError, match="expected 41 rows"):
+        model.read_columns(str(path), 41)
+
+
+# Model card
+
+def test_card_reads_back(tmp_path):
+    path = tmp_path / model.CARD
+    model.write_card(str(path), CARD, "test")
+    assert model.read_card(str(path)) == pytest.approx(CARD, rel=1e-6)
+
+
+def test_card_with_a_missing_parameter_fails(tmp_path):
+    path = tmp_path / model.CARD
+    model.write_card(str(path), CARD, "test")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("+ pole_quality=")))
+    with pytest.raises(model.ModelError, match="pole_quality"):
+        model.read_card(str(path))
+
+
+def test_card_writer_refuses_a_missing_parameter(tmp_path):
+    parameters = dict(CARD)
+    del parameters["rout"]
+    with pytest.raises(model.ModelError, match="rout"):
+        model.write_card(str(tmp_path / model.CARD), parameters, "test")
+
+
+def test_card_with_a_zero_gain_fails(tmp_path):
+    path = tmp_path / model.CARD
+    model.write_card(str(path), dict(CARD, gain=0.0), "test")
+    with pytest.raises(model.ModelError, match="gain"):
+        model.read_card(str(path))
+
+
+def test_every_card_parameter_is_in_the_source():
+    assert sorted(model.parameter_names()) == sorted(CARD)
+
+
+# The compiled model against its equations
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    openvaf = shutil.which("openvaf")
+    assert openvaf, "openvaf is not on the PATH"
+    compiled = tmp_path / "perwa_lna.osdi"
+    result = subprocess.run([openvaf, model.SOURCE, "-o", str(compiled)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    card = tmp_path / model.CARD
+    model.write_card(str(card), CARD, "test")
+    model.simulate(model.model_deck("", str(card)), str(tmp_path), "model", models=[str(compiled)])
+    frequency, s, noise = model.network(str(tmp_path), "model")
+
+    # S21 and S11 between 50 ohm ports with the mixer's 100 fF
+    zin = model.input_impedance(CARD, frequency)
+    load = 1 / CARD["rout"] + 1 / rf.Z0 + 2j * np.pi * frequency * model.MIXER_CAPACITANCE
+    s21 = 2 * zin / (zin + rf.Z0) * model.transfer(CARD, frequency) / load
+    assert np.max(np.abs(rf.db(s[:, 1, 0]) - rf.db(s21))) < 0.01
+    assert np.allclose(s[:, 0, 0], (zin - rf.Z0) / (zin + rf.Z0), atol=1e-4)
+
+    # Input-referred noise at the source
+    share = np.abs(model.input_impedance(CARD, noise.frequency) / (model.input_impedance(CARD, noise.frequency) + rf.Z0))
+    assert np.allclose(noise.vectors["inoise_spectrum"], CARD["noise_density"] / share, rtol=1e-3)
+
+    # Two tones at -30 dBm
+    share_at_tones = abs(model.input_impedance(CARD, 6e9) / (model.input_impedance(CARD, 6e9) + rf.Z0))
+    expected = model.available_dbm(CARD["input_ip3"], share_at_tones)
+    assert model.two_tone_result(str(tmp_path), "model", model.TONE_POWER_DBM) == pytest.approx(expected, abs=0.1)

@@ -109,8 +109,8 @@ mismatch samples each at sf and fs, and its worst error after trim is 0.27 dB
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`,
-Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, GNU make, and
-`signoff`, the sign-off command installed on the project's machines.
+Magic, Netgen and KLayout, Python 3 with numpy, pytest, scikit-rf and the klayout module, GNU
+make, and `signoff`, the sign-off command installed on the project's machines.
 
 | Command | What it does |
 |---|---|
@@ -119,6 +119,7 @@ Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, G
 | `make extract` | writes the extracted core to `build/extracted/` with `signoff extract` |
 | `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
 | `make sim` | the sp and noise benches at tt, with their figures |
+| `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
 | `make plots`, `make layout-plot` | the pictures in `doc/plots/` |

@@ -81,14 +81,17 @@ First review
      - A low-frequency sweep from rfin to rfout misses the in-band circuit, so the cubic term
        would be wrong.
      - low
-     - The model takes its cubic term from each stage's gate-voltage sweep.
-     - Not built yet. The model, its bench and the two-tone comparison are on the pending list.
+     - The model takes its cubic term from each stage's gate-voltage sweep, referred to rfin
+       with the gate gains at 6 GHz from the same corner's AC run.
+     - iip3_model (-9.52 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone``
+       runs two tones at 6 GHz on the extracted core at tt and gives -6.20 dBm against the
+       model's -5.79 dBm, 0.41 dB apart.
    * - 9
      - The worst power case and the corner with the most current were wrong.
      - low
      - The power row is judged at the mid-scale code at tt.
-     - power (14.3 mW at tt in CI's signoff run). The datasheet table of power at code 15 and at
-       the hot, fast, high-supply case comes with the datasheet and is not written yet.
+     - power (14.3 mW at tt in CI's signoff run). ``make review-power`` gives the power at
+       code 15 and at the hot, fast, high-supply case, which the datasheet tabulates.
 
 Second review
 -------------

@@ -8,9 +8,9 @@ import tempfile
 
 import numpy as np
 
-from perwa import rf
+from perwa import rf, views
 from perwa.crossings import configuration
-from perwa.spice import ROOT, SimulationError, kit_header, simulate
+from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
 COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
@@ -532,14 +532,45 @@ def two_tone(cells=None, folder=None):
     print(f"difference_db = {results['iip3_dbm'] - transistor_ip3[0]:.4f}")
 
 
+def cards(runs):
+    """The card and figures of each corner's model bench in a signoff sim folder, as tables."""
+    corners = views.corners()
+    names = parameter_names()
+    figures = {}
+    parameters = {}
+    for corner in corners:
+        folder = os.path.join(runs, "spec", "model", corner)
+        parameters[corner] = read_card(os.path.join(folder, CARD))
+        log = os.path.join(folder, "command.log")
+        if not os.path.isfile(log):
+            raise ModelError(f"{log}: file not found")
+        with open(log) as file:
+            figures[corner] = parse_figures(file.read(), 0, log)
+    print("| Parameter | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for name in names:
+        print(f"| {name} | " + " | ".join(f"{parameters[corner][name]:.4g}" for corner in corners) + " |")
+    print()
+    shown = list(figures[corners[0]])
+    print("| Figure | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for name in shown:
+        values = [figures[corner].get(name) for corner in corners]
+        if any(value is None for value in values):
+            raise ModelError(f"{name} is missing at some corner")
+        print(f"| {name} | " + " | ".join(f"{value:.4f}" for value in values) + " |")
+
+
 def main(argv):
     try:
         if argv[1:] == ["check"]:
             check()
+        elif len(argv) == 3 and argv[1] == "cards":
+            cards(argv[2])
         elif argv[1:2] == ["twotone"]:
             two_tone(argv[2:] or None)
         else:
-            print("usage: python3 -m perwa.model check|twotone [NETLIST ...]", file=sys.stderr)
+            print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST ...]", file=sys.stderr)
             return 2
     except (SimulationError, OSError, KeyError, rf.RfError) as error:
         print(f"perwa.model: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Recorded design-review runs: per-stage gain and noise, and headroom."""
+"""Recorded design-review runs: per-stage gain and noise, headroom, power and start-up."""
 
 import math
 import os
@@ -6,11 +6,14 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
+from perwa.crossings import configuration, corner_point
 from perwa.rf import BOLTZMANN, T0, Z0
 from perwa.spice import SimulationError, kit_header, simulate, top_includes
-from perwa.trim import bits
+from perwa.trim import MID_CODE, bits
 
-WORKERS = int(os.environ.get("PERWA_WORKERS", "4"))
+WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 
 # Devices whose saturation margin the plan's headroom rules name
 STAGES = {"M1": ("xcore.xm1", "nsg13_lv_nmos"), "M2": ("xcore.xm2", "nsg13_lv_nmos")}
@@ -21,15 +24,39 @@ BIAS_LEGS = {
     "ib2 fixed leg": ("xbias.xib2_fixed", "nsg13_lv_pmos"),
 }
 
+# Devices that the startup bench reads
+REFERENCE = "@n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids]"
+START_INJECT = "@n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids]"
+START_PULLUP = "@n.xdut.xbias.xstart_pullup.nsg13_lv_pmos[ids]"
+
+# The startup bench's 1 ms ramp and the slow 10 ms ramp, each held for 0.2 ms
+HOLD = 0.2e-3
+WAVEFORM = "ramp.txt"
+WAVEFORM_VECTORS = ("supply", "current", "leg", "reference")
+
+# Typical and highest-current power cases
+POWER_POINTS = (("tt", "typ", 27, 1.2), ("ff", "bcs", 85, 1.32))
+POWER_CODES = (0, 8, 15)
+POWER_RAMP = 1e-3
+POWER_WINDOW = 0.05e-3
+
+SLOW_RAMP = 10e-3
+SLOW_WINDOW = 0.1e-3
+STARTUP_TEMPERATURES = (-40, 85)
+REACHED = (0.5, 0.99)
+SETTLED = 0.01
+
+
+def pins(code):
+    lines = [f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k" for bit, level in enumerate(bits(code).values())]
+    return lines + ["Rtest test 0 10k"]
+
 
 def bench(header, vdd, code, body):
     lines = ["Perwa review run", header, f".param vdd={vdd}", top_includes(),
              "Vdd vdd 0 {vdd}",
-             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna"]
-    for bit, level in enumerate(bits(code).values()):
-        lines.append(f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k")
-    lines += ["Rtest test 0 10k",
-              "Vport1 p1 0 dc 0 ac 1",
+             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna"] + pins(code)
+    lines += ["Vport1 p1 0 dc 0 ac 1",
               "Rport1 p1 in 50 noisy=0",
               "Rport2 out 0 50 noisy=0",
               "Cmixer out 0 100f",
@@ -125,17 +152,239 @@ def headroom(folder):
         print(f"{name}: worst VDS - VDSAT {value:.3f} V, {verdict} the rule of {rule:.2f} V")
 
 
+# Supply ramps
+
+def ramp_bench(header, options, vdd, code, ramp):
+    """Linear supply ramp from 0 V and a hold, as the startup bench takes it, with the waveform written out."""
+    stop = ramp + HOLD
+
+    # A thousand steps per ramp give the startup bench's 1 us on its 1 ms ramp.
+    lines = ["Perwa review run, supply ramp", header, f".options {options}", f".param vdd={vdd}", top_includes(),
+             f"Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}} {stop:g} {{vdd}})",
+             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna", *pins(code),
+             "Rport1 in 0 50", "Rport2 out 0 50", "Cmixer out 0 100f",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"save vdd#branch v(vdd) {REFERENCE} {START_INJECT} {START_PULLUP}",
+             f"tran {ramp / 1000:g} {stop:g}",
+             "let supply = v(vdd)",
+             "let current = -i(vdd)",
+             f"let leg = abs({START_INJECT}) + abs({START_PULLUP})",
+             f"let reference = {REFERENCE}",
+             f"wrdata {WAVEFORM} " + " ".join(WAVEFORM_VECTORS),
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_waveform(path, stop):
+    """Time and the vectors of one wrdata file; a short, garbled or unfinished run fails."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: no waveform written")
+    with open(path) as file:
+        header = file.readline().split()
+        try:
+            data = np.loadtxt(file, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: unparsed waveform: {error}") from None
+    if header != ["time", *WAVEFORM_VECTORS]:
+        raise SimulationError(f"{path}: header {header}, expected time and {list(WAVEFORM_VECTORS)}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: value not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0) or time[-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"{path}: the transient ends at {time[-1]:g} s, not {stop:g} s")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def average(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
+
+
+def first_reach(time, values, level):
+    """Time at which values first reach level, or None."""
+    above = np.flatnonzero(values >= level)
+    if not above.size:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    return float(np.interp(level, values[index - 1:index + 1], time[index - 1:index + 1]))
+
+
+def settle_time(time, values, final, tolerance=SETTLED):
+    """Time after which values stay within tolerance of final, or None if the last point is outside."""
+    outside = np.flatnonzero(np.abs(values - final) > tolerance * abs(final))
+    if not outside.size:
+        return float(time[0])
+    index = outside[-1]
+    if index == len(values) - 1:
+        return None
+    edge = final * (1 + tolerance if values[index] > final else 1 - tolerance)
+    pair = values[index:index + 2]
+    order = np.argsort(pair)
+    return float(np.interp(edge, pair[order], time[index:index + 2][order]))
+
+
+def ramp_run(process, passives, temperature, vdd, code, ramp, options, cells, folder):
+    where = os.path.join(folder, f"{process}_{passives}_{temperature:g}C_{vdd:g}V_code{code}")
+    simulate(ramp_bench(kit_header(process, passives, temperature, cells), options, vdd, code, ramp), where)
+    return read_waveform(os.path.join(where, WAVEFORM), ramp + HOLD)
+
+
+def final_window(waveform, window):
+    stop = waveform["time"][-1]
+    return {name: average(waveform["time"], waveform[name], stop - window, stop) for name in WAVEFORM_VECTORS}
+
+
+def guarded(work, *arguments):
+    try:
+        return work(*arguments), None
+    except (ValueError, OSError, KeyError) as error:
+        return None, str(error)
+
+
+def print_table(header, rows):
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
+
+
+def power(folder, cells):
+    """Supply current and power after the 1 ms ramp, typical and at the highest-current corner."""
+    _, options, rows = configuration()
+    limit = rows["power"]["max"]
+    cases = [point + (code,) for point in POWER_POINTS for code in POWER_CODES]
+
+    def run(case):
+        final = final_window(ramp_run(*case, POWER_RAMP, options, cells, folder), POWER_WINDOW)
+        return final["current"] * 1e3, final["current"] * final["supply"] * 1e3
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda case: guarded(run, case), cases))
+
+    points = " and ".join(f"{process} with {'typical' if passives == 'typ' else passives} passives "
+                          f"at {vdd:g} V and {temperature} C" for process, passives, temperature, vdd in POWER_POINTS)
+    print(f"The cases are {points}, each at codes {', '.join(map(str, POWER_CODES[:-1]))} and {POWER_CODES[-1]}. "
+          f"The supply ramps from 0 V in {POWER_RAMP * 1e3:g} ms and holds for {HOLD * 1e3:g} ms, as in the startup bench, "
+          f"and current and supply are averaged over the last {POWER_WINDOW * 1e3:g} ms. "
+          f"The runs use the spice options {options}.")
+    print()
+    lines = []
+    failures = 0
+    typical = None
+    for (process, passives, temperature, vdd, code), (result, error) in zip(cases, results):
+        conditions = [process, passives, f"{temperature} C", f"{vdd:g} V", str(code)]
+        if error:
+            failures += 1
+            lines.append(conditions + ["", "", f"failed to run: {error}"])
+            continue
+        current, watts = result
+        if (process, passives, temperature, vdd, code) == POWER_POINTS[0] + (MID_CODE,):
+            typical = watts
+        lines.append(conditions + [f"{current:.2f}", f"{watts:.2f}", ""])
+    print_table(["Process", "Passives", "Temperature", "Supply", "Code", "Supply current (mA)", "Power (mW)", "Note"], lines)
+    print()
+    if typical is None:
+        print(f"The power row ({limit:g} mW at tt, 1.2 V, 27 C and code {MID_CODE}) has no figure, since its run failed.")
+    else:
+        verdict = "meets" if typical <= limit else "misses"
+        print(f"Power at tt, 1.2 V, 27 C and code {MID_CODE} is {typical:.2f} mW, which {verdict} the limit of {limit:g} mW.")
+    return 1 if failures else 0
+
+
+def slow_start(waveform):
+    final = final_window(waveform, SLOW_WINDOW)
+    time, current, supply = waveform["time"], waveform["current"], waveform["supply"]
+    reached = [first_reach(time, current, share * final["current"]) for share in REACHED]
+    return {
+        "current": final["current"],
+        "supply_at": [None if when is None else float(np.interp(when, time, supply)) for when in reached],
+        "settled": settle_time(time, current, final["current"]),
+        "leg_pct": 100 * final["leg"] / final["reference"] if final["reference"] > 0 else math.inf,
+    }
+
+
+def startup(folder, cells):
+    """Start-up from a 10 ms supply ramp at the process, passive and supply points of the CI corners."""
+    corners, options, rows = configuration()
+    leg_limit = rows["startup_leg"]["max"]
+    current_min = rows["startup"]["min"] * 1e-3
+    points = []
+    for corner in corners:
+        point = corner_point(corner) + (corner["vdd"],)
+        if point not in points:
+            points.append(point)
+    cases = [(process, passives, temperature, vdd) for process, passives, vdd in points
+             for temperature in STARTUP_TEMPERATURES]
+
+    def run(case):
+        return slow_start(ramp_run(*case, MID_CODE, SLOW_RAMP, options, cells, folder))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda case: guarded(run, case), cases))
+
+    print(f"The supply ramps linearly from 0 V to the corner supply in {SLOW_RAMP * 1e3:g} ms and holds for "
+          f"{HOLD * 1e3:g} ms, at code {MID_CODE}, with a {SLOW_RAMP / 1000 * 1e6:g} us step. "
+          f"The final current is the average over the last {SLOW_WINDOW * 1e3:g} ms. "
+          f"The supply columns give the supply at which the current first reaches "
+          f"{REACHED[0] * 100:g} % and {REACHED[1] * 100:g} % of the final current. "
+          f"The time to full bias current runs from the start of the ramp until the current stays within "
+          f"{SETTLED * 100:g} % of its final value. The start-up leg counts as released when the injection and "
+          f"pull-up devices together carry at most {leg_limit:g} % of the reference current, the start-up goal "
+          f"of the sign-off configuration. The runs use the spice options {options}.")
+    print()
+    lines = []
+    failures = 0
+    findings = 0
+    for (process, passives, temperature, vdd), (result, error) in zip(cases, results):
+        conditions = [process, passives, f"{vdd:g} V", f"{temperature} C"]
+        if error:
+            failures += 1
+            lines.append(conditions + [""] * 6 + [f"failed to run: {error}"])
+            continue
+        notes = []
+        if result["current"] < current_min:
+            notes.append(f"final current below the start-up row's {current_min * 1e3:g} mA")
+        reached = [f"{value:.3f} V" if value is not None else "never" for value in result["supply_at"]]
+        if None in result["supply_at"]:
+            notes.append("the current never reaches its final value")
+        settled = result["settled"]
+        if settled is None:
+            notes.append(f"the current is not within {SETTLED * 100:g} % of its final value at the end of the run")
+        released = result["leg_pct"] <= leg_limit
+        if not released:
+            notes.append("the start-up leg has not released")
+        findings += bool(notes)
+        lines.append(conditions + [f"{result['current'] * 1e3:.2f}", *reached,
+                                   "never" if settled is None else f"{settled * 1e3:.3f} ms",
+                                   f"{result['leg_pct']:.3g}", "yes" if released else "no",
+                                   "; ".join(notes) or "starts"])
+    print_table(["Process", "Passives", "Supply", "Temperature", "Final current (mA)",
+                 *(f"Supply at {share * 100:g} %" for share in REACHED), "Time to full bias current", "Start-up leg (%)", "Leg released", "Result"], lines)
+    print()
+    print(f"Cases: {len(cases)}. Cases with a finding: {findings}. Failed to run: {failures}.")
+    return 1 if failures else 0
+
+
 def main(argv):
     commands = {"stages": stages, "headroom": headroom}
-    if len(argv) != 2 or argv[1] not in commands:
-        print("usage: python3 -m perwa.review stages|headroom", file=sys.stderr)
+    ramped = {"power": power, "startup": startup}
+    if len(argv) == 2 and argv[1] in commands:
+        work, arguments = commands[argv[1]], []
+    elif len(argv) >= 2 and argv[1] in ramped:
+        work, arguments = ramped[argv[1]], [argv[2:]]
+    else:
+        print("usage: python3 -m perwa.review stages|headroom | power|startup [NETLIST ...]", file=sys.stderr)
         return 2
     try:
-        commands[argv[1]](tempfile.mkdtemp(prefix=f"perwa-{argv[1]}-"))
-    except (SimulationError, KeyError) as error:
+        return work(tempfile.mkdtemp(prefix=f"perwa-{argv[1]}-"), *arguments) or 0
+    except (SimulationError, OSError, KeyError) as error:
         print(f"perwa.review: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -130,3 +130,35 @@ Listing the bias block as a cell with no layout in the core's own configuration 
 core_s21_band, whose figure signoff would not take while a listed cell had no layout. The sp
 deck now includes the bias netlist itself. The macro's configuration lists bias, so signoff
 supplies it there, and the core's configuration does not, so the deck's own copy is used.
+
+Model gain fitted over too wide a band
+--------------------------------------
+
+The first fit of the model's gain, two poles and a zero, took S21 from 2 to 13 GHz and left
+ripple of 0.5 dB in the band at tt, 0.3 dB of it at 6.5 GHz. The amplifier falls faster than
+one pole above 10 GHz, which the fit traded against the band. Fitted from 3 to 10 GHz, the
+residual is 0.08 dB rms at tt and the error at 6.5 GHz 0.03 dB.
+
+Cubic term lost in the simulator's tolerance
+--------------------------------------------
+
+The cubic part of a stage's current over the 40 mV gate sweep is a few parts in a thousand of
+its linear part. The first model runs used the default tolerance and gave a stage-1 gate IP3 of
+2.13 V at ss_cold, against 1.63 V with reltol at 1e-4 and at 1e-6, and the same again over an
+80 mV sweep. The gate sweeps now set reltol to 1e-6 themselves. An abstol of 1e-14 as well made
+the sweep take 209 s and moved the result by 12 %, so it was not kept.
+
+Model input fit on the faulted circuit
+--------------------------------------
+
+With the transformer's secondary reversed (fault B), the input reactance is negative across the
+band, and the free fit of a series R, L and C gave a negative inductance, which stopped the
+bench. The fit now holds L and 1/C at zero or above and refits the other term alone when one
+falls below, so the faulted circuit gets a series RC and the bench goes on to its figures.
+
+Noise analysis in the model bench
+---------------------------------
+
+The model bench first ran .noise after its AC runs with a save list, and ngspice again refused
+with "no data saved for Noise analysis". It now runs the noise analysis first, before any save
+line.

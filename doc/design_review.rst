@@ -118,7 +118,7 @@ The second review worked two cases through the plan by reading alone. Both held 
      - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
        trim (0.17 dB in CI's signoff run). ``make review-trim`` records the points.
    * - 2
-     - K and |delta| can pass while the amplifier has a growing internal mode, which the AC runs
+     - K and \|delta\| can pass while the amplifier has a growing internal mode, which the AC runs
        and the slow start-up transient do not show.
      - high
      - No change to the circuit was needed.
@@ -191,3 +191,53 @@ clone. Its findings are numbered on from the first review.
      - The comment now describes the coil terminals themselves.
      - ``tests/test_circuits.py`` looks for references to planning documents in the circuits'
        comments.
+
+Planted circuit fault and the model
+-----------------------------------
+
+The second planted circuit fault connects the input transformer's secondary the other way round,
+so that the mutual inductance subtracts from the two windings in place of adding to them. The
+model is refitted to the faulted transistors at each corner, so it follows them and model_s21
+stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.85 dB at ss_cold in the
+faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
+without the fault and ``make fault-b-model`` with it, both on the extracted core at code 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Model figure
+     - Corner
+     - Without
+     - With
+   * - S21 at 6.5 GHz (dB)
+     - tt
+     - 16.19
+     - 15.12
+   * - S21 at 6.5 GHz (dB)
+     - ss_cold
+     - 13.45
+     - 12.39
+   * - IIP3 at 6 GHz (dBm)
+     - tt
+     - -5.79
+     - -4.79
+   * - IIP3 at 6 GHz (dBm)
+     - ff_hot
+     - -9.52
+     - -8.40
+   * - Highest S11, 3.5 to 9.5 GHz (dB)
+     - tt
+     - -12.00
+     - -8.08
+   * - Input series inductance lin (nH)
+     - tt
+     - 0.613
+     - 0
+   * - Highest \|S21 at 6.5 GHz, model minus transistors\| (dB)
+     - all five
+     - 0.047
+     - 0.015
+
+With the fault the input looks capacitive across the whole band, so the fit sets the series
+inductance to zero.

@@ -186,3 +186,28 @@ def test_compiled_model_follows_its_equations(tmp_path):
     share_at_tones = abs(model.input_impedance(CARD, 6e9) / (model.input_impedance(CARD, 6e9) + rf.Z0))
     expected = model.available_dbm(CARD["input_ip3"], share_at_tones)
     assert model.two_tone_result(str(tmp_path), "model", model.TONE_POWER_DBM) == pytest.approx(expected, abs=0.1)
+
+
+# Card tables
+
+def signoff_runs(folder, corners):
+    for corner in corners:
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        model.write_card(str(run / model.CARD), dict(CARD, gain=0.1 + corners.index(corner) / 100), "test")
+        (run / "command.log").write_text("s21_error_db = 0.0300\niip3_dbm = -5.5000\n")
+
+
+def test_cards_table_lists_every_corner(tmp_path, capsys):
+    corners = model.views.corners()
+    signoff_runs(tmp_path, corners)
+    model.cards(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "| gain | 0.1 | 0.11 | 0.12 | 0.13 | 0.14 |" in output
+    assert "| iip3_dbm | -5.5000 |" in output
+
+
+def test_cards_table_fails_without_a_corner(tmp_path):
+    signoff_runs(tmp_path, model.views.corners()[:-1])
+    with pytest.raises(model.ModelError, match="no model card"):
+        model.cards(str(tmp_path))

@@ -40,30 +40,37 @@ netlist, with the bias block as a schematic and lumped coils of Q = 10 at 6.5 GH
 were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at the
 mid-scale code unless a row says otherwise. signoff marks each of these figures "on the
 schematic", since the bias block has no layout; its note "lna_core, extracted by Magic" in each
-run's netlist shows the core that was simulated.
+run's netlist shows the core that was simulated. The source column says whether a figure comes
+from the extracted core or from the Verilog-A model, fitted at the same corner. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives these and the power, start-up, trim, coil and model
+details that an integrator and a test engineer need.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.68 | 12.36 | 11.06 | 14.49 | 14.02 |
-| The same with each coil's estimated self-capacitance (dB) | at least 10 | 13.52 | 12.19 | 10.88 | 14.34 | 13.87 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | at most 5.5 | 3.08 | 3.65 | 2.93 | 2.53 | 3.45 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.91 | -11.31 | -11.19 | -10.51 | -9.97 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.16 | 2.33 | 2.16 | 2.03 | 2.35 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
+| Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.68 | 12.36 | 11.06 | 14.49 | 14.02 |
+| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.52 | 12.19 | 10.88 | 14.34 | 13.87 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.08 | 3.65 | 2.93 | 2.53 | 3.45 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.91 | -11.31 | -11.19 | -10.51 | -9.97 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.16 | 2.33 | 2.16 | 2.03 | 2.35 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.034 | 0.027 | 0.015 | 0.038 | 0.047 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.79 | -6.91 | -2.97 | -3.88 | -9.52 |
 
-| Figure | Limit | Result |
-|---|---|---|
-| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | at most 16 mW | 14.3 mW |
-| Supply current after a 1 ms ramp, every corner at -40 and 85 C | at least 2 mA | 7.1 mA or more |
-| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | at most 1.0 dB | 0.10 dB or less |
-| The same over ten mismatch samples at tt | at most 1.0 dB | 0.25 dB |
-| The committed table at all fifteen table points (project row) | at most 1.0 dB | 0.17 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | | 0.88 and 0.93 dB |
+| Figure | Source | Limit | Result |
+|---|---|---|---|
+| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.29 mW |
+| Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.08 mA or more |
+| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.10 dB or less |
+| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.25 dB |
+| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.17 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.88 and 0.93 dB |
 
 The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot (-9.97 dB). The
 core's own configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS and extraction
-and gives the same lowest S21 at every corner (core_s21_band, 11.06 dB at ss_cold). The model
-rows are not built yet and stand in `signoff/pending` with every other open item.
+and gives the same lowest S21 at every corner (core_s21_band, 11.06 dB at ss_cold). Two planted
+circuit faults, the feedback resistor ten times its value and the input transformer's secondary
+connected the other way round, are caught by the S11 and S21 rows, and a missing via in the
+layout by LVS.
 
 ![S21, S11 and NF at the five corners](doc/plots/s21_s11_nf.png)
 
@@ -109,12 +116,13 @@ mismatch samples each at sf and fs, and its worst error after trim is 0.27 dB
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`,
-Magic, Netgen and KLayout, Python 3 with numpy, pytest, scikit-rf and the klayout module, GNU
-make, and `signoff`, the sign-off command installed on the project's machines.
+Magic, Netgen, KLayout and OpenVAF, Python 3 with numpy, pytest, scikit-rf and the klayout
+module, GNU make, and `signoff`, the sign-off command installed on the project's machines.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the layout, the extracted core and the trim table, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the layout, the extracted core, the trim table and the model, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make model` | compiles the Verilog-A model to `build/model/perwa_lna.osdi` with OpenVAF |
 | `make layout` | writes the core's GDS to `build/layout/` |
 | `make extract` | writes the extracted core to `build/extracted/` with `signoff extract` |
 | `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
@@ -122,6 +130,7 @@ make, and `signoff`, the sign-off command installed on the project's machines.
 | `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
+| `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at tt beside the model's |
 | `make plots`, `make layout-plot` | the pictures in `doc/plots/` |
 | `bash .ci/run` | what CI runs: installs the Python packages, then `make test` |
 
@@ -130,6 +139,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While items sta
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet.
 - `doc/design_review.rst`: the findings of the plan's reviews, with the run that covers each.
 - `doc/design_notes.rst`: the failures met in design, with their causes and fixes.
 - `doc/runs/`: the recorded runs.

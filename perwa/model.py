@@ -315,71 +315,64 @@ def s_parameter_runs(prefix, extra_saves=""):
     ]
 
 
-def transistor_deck(header):
-    lines = ["Perwa model bench, transistors", header, f".include {ROOT}/circuits/coils.spice",
-             *macro_lines(), *supplies(), *ports(),
-             ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "op",
-             "let bias1 = v(ib1)",
-             "let bias2 = v(ib2)",
-             'echo "bias1_v = $&bias1"',
-             'echo "bias2_v = $&bias2"',
-             *s_parameter_runs("transistors", "v(g1) v(xcore.g2)"),
-             f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
-             "let gate1 = mag(v(g1)/v(in))",
-             "let gate2 = mag(v(xcore.g2)/v(in))",
-             "let share = mag(v(in)/v(p1))",
-             'echo "gate1_gain = $&gate1"',
-             'echo "gate2_gain = $&gate2"',
-             'echo "input_share = $&share"',
-             ".endc", ".end", ""]
+def deck(title, header, circuit, control):
+    lines = [title, header, *circuit, ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def macro(tone_power_dbm=None, forced=()):
+    """The macro between the ports, with the mid code, and the bias pins forced where given."""
+    return [f".include {ROOT}/circuits/coils.spice", *macro_lines(), *supplies(), *ports(tone_power_dbm),
+            *forced, ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55"]
+
+
+def transistor_deck(header):
+    return deck("Perwa model bench, transistors", header, macro(), [
+        "op",
+        "let bias1 = v(ib1)",
+        "let bias2 = v(ib2)",
+        'echo "bias1_v = $&bias1"',
+        'echo "bias2_v = $&bias2"',
+        *s_parameter_runs("transistors", "v(g1) v(xcore.g2)"),
+        f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
+        "let gate1 = mag(v(g1)/v(in))",
+        "let gate2 = mag(v(xcore.g2)/v(in))",
+        "let share = mag(v(in)/v(p1))",
+        'echo "gate1_gain = $&gate1"',
+        'echo "gate2_gain = $&gate2"',
+        'echo "input_share = $&share"',
+    ])
 
 
 def stage_deck(header, bias1, bias2):
     """Each stage's bias pin forced and swept, the supply current read; stage 2 has no DC path to stage 1."""
-    lines = ["Perwa model bench, gate sweeps", header, f".include {ROOT}/circuits/coils.spice",
-             *macro_lines(), *supplies(), *ports(),
-             f"Vforce1 ib1 0 dc {bias1:.6f}",
-             f"Vforce2 ib2 0 dc {bias2:.6f}",
-             ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
-             "option reltol=1e-6"]
+    forced = [f"Vforce1 ib1 0 dc {bias1:.6f}", f"Vforce2 ib2 0 dc {bias2:.6f}"]
+
+    # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
+    control = ["option reltol=1e-6"]
     for stage, bias in ((1, bias1), (2, bias2)):
-        lines += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g}",
-                  f"wrdata stage{stage}.txt i(vdd)"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g}",
+                    f"wrdata stage{stage}.txt i(vdd)"]
+    return deck("Perwa model bench, gate sweeps", header, macro(forced=forced), control)
 
 
 def two_tone_runs(prefix):
-    stop = SETTLE + WINDOW
     return [
         "save v(out)",
-        f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
-        f"linearize v(out)",
+        f"tran {TIME_STEP:g} {SETTLE + WINDOW:g} 0 {TIME_STEP:g}",
+        "linearize v(out)",
         f"wrdata {prefix}_twotone.txt v(out)",
     ]
 
 
 def model_deck(header, card):
-    lines = ["Perwa model bench, model", header, f".include {card}",
-             f"Nlna in out 0 {CARD_MODEL}", *ports(TONE_POWER_DBM),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             *s_parameter_runs("model"), *two_tone_runs("model"),
-             ".endc", ".end", ""]
-    return "\n".join(lines)
+    circuit = [f".include {card}", f"Nlna in out 0 {CARD_MODEL}", *ports(TONE_POWER_DBM)]
+    return deck("Perwa model bench, model", header, circuit, [*s_parameter_runs("model"), *two_tone_runs("model")])
 
 
 def two_tone_deck(header, power_dbm):
-    lines = ["Perwa two-tone run, transistors", header, f".include {ROOT}/circuits/coils.spice",
-             *macro_lines(), *supplies(), *ports(power_dbm),
-             ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             *two_tone_runs("transistors"), ".endc", ".end", ""]
-    return "\n".join(lines)
+    return deck("Perwa two-tone run, transistors", header, macro(power_dbm), two_tone_runs("transistors"))
 
 
 # Run output

@@ -204,6 +204,14 @@ def figure_cells(figures, missed):
     return cells
 
 
+def guarded(work, *arguments):
+    """The result of one case, or the error that stopped it, so that one failed case leaves the rest."""
+    try:
+        return work(*arguments), None
+    except (ValueError, OSError, KeyError) as error:
+        return None, str(error)
+
+
 def print_table(header, rows):
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
@@ -216,12 +224,6 @@ def run(cells=None, folder=FOLDER):
     table_rows, _ = read_table(TABLE)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-
-    def guarded(work, *arguments):
-        try:
-            return work(*arguments), None
-        except (ValueError, OSError, KeyError) as error:
-            return None, str(error)
 
     # Table codes from the trim deck's reading
     points = sorted({corner_point(corner) for corner in corners})

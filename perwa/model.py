@@ -424,9 +424,9 @@ def required(figures, names, where):
 
 # Bench
 
-def fit(folder, figures):
-    """Model parameters from the transistor runs in folder."""
-    frequency, s, noise = network(folder, "transistors")
+def fit(folder, figures, transistors):
+    """Model parameters from the transistor runs in folder, whose network is given."""
+    frequency, s, noise = transistors
     fitted = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     fitted &= np.abs(frequency - COMPARE_FREQUENCY) > 1e-6 * COMPARE_FREQUENCY
     band = fitted & (frequency >= rf.BAND[0]) & (frequency <= rf.BAND[1])
@@ -445,7 +445,8 @@ def fit(folder, figures):
     parameters.update(gain)
 
     # Noise at rfin, sized so that the model's input-referred noise at the source follows the band
-    source_share = np.abs(input_impedance(parameters, noise.frequency) / (input_impedance(parameters, noise.frequency) + Z0))
+    impedance = input_impedance(parameters, noise.frequency)
+    source_share = np.abs(impedance / (impedance + Z0))
     parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * source_share) ** 2)))
 
     # Cubic term from each stage's gate sweep, referred to rfin at 6 GHz
@@ -468,14 +469,14 @@ def check(folder=None, header=None, cells_header=None):
     figures = simulate(transistor_deck(cells_header), folder, "transistors")
     bias1, bias2, share = required(figures, ("bias1_v", "bias2_v", "input_share"), folder)
     simulate(stage_deck(cells_header, bias1, bias2), folder, "stages")
-    parameters, rms, gate_ip3 = fit(folder, figures)
+    frequency, transistors, transistor_noise = network(folder, "transistors")
+    parameters, rms, gate_ip3 = fit(folder, figures, (frequency, transistors, transistor_noise))
 
     card = os.path.join(folder, CARD)
     write_card(card, parameters, f"fitted in {folder}")
     read_card(card)
     simulate(model_deck(header, card), folder, "model", models=[COMPILED])
 
-    frequency, transistors, transistor_noise = network(folder, "transistors")
     _, model, model_noise = network(folder, "model")
     point = rf.point_index(frequency, COMPARE_FREQUENCY)
     band = (frequency >= rf.BAND[0]) & (frequency <= rf.BAND[1])

@@ -8,10 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa.crossings import configuration, corner_point
+from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
 from perwa.spice import SimulationError, kit_header, simulate, top_includes
-from perwa.trim import MID_CODE, bits
+from perwa.trim import MID_CODE, pins
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 
@@ -45,11 +45,6 @@ SLOW_WINDOW = 0.1e-3
 STARTUP_TEMPERATURES = (-40, 85)
 REACHED = (0.5, 0.99)
 SETTLED = 0.01
-
-
-def pins(code):
-    lines = [f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k" for bit, level in enumerate(bits(code).values())]
-    return lines + ["Rtest test 0 10k"]
 
 
 def bench(header, vdd, code, body):
@@ -237,20 +232,6 @@ def ramp_run(process, passives, temperature, vdd, code, ramp, options, cells, fo
 def final_window(waveform, window):
     stop = waveform["time"][-1]
     return {name: average(waveform["time"], waveform[name], stop - window, stop) for name in WAVEFORM_VECTORS}
-
-
-def guarded(work, *arguments):
-    try:
-        return work(*arguments), None
-    except (ValueError, OSError, KeyError) as error:
-        return None, str(error)
-
-
-def print_table(header, rows):
-    print("| " + " | ".join(header) + " |")
-    print("|" + "---|" * len(header))
-    for row in rows:
-        print("| " + " | ".join(row) + " |")
 
 
 def power(folder, cells):

@@ -36,6 +36,12 @@ def bits(code):
     return {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
+def pins(code):
+    """The trim pins tied to vdd or ground for one code, and test low, each through 10 kohm."""
+    lines = [f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k" for bit, level in enumerate(bits(code).values())]
+    return lines + ["Rtest test 0 10k"]
+
+
 def deck(header):
     """Mid-code reading in test mode, then S21 at 6.5 GHz at each code in normal mode."""
     parameters = " ".join(f"{name}={value}" for name, value in bits(MID_CODE).items())

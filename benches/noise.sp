@@ -4,14 +4,15 @@ Perwa noise figure at mid scale
 .include circuits/lna.spice
 
 Vdd vdd 0 {vdd}
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
 
-* mid-scale code 1000 and test low, through 10 kohm
+* mid-scale code 1000, test and pd low, through 10 kohm
 Rtrim3 trim3 vdd 10k
 Rtrim2 trim2 0 10k
 Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
 Rtest test 0 10k
+Rpd pd 0 10k
 
 * Both terminations are noiseless. perwa.rf adds the source's noise at 290 K.
 Vport1 p1 0 dc 0 ac 1

@@ -4,9 +4,9 @@ Perwa impulse ringing, codes 0, 8 and 15
 .include circuits/lna.spice
 
 Vdd vdd 0 {vdd}
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
 
-* trim and test pins through 10 kohm
+* trim, test and pd pins through 10 kohm
 Vtrim3 drive3 0 {vdd*bit3}
 Vtrim2 drive2 0 {vdd*bit2}
 Vtrim1 drive1 0 {vdd*bit1}
@@ -16,6 +16,7 @@ Rtrim2 drive2 trim2 10k
 Rtrim1 drive1 trim1 10k
 Rtrim0 drive0 trim0 10k
 Rtest test 0 10k
+Rpd pd 0 10k
 
 * 10 mV, 40 ps pulse with 10 ps edges through 50 ohm, 50 ohm and 100 fF load
 Vpulse p1 0 pulse(0 10m 0.2n 10p 10p 40p 1)

@@ -5,9 +5,9 @@ Perwa S-parameters, codes 0, 8 and 15
 .include circuits/lna.spice
 
 Vdd vdd 0 {vdd}
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
 
-* trim and test pins through 10 kohm
+* trim, test and pd pins through 10 kohm
 Vtrim3 drive3 0 {vdd*bit3}
 Vtrim2 drive2 0 {vdd*bit2}
 Vtrim1 drive1 0 {vdd*bit1}
@@ -17,6 +17,7 @@ Rtrim2 drive2 trim2 10k
 Rtrim1 drive1 trim1 10k
 Rtrim0 drive0 trim0 10k
 Rtest test 0 10k
+Rpd pd 0 10k
 
 * ports, 50 ohm, and the mixer input at rfout
 Vport1 p1 0 dc 0 ac 1

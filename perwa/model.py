@@ -281,7 +281,7 @@ def ports(tone_power_dbm=None):
 
 
 def supplies():
-    """Supply, the mid code 1000 and test low, through 10 kohm."""
+    """Supply, the mid code 1000, test and pd low, through 10 kohm."""
     return [
         "Vdd vdd 0 {vdd}",
         "Rtrim3 trim3 vdd 10k",
@@ -289,6 +289,7 @@ def supplies():
         "Rtrim1 trim1 0 10k",
         "Rtrim0 trim0 0 10k",
         "Rtest test 0 10k",
+        "Rpd pd 0 10k",
     ]
 
 

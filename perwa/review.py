@@ -50,7 +50,7 @@ SETTLED = 0.01
 def bench(header, vdd, code, body):
     lines = ["Perwa review run", header, f".param vdd={vdd}", top_includes(),
              "Vdd vdd 0 {vdd}",
-             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna"] + pins(code)
+             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna"] + pins(code)
     lines += ["Vport1 p1 0 dc 0 ac 1",
               "Rport1 p1 in 50 noisy=0",
               "Rport2 out 0 50 noisy=0",
@@ -156,7 +156,7 @@ def ramp_bench(header, options, vdd, code, ramp):
     # A thousand steps per ramp give the startup bench's 1 us on its 1 ms ramp.
     lines = ["Perwa review run, supply ramp", header, f".options {options}", f".param vdd={vdd}", top_includes(),
              f"Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}} {stop:g} {{vdd}})",
-             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna", *pins(code),
+             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna", *pins(code),
              "Rport1 in 0 50", "Rport2 out 0 50", "Cmixer out 0 100f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save vdd#branch v(vdd) {REFERENCE} {START_INJECT} {START_PULLUP}",

@@ -37,9 +37,9 @@ def bits(code):
 
 
 def pins(code):
-    """The trim pins tied to vdd or ground for one code, and test low, each through 10 kohm."""
+    """The trim pins tied to vdd or ground for one code, test and pd low, each through 10 kohm."""
     lines = [f"Rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k" for bit, level in enumerate(bits(code).values())]
-    return lines + ["Rtest test 0 10k"]
+    return lines + ["Rtest test 0 10k", "Rpd pd 0 10k"]
 
 
 def deck(header):
@@ -51,7 +51,7 @@ def deck(header):
         f".param vdd={SUPPLY} test_level=1 {parameters}",
         top_includes(),
         "Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd})",
-        "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test lna",
+        "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna",
     ]
     for bit in range(4):
         lines.append(f"Vtrim{bit} drive{bit} 0 {{vdd*bit{bit}}}")
@@ -59,6 +59,7 @@ def deck(header):
     lines += [
         "Vtest drive_test 0 {vdd*test_level}",
         "Rtest drive_test test 10k",
+        "Rpd pd 0 10k",
         "Vport1 p1 0 dc 0 ac 1",
         "Rport1 p1 in 50",
         "Rport2 out 0 50",

@@ -1,0 +1,35 @@
+Perwa power-down and wake-up
+.param vdd=1.2
+.include circuits/coils.spice
+.include circuits/lna.spice
+
+* Supply up in 20 us, pd high from 100 us to 1.1 ms with 10 ns edges, 20 us of wake-up after it
+Vdd vdd 0 pwl(0 0 20u {vdd})
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
+Vpd drive_pd 0 pwl(0 0 100u 0 100.01u {vdd} 1.1m {vdd} 1.10001m 0)
+Rpd drive_pd pd 10k
+
+* mid-scale code 1000 and test low, through 10 kohm
+Rtrim3 trim3 vdd 10k
+Rtrim2 trim2 0 10k
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+Rtest test 0 10k
+
+* 50 ohm source and load
+Rport1 in 0 50
+Rport2 out 0 50
+Cmixer out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd#branch v(drive_pd) v(xdut.xbias.settle)
+tran 10n 1.12m
+let current = -i(vdd)
+let drive = v(drive_pd)
+let settle = v(xdut.xbias.settle)
+wrdata wakeup.txt current drive settle
+.endc
+.end

@@ -3,7 +3,7 @@ Perwa power-down and wake-up
 .include circuits/coils.spice
 .include circuits/lna.spice
 
-* Supply up in 20 us, pd high from 100 us to 1.1 ms with 10 ns edges, 20 us of wake-up after it
+* Supply up in 20 us, pd high from 100 us to 1.1 ms with 10 ns edges, then 21 us of wake-up
 Vdd vdd 0 pwl(0 0 20u {vdd})
 Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
 Vpd drive_pd 0 pwl(0 0 100u 0 100.01u {vdd} 1.1m {vdd} 1.10001m 0)
@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd#branch v(drive_pd) v(xdut.xbias.settle)
-tran 10n 1.12m
+tran 1u 1.121m
 let current = -i(vdd)
 let drive = v(drive_pd)
 let settle = v(xdut.xbias.settle)

@@ -9,9 +9,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from perwa import rf
+from perwa import rf, wakeup
 from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
 from perwa.trim import MID_CODE, TABLE, TEMPERATURE, bits, deck, lookup, point_result, read_table
+from perwa.waveform import read_waveform
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 CONFIG = os.path.join(ROOT, "signoff", "perwa.toml")
@@ -28,6 +29,8 @@ BENCH_CODES = (0, 15, 8)
 # Judged figures and their rows
 SP_ROWS = {"s21_min_db": "s21_band", "s11_max_db": "s11_band", "k_min": "stability_k", "delta_max": "stability_delta"}
 STARTUP_ROWS = {"idd_ma": "startup", "startup_leg_pct": "startup_leg", "reference_change_pct": "startup_reference"}
+WAKEUP_ROWS = {"pd_current_ua": "power_down", "wake_time_us": "wake_up"}
+BENCH_ROWS = {"sp": SP_ROWS, "startup": STARTUP_ROWS, "wakeup": WAKEUP_ROWS}
 
 # The specification asks for K above 1 and |delta| below 1, so equality misses.
 STRICT_ROWS = ("stability_k", "stability_delta")
@@ -41,6 +44,9 @@ COLUMNS = [
     ("idd_ma", "Supply current (mA)", "{:.2f}", "start-up current"),
     ("startup_leg_pct", "Start-up leg (%)", "{:.3g}", "start-up leg"),
     ("reference_change_pct", "Reference change (%)", "{:.3g}", "reference change"),
+    ("pd_current_ua", "Power-down current (uA)", "{:.3f}", "power-down current"),
+    ("wake_time_us", "Wake-up (us)", "{:.3f}", "wake-up"),
+    ("fast_settle_us", "Fast settle (us)", "{:.3f}", ""),
 ]
 
 
@@ -82,6 +88,9 @@ def crossing_cases():
             for passives in ("bcs", "wcs"):
                 cases += [Case("sp", process, passives, temperature, supply) for supply in (LOW_SUPPLY, HIGH_SUPPLY)]
     cases += [Case("sp", "ss", passives, COLD, HIGH_SUPPLY) for passives in ("typ", "wcs")]
+
+    # The most leakage and the slowest wake-up
+    cases += [Case("wakeup", "ff", "bcs", HOT, HIGH_SUPPLY), Case("wakeup", "ss", "wcs", COLD, LOW_SUPPLY)]
     return cases
 
 
@@ -97,18 +106,22 @@ def corner_cases(corner, table_code):
     process, passives = corner_point(corner)
     return [Case("sp", process, passives, corner["temp"], corner["vdd"], code, corner["name"])
             for code in (0, 15)] + [
-        Case("sp", process, passives, corner["temp"], corner["vdd"], table_code, corner["name"], True)]
+        Case("sp", process, passives, corner["temp"], corner["vdd"], table_code, corner["name"], True)] + [
+        Case("wakeup", process, passives, temperature, corner["vdd"], code, corner["name"])
+        for code in (0, 15) for temperature in (COLD, HOT)]
 
 
 # Decks
 
-def bench_deck(bench, header, supply, options, last_code=None):
+def bench_deck(bench, header, supply, options, last_code=None, code=None):
     """A bench's own deck on one corner's header, as signoff hands it over, at another supply."""
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as file:
         lines = file.read().splitlines()
     title, body = lines[0], [absolute_include(line) for line in lines[1:]]
     if last_code is not None:
         body = codes_last(body, last_code)
+    if code is not None:
+        body = tied_code(body, code)
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     if not ends:
         raise SimulationError(f"benches/{bench}.sp: no .end line")
@@ -142,6 +155,21 @@ def codes_last(lines, code):
     return lines[:index] + replacement + lines[index + 1:]
 
 
+def tied_code(lines, code):
+    """A deck whose trim pins are tied through resistors, with the ties of another code."""
+    found = 0
+    result = []
+    for line in lines:
+        match = re.fullmatch(r"Rtrim(\d) trim\1 (vdd|0) 10k", line.strip())
+        if match:
+            found += 1
+            line = f"Rtrim{match.group(1)} trim{match.group(1)} {'vdd' if bits(code)[f'bit{match.group(1)}'] else '0'} 10k"
+        result.append(line)
+    if found != 4:
+        raise SimulationError(f"{found} tied trim pins in the deck, expected 4")
+    return result
+
+
 # Runs
 
 def table_code(process, passives, rows, folder, cells):
@@ -160,6 +188,10 @@ def measure(case, options, folder, cells):
     if case.bench == "startup":
         printed = simulate(bench_deck("startup", header, case.supply, options), where)
         figures = {name: printed.get(name) for name in STARTUP_ROWS}
+    elif case.bench == "wakeup":
+        simulate(bench_deck("wakeup", header, case.supply, options, code=case.code), where)
+        waveform = read_waveform(os.path.join(where, wakeup.WAVEFORM), 0, wakeup.VECTORS)
+        figures = {name: wakeup.figures(waveform)[name] for name in ("pd_current_ua", "wake_time_us", "fast_settle_us")}
     else:
         printed = simulate(bench_deck("sp", header, case.supply, options, case.code if case.corner else None), where)
         figures = rf.code_figures(where, case.code) if case.corner else rf.sp_figures(where)
@@ -175,7 +207,7 @@ def measure(case, options, folder, cells):
 
 def misses(case, figures, rows):
     missed = []
-    for figure, row_name in (STARTUP_ROWS if case.bench == "startup" else SP_ROWS).items():
+    for figure, row_name in BENCH_ROWS[case.bench].items():
         row = rows[row_name]
         value = figures[figure]
         strict = row_name in STRICT_ROWS

@@ -11,6 +11,7 @@ import numpy as np
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
 from perwa.spice import SimulationError, kit_header, simulate, top_includes
+from perwa.waveform import average, first_reach, read_waveform, settle_time
 from perwa.trim import MID_CODE, pins
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
@@ -24,10 +25,9 @@ BIAS_LEGS = {
     "ib2 fixed leg": ("xbias.xib2_fixed", "nsg13_lv_pmos"),
 }
 
-# Devices that the startup bench reads
-REFERENCE = "@n.xdut.xbias.xref_nmos_diode.nsg13_lv_nmos[ids]"
-START_INJECT = "@n.xdut.xbias.xstart_inject.nsg13_lv_nmos[ids]"
-START_PULLUP = "@n.xdut.xbias.xstart_pullup.nsg13_lv_pmos[ids]"
+# Nets that the startup bench reads: the reference resistor and its copy in the start-up leg's return
+REFERENCE = "v(xdut.xbias.nres)"
+START_RETURN = "v(xdut.xbias.start_return)"
 
 # The startup bench's 1 ms ramp and the slow 10 ms ramp, each held for 0.2 ms
 HOLD = 0.2e-3
@@ -159,74 +159,21 @@ def ramp_bench(header, options, vdd, code, ramp):
              "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna", *pins(code),
              "Rport1 in 0 50", "Rport2 out 0 50", "Cmixer out 0 100f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"save vdd#branch v(vdd) {REFERENCE} {START_INJECT} {START_PULLUP}",
+             f"save vdd#branch v(vdd) {REFERENCE} {START_RETURN}",
              f"tran {ramp / 1000:g} {stop:g}",
              "let supply = v(vdd)",
              "let current = -i(vdd)",
-             f"let leg = abs({START_INJECT}) + abs({START_PULLUP})",
+             f"let leg = abs({START_RETURN})",
              f"let reference = {REFERENCE}",
              f"wrdata {WAVEFORM} " + " ".join(WAVEFORM_VECTORS),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_waveform(path, stop):
-    """Time and the vectors of one wrdata file; a short, garbled or unfinished run fails."""
-    if not os.path.isfile(path):
-        raise SimulationError(f"{path}: no waveform written")
-    with open(path) as file:
-        header = file.readline().split()
-        try:
-            data = np.loadtxt(file, ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"{path}: unparsed waveform: {error}") from None
-    if header != ["time", *WAVEFORM_VECTORS]:
-        raise SimulationError(f"{path}: header {header}, expected time and {list(WAVEFORM_VECTORS)}")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: value not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0) or time[-1] < stop * (1 - 1e-9):
-        raise SimulationError(f"{path}: the transient ends at {time[-1]:g} s, not {stop:g} s")
-    return {name: data[:, index] for index, name in enumerate(header)}
-
-
-def average(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
-
-
-def first_reach(time, values, level):
-    """Time at which values first reach level, or None."""
-    above = np.flatnonzero(values >= level)
-    if not above.size:
-        return None
-    index = above[0]
-    if index == 0:
-        return float(time[0])
-    return float(np.interp(level, values[index - 1:index + 1], time[index - 1:index + 1]))
-
-
-def settle_time(time, values, final, tolerance=SETTLED):
-    """Time after which values stay within tolerance of final, or None if the last point is outside."""
-    outside = np.flatnonzero(np.abs(values - final) > tolerance * abs(final))
-    if not outside.size:
-        return float(time[0])
-    index = outside[-1]
-    if index == len(values) - 1:
-        return None
-    edge = final * (1 + tolerance if values[index] > final else 1 - tolerance)
-    pair = values[index:index + 2]
-    order = np.argsort(pair)
-    return float(np.interp(edge, pair[order], time[index:index + 2][order]))
-
-
 def ramp_run(process, passives, temperature, vdd, code, ramp, options, cells, folder):
     where = os.path.join(folder, f"{process}_{passives}_{temperature:g}C_{vdd:g}V_code{code}")
     simulate(ramp_bench(kit_header(process, passives, temperature, cells), options, vdd, code, ramp), where)
-    return read_waveform(os.path.join(where, WAVEFORM), ramp + HOLD)
+    return read_waveform(os.path.join(where, WAVEFORM), ramp + HOLD, WAVEFORM_VECTORS)
 
 
 def final_window(waveform, window):
@@ -284,7 +231,7 @@ def slow_start(waveform):
     return {
         "current": final["current"],
         "supply_at": [None if when is None else float(np.interp(when, time, supply)) for when in reached],
-        "settled": settle_time(time, current, final["current"]),
+        "settled": settle_time(time, current, final["current"], SETTLED),
         "leg_pct": 100 * final["leg"] / final["reference"] if final["reference"] > 0 else math.inf,
     }
 
@@ -314,8 +261,8 @@ def startup(folder, cells):
           f"The supply columns give the supply at which the current first reaches "
           f"{REACHED[0] * 100:g} % and {REACHED[1] * 100:g} % of the final current. "
           f"The time to full bias current runs from the start of the ramp until the current stays within "
-          f"{SETTLED * 100:g} % of its final value. The start-up leg counts as released when the injection and "
-          f"pull-up devices together carry at most {leg_limit:g} % of the reference current, the start-up goal "
+          f"{SETTLED * 100:g} % of its final value. The start-up leg counts as released when its return carries at most "
+          f"{leg_limit:g} % of the reference current, the start-up goal "
           f"of the sign-off configuration. The runs use the spice options {options}.")
     print()
     lines = []

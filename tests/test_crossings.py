@@ -89,3 +89,34 @@ def test_sample_without_error_fails(tmp_path):
     write_sample(tmp_path, "fs_sample_1", "idd_ma = 4.1\ncode = 8\ns21_spread_db = 0.3\n")
     with pytest.raises(SimulationError, match="fs_sample_1"):
         crossings.samples(str(tmp_path))
+
+
+# Wake-up cases
+
+def test_wakeup_deck_takes_the_code_of_its_case():
+    lines = crossings.bench_deck("wakeup", "* header", 1.32, "", code=15).splitlines()
+    assert [line for line in lines if line.startswith("Rtrim")] == [
+        "Rtrim3 trim3 vdd 10k", "Rtrim2 trim2 vdd 10k", "Rtrim1 trim1 vdd 10k", "Rtrim0 trim0 vdd 10k"]
+    assert lines[-2:] == [".param vdd=1.32", ".end"]
+
+
+def test_a_deck_without_its_four_trim_ties_fails():
+    with pytest.raises(SimulationError, match="tied trim pins"):
+        crossings.tied_code(["Rtrim3 trim3 vdd 10k", "Rtrim2 trim2 0 10k"], 5)
+
+
+def test_every_ci_corner_runs_wakeup_at_codes_0_and_15_cold_and_hot():
+    corner = {"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+    wakeups = [(case.code, case.temperature) for case in crossings.corner_cases(corner, 9) if case.bench == "wakeup"]
+    assert sorted(wakeups) == [(0, -40), (0, 85), (15, -40), (15, 85)]
+
+
+@pytest.mark.parametrize("changes, missed", [
+    ({}, []),
+    ({"pd_current_ua": 2.5}, ["pd_current_ua"]),
+    ({"wake_time_us": 20.0}, ["wake_time_us"]),
+])
+def test_wakeup_verdicts(rows, changes, missed):
+    case = crossings.Case("wakeup", "ff", "bcs", 85, 1.32)
+    figures = dict({"pd_current_ua": 1.5, "wake_time_us": 0.5, "fast_settle_us": 0.3}, **changes)
+    assert crossings.misses(case, figures, rows) == missed

@@ -1,0 +1,89 @@
+"""Power-down current, wake-up time and fast-settle interval from the wakeup bench's waveform."""
+
+import os
+import sys
+
+import numpy as np
+
+from perwa.spice import SimulationError
+from perwa.waveform import average, crossing, read_waveform, settle_time, window
+
+WAVEFORM = "wakeup.txt"
+VECTORS = ("current", "drive", "settle")
+
+# Power-down current is judged from 10 us to 1 ms after pd rises, wake-up over 20 us after it falls.
+DOWN_START = 10e-6
+DOWN_STOP = 1e-3
+WINDOW = 20e-6
+BEFORE = 1e-6
+TOLERANCE = 0.01
+
+
+def edges(time, drive):
+    """Times at which the pd drive leaves low and leaves high, taken at 10 % and 90 % of its swing.
+
+    The falling edge's start is where pd falls, so the wake-up time includes the edge.
+    """
+    swing = np.max(drive)
+    if swing <= 0:
+        raise SimulationError("the pd drive never rises")
+    times = []
+    for share, rising in ((0.1, True), (0.9, False)):
+        above = drive > share * swing
+        changes = np.flatnonzero(np.diff(above.astype(int)))
+        if len(changes) != 2 or above[changes[0]] or not above[changes[1]]:
+            raise SimulationError(f"the pd drive crosses {share * 100:g} % of its swing {len(changes)} times, "
+                                  "not once up and once down")
+        times.append(crossing(time, drive, share * swing, changes[0 if rising else 1]))
+    return tuple(times)
+
+
+def figures(waveform):
+    time, current = waveform["time"], waveform["current"]
+    rise, fall = edges(time, waveform["drive"])
+    if fall - rise < DOWN_STOP * (1 - 1e-6):
+        raise SimulationError(f"pd is high for {(fall - rise) * 1e6:g} us, less than {DOWN_STOP * 1e6:g} us")
+    if time[0] > rise - BEFORE or time[-1] < fall + WINDOW * (1 - 1e-9):
+        raise SimulationError("the run does not cover the microsecond before pd rises and the window after it falls")
+
+    before = average(time, current, rise - BEFORE, rise)
+    _, down = window(time, current, rise + DOWN_START, min(rise + DOWN_STOP, fall))
+
+    # A current that has not returned by the end of the window reads the whole window.
+    points, samples = window(time, current, fall, fall + WINDOW)
+    settled = settle_time(points, samples, before, TOLERANCE)
+    wake = WINDOW if settled is None else settled - fall
+
+    # Fast-settle interval, until the switch's control falls through half the swing
+    half = 0.5 * np.max(waveform["drive"])
+    points, settle = window(time, waveform["settle"], fall, fall + WINDOW)
+    below = np.flatnonzero(settle < half)
+    if not below.size:
+        release = WINDOW
+    elif below[0] == 0:
+        release = 0.0
+    else:
+        release = crossing(points, settle, half, below[0] - 1) - fall
+
+    return {
+        "pd_current_ua": float(np.max(down)) * 1e6,
+        "wake_time_us": wake * 1e6,
+        "fast_settle_us": release * 1e6,
+        "running_current_ma": before * 1e3,
+    }
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        waveform = read_waveform(os.path.join(folder, WAVEFORM), 0, VECTORS)
+        for name, value in figures(waveform).items():
+            print(f"{name} = {value:.4f}")
+    except (SimulationError, OSError) as error:
+        print(f"perwa.wakeup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -25,11 +25,12 @@ Cmixer out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd#branch v(drive_pd) v(xdut.xbias.settle)
+save vdd#branch v(drive_pd) v(xdut.xbias.settle) v(xdut.g1)
 tran 1u 1.121m
 let current = -i(vdd)
 let drive = v(drive_pd)
 let settle = v(xdut.xbias.settle)
-wrdata wakeup.txt current drive settle
+let gate = v(xdut.g1)
+wrdata wakeup.txt current drive settle gate
 .endc
 .end

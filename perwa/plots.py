@@ -5,14 +5,17 @@ import re
 import subprocess
 import sys
 
-from perwa import rf, trim
+from perwa import rf, trim, wakeup
 from perwa.spice import ROOT, SimulationError
+from perwa.waveform import read_waveform
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 RUNS = os.path.join(ROOT, "build", "signoff")
 OUT = os.path.join(ROOT, "doc", "plots", "s21_s11_nf.png")
 TRIM_POINTS = os.path.join(ROOT, "doc", "runs", "trim_points.txt")
 TRIM_OUT = os.path.join(ROOT, "doc", "plots", "trim.png")
+WAKEUP_OUT = os.path.join(ROOT, "doc", "plots", "wakeup.png")
+WAKEUP_CORNER = ("ss_cold", -40)
 TRIM_COLUMNS = ["process", "passives", "reading_ma", "best_code", "untrimmed_error_db", "table_code",
                 "trimmed_error_db"]
 
@@ -21,11 +24,12 @@ class PlotError(SimulationError):
     pass
 
 
-def run_bench(bench, corner):
-    """One bench at one corner; each signoff sim empties its run folder first."""
+def run_bench(bench, corner, temperature=None):
+    """One bench at one corner, or at one of its temperatures; each signoff sim empties its run folder first."""
     subprocess.run(["signoff", "sim", "signoff/perwa.toml", bench, "--corner", corner],
                    cwd=ROOT, check=True, capture_output=True)
-    return os.path.join(RUNS, f"perwa.sim.{bench}", "spec", bench, corner)
+    folder = corner if temperature is None else f"{corner}_temp_{temperature:g}"
+    return os.path.join(RUNS, f"perwa.sim.{bench}", "spec", bench, folder)
 
 
 def pyplot():
@@ -149,10 +153,43 @@ def trim_plot():
     figure.savefig(TRIM_OUT, dpi=80)
 
 
+def wakeup_plot():
+    corner, temperature = WAKEUP_CORNER
+    folder = run_bench("wakeup", corner, temperature)
+    waveform = read_waveform(os.path.join(folder, wakeup.WAVEFORM), 0, wakeup.VECTORS)
+    figures = wakeup.figures(waveform)
+    _, fall = wakeup.edges(waveform["time"], waveform["drive"])
+    shown = (waveform["time"] > fall - 0.2e-6) & (waveform["time"] < fall + 1.5e-6)
+    microseconds = (waveform["time"][shown] - fall) * 1e6
+
+    plt = pyplot()
+    figure, (current, gate) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    running = figures["running_current_ma"]
+    current.plot(microseconds, waveform["current"][shown] * 1e3)
+    current.axhspan(0.99 * running, 1.01 * running, color="0.85", label="within 1 % of the running current")
+    current.axvline(figures["wake_time_us"], color="k", linestyle="--", linewidth=0.8,
+                    label=f"wake-up, {figures['wake_time_us']:.2f} us")
+    current.set_ylabel("Supply current (mA)")
+    current.legend(fontsize=8, loc="lower right")
+    current.grid(alpha=0.3)
+    gate.plot(microseconds, waveform["gate"][shown], label="M1 gate (g1)")
+    gate.plot(microseconds, waveform["settle"][shown], label="fast-settle switch control")
+    gate.axvline(figures["fast_settle_us"], color="0.5", linestyle=":", linewidth=0.8)
+    gate.set_xlabel("Time after pd falls (us)")
+    gate.set_ylabel("Voltage (V)")
+    gate.legend(fontsize=8, loc="center right")
+    gate.grid(alpha=0.3)
+    figure.suptitle(f"Perwa wake-up at {corner}, {temperature:g} C, code {trim.MID_CODE}, "
+                    "from signoff sim of the wakeup bench", fontsize=9)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(WAKEUP_OUT), exist_ok=True)
+    figure.savefig(WAKEUP_OUT, dpi=80)
+
+
 def main(argv):
-    plots = {"corners": corner_plot, "trim": trim_plot}
+    plots = {"corners": corner_plot, "trim": trim_plot, "wakeup": wakeup_plot}
     if len(argv) > 2 or (len(argv) == 2 and argv[1] not in plots):
-        print("usage: python3 -m perwa.plots [corners|trim]", file=sys.stderr)
+        print("usage: python3 -m perwa.plots [corners|trim|wakeup]", file=sys.stderr)
         return 2
     try:
         for name in argv[1:] or plots:

@@ -1,4 +1,4 @@
-"""Power-down current, wake-up time and fast-settle interval from the wakeup bench's waveform."""
+"""Power-down current, wake-up time, fast-settle interval and M1's gate from the wakeup bench's waveform."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ from perwa.spice import SimulationError
 from perwa.waveform import average, crossing, read_waveform, settle_time, window
 
 WAVEFORM = "wakeup.txt"
-VECTORS = ("current", "drive", "settle")
+VECTORS = ("current", "drive", "settle", "gate")
 
 # Power-down current is judged from 10 us to 1 ms after pd rises, wake-up over 20 us after it falls.
 DOWN_START = 10e-6
@@ -54,6 +54,10 @@ def figures(waveform):
     settled = settle_time(points, samples, before, TOLERANCE)
     wake = WINDOW if settled is None else settled - fall
 
+    # M1's gate against its value before pd rose
+    points, gate = window(time, waveform["gate"], fall, fall + WINDOW)
+    gate_settled = settle_time(points, gate, average(time, waveform["gate"], rise - BEFORE, rise), TOLERANCE)
+
     # Fast-settle interval, until the switch's control falls through half the swing
     half = 0.5 * np.max(waveform["drive"])
     points, settle = window(time, waveform["settle"], fall, fall + WINDOW)
@@ -69,6 +73,7 @@ def figures(waveform):
         "pd_current_ua": float(np.max(down)) * 1e6,
         "wake_time_us": wake * 1e6,
         "fast_settle_us": release * 1e6,
+        "gate_settle_us": (WINDOW if gate_settled is None else gate_settled - fall) * 1e6,
         "running_current_ma": before * 1e3,
     }
 

@@ -13,6 +13,7 @@ RUNNING = 10e-3
 LEAKAGE = 1e-6
 TIME_CONSTANT = 100e-9
 SUPPLY = 1.2
+GATE = 0.68
 
 
 def waveform(current=None, settle_release=0.3e-6, stop=FALL + 21e-6):
@@ -26,7 +27,8 @@ def waveform(current=None, settle_release=0.3e-6, stop=FALL + 21e-6):
     if current is None:
         current = returning(time)
     settle = np.where((time > RISE) & (time < FALL + settle_release), SUPPLY, 0.0)
-    return {"time": time, "current": current, "drive": drive, "settle": settle}
+    gate = GATE * current / RUNNING
+    return {"time": time, "current": current, "drive": drive, "settle": settle, "gate": gate}
 
 
 def returning(time, final=RUNNING):
@@ -45,6 +47,7 @@ def test_wake_time_of_an_exponential_return():
     expected = TIME_CONSTANT * math.log((RUNNING - LEAKAGE) / (0.01 * RUNNING)) + 0.9 * EDGE
     assert figures["wake_time_us"] == pytest.approx(expected * 1e6, abs=2e-3)
     assert figures["running_current_ma"] == pytest.approx(10.0)
+    assert figures["gate_settle_us"] == pytest.approx(figures["wake_time_us"], abs=2e-3)
 
 
 def test_a_macro_that_never_returns_reads_the_whole_window():
@@ -124,7 +127,7 @@ def test_a_short_power_down_fails():
 
 def test_a_missing_or_garbled_file_fails(tmp_path, capsys):
     assert wakeup.main(["wakeup", str(tmp_path)]) == 1
-    (tmp_path / wakeup.WAVEFORM).write_text("time current drive settle\n0 1 0 0\n1e-6 x 0 0\n")
+    (tmp_path / wakeup.WAVEFORM).write_text("time current drive settle gate\n0 1 0 0 0\n1e-6 x 0 0 0\n")
     assert wakeup.main(["wakeup", str(tmp_path)]) == 1
     (tmp_path / wakeup.WAVEFORM).write_text("time current settle\n0 1 0\n1e-6 1 0\n")
     assert wakeup.main(["wakeup", str(tmp_path)]) == 1

@@ -162,3 +162,53 @@ Noise analysis in the model bench
 The model bench first ran .noise after its AC runs with a save list, and ngspice again refused
 with "no data saved for Noise analysis". It now runs the noise analysis first, before any save
 line.
+
+Wake-up held back by the reference's gate line
+----------------------------------------------
+
+The first power-down circuit kept the reference of 27 uA and the 1 um pass gates in the DAC's
+gate lines, and closed a 2 um switch across M1's gate feed for about 0.3 us. On the schematic
+the supply current came back within 1 % in about 0.9 us at tt and 85 C, and in about 2 us at
+ss, -40 C and 1.08 V. The stage gates were not the cause. The reference pole and the pass gates
+were: the DAC's 14 pF of gate capacitance hung on the master through a transmission gate whose
+devices have almost no overdrive at mid-rail at ss and -40 C, and ib1 was still 24 mV short
+after 0.5 us. The reference now runs at twice the current on eight master fingers, the test
+pass gate is 20 um a side, each bit's pass gate 4 um, and the fast-settle switch has an 8 um
+PMOS, since its NMOS is off at ss and -40 C. The slowest corner then wakes in 0.54 us.
+
+Start-up fault that restarted the reference
+-------------------------------------------
+
+The first planted fault for the wake-up row drove the start-up leg's cut device from pdb, so
+that the leg would be cut once pd fell. It was not caught. During power-down the cut device was
+on and held the node between it and the pull-up at vdd, and when pd fell that charge flowed
+through the pull-up onto the start node and fired the injection device once. The slip that
+leaves the leg disabled is the clamp's, so the fault now drives the clamp from pdb, which holds
+the start node at vss while pd is low. It fails wake_up at nine of the ten corner and
+temperature pairs on the schematic, and power_down at seven.
+
+Power-down current read at the falling edge
+-------------------------------------------
+
+The first wake-up measurement took both edges of pd at half the drive's swing and ended the
+power-down window 1 ms after the rising one. That is also the middle of the falling edge, where
+the macro is already waking, so the highest current read 17 uA at tt. Each edge is now taken
+where the drive leaves its level (10 % of the swing rising, 90 % falling), and the window ends
+at the falling edge. The wake-up time then includes the edge itself.
+
+Wake-up bench step
+------------------
+
+The wake-up deck first asked for a 10 ns step, which ngspice also takes as the largest step, so
+the millisecond of power-down cost 112,000 points and a run took about two minutes. The deck now
+asks for 1 us and lets the solver's error control choose the step. After pd falls the steps are
+between 0.3 and 10 ns, and the wake-up time at tt and 85 C differs from the fine run by less
+than 10 ns.
+
+Fast-settle switch on M1's gate
+-------------------------------
+
+The fast-settle switch first joined ib1 to g1. Its junctions added about 10 fF at the gate,
+which raised the highest S11 at ff_hot from -9.97 to -9.62 dB on the schematic. The gate's DC
+node also reaches xp and xt through the transformer, so the switch now joins xp, where the same
+capacitance deepens S11 to -10.23 dB at ff_hot and leaves S21 and NF within 0.02 dB.

@@ -19,16 +19,25 @@ all: build
 
 build: layout extract trim-table model
 
-# Core layout. Magic exits 0 after an error in the script, so the GDS is removed first and looked for after.
-layout build/layout/lna_core.gds: layout/lna_core.tcl
-	rm -f build/layout/lna_core.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
-	test -s build/layout/lna_core.gds
+# Core and bias layouts. Magic exits 0 after an error in the script, so each GDS is removed first
+# and looked for after.
+draw = rm -f build/layout/$(1).gds && \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null && \
+	test -s build/layout/$(1).gds
 
-# Extracted core
-extract: build/layout/lna_core.gds
+layout:
+	$(call draw,lna_core)
+	$(call draw,bias)
+
+build/layout/%.gds: layout/%.tcl
+	$(call draw,$*)
+
+# Extracted core and bias block
+extract: build/layout/lna_core.gds build/layout/bias.gds
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	test -s $(EXTRACTED)
+	$(SIGNOFF) extract signoff/bias.toml bias
+	test -s build/extracted/bias.spice
 
 # Trim table from fifteen process points on the extracted core
 trim-table: extract
@@ -52,9 +61,10 @@ views: extract
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core
-rules: build/layout/lna_core.gds
+# Own measurement of LU.b and the wide-metal spacing on the drawn core and bias block
+rules: build/layout/lna_core.gds build/layout/bias.gds
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds
+	$(PYTHON) layout/rules.py build/layout/bias.gds
 
 # Every configuration, each closing on its verdict
 signoff:
@@ -68,8 +78,9 @@ signoff:
 test: build pytest rules signoff
 
 # Pictures for the documents; plots needs matplotlib
-layout-plot: build/layout/lna_core.gds
+layout-plot: build/layout/lna_core.gds build/layout/bias.gds
 	$(PYTHON) layout/plot.py
+	$(PYTHON) layout/plot.py bias
 
 plots:
 	$(PYTHON) -m perwa.plots

@@ -1,12 +1,16 @@
-# Writes doc/plots/lna_core_layout.png with KLayout's LayoutView from build/layout/lna_core.gds
+# Writes doc/plots/lna_core_layout.png with KLayout's LayoutView from build/layout/lna_core.gds,
+# or with the argument bias doc/plots/bias_layout.png, the whole bias block alone
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-layout_file = "build/layout/lna_core.gds"
-picture = "doc/plots/lna_core_layout.png"
+cell = sys.argv[1] if len(sys.argv) > 1 else "lna_core"
+if cell not in ("lna_core", "bias"):
+    sys.exit("usage: plot.py [lna_core|bias]")
+layout_file = f"build/layout/{cell}.gds"
+picture = f"doc/plots/{cell}_layout.png"
 layer_properties = os.path.join(
     os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 width = 1600
@@ -44,8 +48,23 @@ for node in view.each_layer():
         node.dither_pattern = 1
         node.width = 2
 
-# Close-up frames from the ground pins to the pads above the resistors, the same height for both
 top = view.cellview(0).layout().top_cell()
+
+
+def render(box, pixels_wide, pixels_high):
+    return view.get_pixels_with_options(pixels_wide, pixels_high, 0, 0, 0, box)
+
+
+# The bias block alone, at its own proportions
+if cell == "bias":
+    block = top.dbbox().enlarged(1, 1)
+    bias_width = 800
+    os.makedirs(os.path.dirname(picture), exist_ok=True)
+    render(block, bias_width, round(bias_width * block.height() / block.width())).write_png(picture)
+    print(f"wrote {picture}")
+    sys.exit()
+
+# Close-up frames from the ground pins to the pads above the resistors, the same height for both
 frames = []
 for names in stages:
     frame = db.DBox()
@@ -55,10 +74,6 @@ for names in stages:
     frames.append(frame)
 frame_top = max(frame.top for frame in frames) + 4
 frames = [db.DBox(frame.left - 1.5, 0, frame.right + 1.5, frame_top) for frame in frames]
-
-
-def render(box, pixels_wide, pixels_high):
-    return view.get_pixels_with_options(pixels_wide, pixels_high, 0, 0, 0, box)
 
 
 def rows(buffer):

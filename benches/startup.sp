@@ -1,6 +1,8 @@
 Perwa start-up from a supply ramp
 .param vdd=1.2 ramp=1m
 .include circuits/coils.spice
+.include circuits/lna_core.spice
+.include circuits/bias.spice
 .include circuits/lna.spice
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd} {ramp+0.2m} {vdd})

@@ -10,11 +10,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from perwa import rf
-from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
+from perwa.spice import CELLS, ROOT, SimulationError, kit_header, parse_figures, simulate
 from perwa.trim import MID_CODE, TABLE, TEMPERATURE, bits, deck, lookup, point_result, read_table
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 CONFIG = os.path.join(ROOT, "signoff", "perwa.toml")
+# The start-up rows startup_leg and startup_reference stand in the bias block's configuration
+BIAS_CONFIG = os.path.join(ROOT, "signoff", "bias.toml")
 FOLDER = os.path.join(ROOT, "build", "crossings")
 
 LOW_SUPPLY = 1.08
@@ -62,13 +64,16 @@ class Case:
 # Configuration
 
 def configuration(path=CONFIG):
-    """CI corners, spice options and spec rows of the sign-off configuration and its include."""
+    """CI corners, spice options and spec rows of the sign-off configuration and its include, with
+    the bias block's own rows"""
     with open(path, "rb") as file:
         main = tomllib.load(file)
     with open(os.path.join(ROOT, main["include"]), "rb") as file:
         limits = tomllib.load(file)
+    with open(BIAS_CONFIG, "rb") as file:
+        bias = tomllib.load(file)
     corners = main.get("corner", []) + limits.get("corner", [])
-    rows = {row["name"]: row for row in main.get("spec", []) + limits.get("spec", [])}
+    rows = {row["name"]: row for row in bias.get("spec", []) + main.get("spec", []) + limits.get("spec", [])}
     return corners, main.get("spice", {}).get("options", ""), rows
 
 
@@ -106,6 +111,10 @@ def bench_deck(bench, header, supply, options, last_code=None):
     """A bench's own deck on one corner's header, as signoff hands it over, at another supply."""
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as file:
         lines = file.read().splitlines()
+    # The header holds the cells, so a deck's own copies go, as signoff drops them
+    own = {f"circuits/{cell}.spice" for cell in CELLS}
+    lines = [line for line in lines if not (re.match(r"\s*\.include\s", line, re.IGNORECASE)
+                                            and line.split()[1] in own)]
     title, body = lines[0], [absolute_include(line) for line in lines[1:]]
     if last_code is not None:
         body = codes_last(body, last_code)

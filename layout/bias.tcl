@@ -70,8 +70,12 @@ set ports {vdd vss trim3 trim2 trim1 trim0 test pd ib1 ib2 stage1_gate}
 # vss, about 7 mA from vdd in test mode. The kit allows 0.3 mA a contact, 1 mA/um in Metal1 (0.36 mA
 # up to 0.36 um wide), 2 mA/um in Metal2 to Metal5 (0.6 mA up to 0.3 um), 0.4 mA a Via1 to Via4 and
 # 1.2 mA/um in rppd. Stubs are 0.3 um of Metal2 with a column of Via1 along the whole strip, for the
-# 0.6 mA of xsense_pmos at most; the sense switch carries its 4 mA on Metal3 plates (below).
-set track_width {vdd 2 vss 2 sense_tap 2 ib1 0.6 ib2 0.6}
+# 0.6 mA of xsense_pmos at most; the sense switch carries its 4 mA on Metal3 plates (below). Tracks
+# are 0.3 um (0.6 mA), 0.6 um (1.2 mA) for the supplies and the DAC outputs, and 2 um (4 mA) where
+# the sense leg's devices meet them; Via2 and Via3 fill each crossing.
+set track_width {vdd 0.6 vss 0.6 ib1 0.6 ib2 0.6}
+set sense_leg {xsense_resistor xsense_switch}
+set sense_width 2
 set riser_width {vdd 4 vss 4 sense_tap 2 ib1 1 ib2 1}
 set track_space 0.3
 set riser_space 0.5
@@ -308,6 +312,10 @@ foreach row $rows {
         lassign [item_nets $item] g s
         foreach net $g {dict set below $net 1}
         foreach net $s {dict set above $net 1}
+        if {[lindex $item 1] in $sense_leg} {
+            foreach net $g {dict set track_width g$r $net $sense_width}
+            foreach net $s {dict set track_width s$r $net $sense_width}
+        }
         set height [expr {max($height, [item_height $item])}]
     }
     foreach {side nets} [list g $below s $above] {
@@ -324,7 +332,8 @@ foreach row $rows {
 
 # Track positions: the gate channel starts 1.3 um under a row's active areas, the strip channel
 # 0.6 um over its tallest item
-proc width_of {table net default} {
+proc width_of {table net default {channel {}}} {
+    if {[dict exists $table $channel $net]} {return [dict get $table $channel $net]}
     if {[dict exists $table $net]} {return [dict get $table $net]}
     return $default
 }
@@ -333,19 +342,19 @@ set y 1.5
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set total 0
     foreach net [dict get $channels g$r] {
-        set total [expr {$total + [width_of $track_width $net 0.3] + $track_space}]
+        set total [expr {$total + [width_of $track_width $net 0.3 g$r] + $track_space}]
     }
     set yb [expr {$y + $total + 1.3}]
     lappend row_bottoms $yb
     set top [expr {$yb - 1.3}]
     foreach net [dict get $channels g$r] {
-        set w [width_of $track_width $net 0.3]
+        set w [width_of $track_width $net 0.3 g$r]
         dict set tracks g$r $net [list [expr {$top - $w}] $top]
         set top [expr {$top - $w - $track_space}]
     }
     set bottom [expr {$yb + [lindex $heights $r] + 0.6}]
     foreach net [dict get $channels s$r] {
-        set w [width_of $track_width $net 0.3]
+        set w [width_of $track_width $net 0.3 s$r]
         dict set tracks s$r $net [list $bottom [expr {$bottom + $w}]]
         set bottom [expr {$bottom + $w + $track_space}]
     }

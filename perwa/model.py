@@ -16,7 +16,7 @@ SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
 COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
 CARD = "perwa_lna.card"
 CARD_MODEL = "perwa_card"
-EXTRACTED = [os.path.join(ROOT, "build", "extracted", "lna_core.spice"), os.path.join(ROOT, "circuits", "bias.spice")]
+EXTRACTED = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("lna_core", "bias")]
 
 Z0 = rf.Z0
 MIXER_CAPACITANCE = 100e-15

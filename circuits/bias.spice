@@ -13,7 +13,7 @@ xref_resistor nres vss vss rppd w=2u l=19.8u b=0 ; 2.6 kohm sets 54.7 uA at tt, 
 
 * Start-up
 xstart_cut start_supply pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; cuts the pull-up in power-down, far stronger than it
-xstart_pullup start nbias start_supply vdd sg13_lv_pmos w=0.15u l=30u ng=1 ; below 0.15 uA at every corner, weakened by nbias once running
+xstart_pullup start nbias start_supply vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; charges the drawn start node's 70 fF to the injection threshold in 0.1 us, weakened by nbias once running
 xstart_sense start nbias start_return vss sg13_lv_nmos w=1u l=1u ng=1 ; far stronger than the pull-up, holds start near vss
 xstart_inject pbias start start_return vss sg13_lv_nmos w=1u l=0.5u ng=1 ; pulls pbias down from vdd while start is high
 * The leg's current returns through a copy of the reference resistor, so the ratio of the two
@@ -51,8 +51,8 @@ xsense_switch sense_tap sense vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; a few oh
 * M1's gate node carries about 9 pF with CF's Miller charge, which the 23 kohm feed alone settles
 * in 1.2 to 1.5 us. A switch joins stage1_gate to ib1 until a timer, charged from the reference
 * and so started only once the reference runs, crosses the inverter's threshold.
-xsettle_source timer pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; about 1/110 of the master's current
-XCsettle timer vss cap_cmim w=10u l=10u ; 0.15 pF sets about 0.4 us at tt
+xsettle_source timer pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; about 1/55 of the master's current, for the drawn timer's 0.1 pF of wiring beside the MIM
+XCsettle timer vss cap_cmim w=10u l=10u ; 0.15 pF and the wiring set about 0.4 us at tt
 xsettle_reset timer pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; empties the timer in power-down
 xsettle_inv1_n settle timer vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; long, so the slow timer edge draws little crowbar current
 xsettle_inv1_p settle timer vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; long, as the NMOS

@@ -7,7 +7,7 @@ set ref_nmos_diode {8 2 2}
 set ref_nmos_wide {32 2 8}
 set ref_resistor {2 19.8}
 set start_cut {0.5 0.13 1}
-set start_pullup {0.15 30 1}
+set start_pullup {0.15 10 1}
 set start_sense {1 1 1}
 set start_inject {1 0.5 1}
 set start_clamp {0.5 0.13 1}
@@ -25,7 +25,7 @@ set sense_n {0.75 0.13 1}
 set sense_p {1.7 0.13 1}
 set sense_resistor {10 13.5}
 set sense_switch {40 0.13 8}
-set settle_source {1 4 1}
+set settle_source {2 4 1}
 set settle_cap 10
 set settle_reset {0.5 0.13 1}
 set settle_inv1_n {0.5 1 1}
@@ -59,9 +59,10 @@ set dac_nets {A {ib1 pdac} B {ib2 pdac} a3 {ib1 gate3} b3 {ib2 gate3} a2 {ib1 ga
 # Each row of devices has its gates contacted below and its sources and drains above. Gates drop on
 # Metal2 to a channel of Metal3 tracks under the row, sources and drains rise to a channel over it,
 # one track a net. Metal4 risers at the left join a net's tracks in different channels, and carry
-# the ports down to the lower edge. Tracks lie in this order outward from their row.
-set order {sense_tap vss vdd ib1 ib2 pbias nbias pdac gate3 gate2 gate1 gate0 nres start_return
-    start start_supply timer settle settleb stage1_gate sense senseb nand_mid pd pdb test
+# the ports down to the lower edge. Tracks lie in this order outward from their row. stage1_gate
+# runs between the quiet ib1 and ib2, since beside settleb it took a 3 mV kick when the switch opened.
+set order {sense_tap vss vdd ib1 stage1_gate ib2 pbias nbias pdac gate3 gate2 gate1 gate0 nres
+    start_return start start_supply timer settle settleb sense senseb nand_mid pd pdb test
     trim3 trimb3 trim2 trimb2 trim1 trimb1 trim0 trimb0}
 set ports {vdd vss trim3 trim2 trim1 trim0 test pd ib1 ib2 stage1_gate}
 

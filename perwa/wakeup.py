@@ -20,22 +20,23 @@ TOLERANCE = 0.01
 
 
 def edges(time, drive):
-    """Times at which the pd drive leaves low and leaves high, taken at 10 % and 90 % of its swing.
+    """Times at which the pd drive leaves low and leaves high: the last samples at its levels.
 
-    The falling edge's start is where pd falls, so the wake-up time includes the edge.
+    The edges are breakpoints of the drive, so the power-down window ends before the falling edge
+    moves anything, and the wake-up time includes the edge.
     """
     swing = np.max(drive)
     if swing <= 0:
         raise SimulationError("the pd drive never rises")
-    times = []
-    for share, rising in ((0.1, True), (0.9, False)):
-        above = drive > share * swing
-        changes = np.flatnonzero(np.diff(above.astype(int)))
-        if len(changes) != 2 or above[changes[0]] or not above[changes[1]]:
-            raise SimulationError(f"the pd drive crosses {share * 100:g} % of its swing {len(changes)} times, "
-                                  "not once up and once down")
-        times.append(crossing(time, drive, share * swing, changes[0 if rising else 1]))
-    return tuple(times)
+    above = drive > 0.5 * swing
+    changes = np.flatnonzero(np.diff(above.astype(int)))
+    if len(changes) != 2 or above[changes[0]] or not above[changes[1]]:
+        raise SimulationError(f"the pd drive crosses half its swing {len(changes)} times, not once up and once down")
+    low = np.flatnonzero(drive[:changes[0] + 1] <= 0.01 * swing)
+    high = np.flatnonzero(drive[:changes[1] + 1] >= 0.99 * swing)
+    if not low.size or not high.size:
+        raise SimulationError("the pd drive does not start low")
+    return float(time[low[-1]]), float(time[high[-1]])
 
 
 def figures(waveform):

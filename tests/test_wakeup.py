@@ -43,8 +43,8 @@ def test_wake_time_of_an_exponential_return():
     figures = wakeup.figures(waveform())
 
     # Within 1 % once the remaining share falls to 0.01. The current turns once the edge is over,
-    # and pd counts as fallen at the edge's 90 % point.
-    expected = TIME_CONSTANT * math.log((RUNNING - LEAKAGE) / (0.01 * RUNNING)) + 0.9 * EDGE
+    # and pd counts as fallen where the edge starts.
+    expected = TIME_CONSTANT * math.log((RUNNING - LEAKAGE) / (0.01 * RUNNING)) + EDGE
     assert figures["wake_time_us"] == pytest.approx(expected * 1e6, abs=2e-3)
     assert figures["running_current_ma"] == pytest.approx(10.0)
     assert figures["gate_settle_us"] == pytest.approx(figures["wake_time_us"], abs=2e-3)
@@ -87,11 +87,18 @@ def test_current_before_the_window_is_left_out():
     assert wakeup.figures(waveform(current))["pd_current_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
+def test_current_drawn_during_the_falling_edge_is_left_out():
+    time = waveform()["time"]
+    current = returning(time)
+    current[(time > FALL) & (time <= FALL + EDGE)] = 50e-6
+    assert wakeup.figures(waveform(current))["pd_current_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
 # Fast-settle interval
 
 def test_fast_settle_interval():
     figures = wakeup.figures(waveform(settle_release=0.42e-6))
-    assert figures["fast_settle_us"] == pytest.approx(0.42 - 0.1 * EDGE * 1e6, abs=2e-3)
+    assert figures["fast_settle_us"] == pytest.approx(0.42, abs=2e-3)
 
 
 # Garbled runs

@@ -3,13 +3,14 @@
 import math
 import os
 import re
+import shutil
 import sys
-import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from perwa import rf, views
-from perwa.crossings import configuration
+from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
@@ -17,6 +18,7 @@ COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
 CARD = "perwa_lna.card"
 CARD_MODEL = "perwa_card"
 EXTRACTED = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("lna_core", "bias")]
+TWO_TONE_FOLDER = os.path.join(ROOT, "build", "twotone")
 
 Z0 = rf.Z0
 MIXER_CAPACITANCE = 100e-15
@@ -40,6 +42,9 @@ GATE_STEP = 0.002
 POLYNOMIAL_ORDER = 5
 
 FIT_ITERATIONS = 200
+
+# The model's IIP3 is held to the transistors' two-tone run within this
+IIP3_AGREEMENT_DB = 1.0
 GIGA = 2 * np.pi * 1e9
 
 
@@ -460,13 +465,8 @@ def fit(folder, figures, transistors):
     return parameters, rms, gate_ip3
 
 
-def check(folder=None, header=None, cells_header=None):
+def bench(folder, header, cells_header):
     """The model bench at one corner: transistor runs, fit, card, model runs, comparison."""
-    folder = folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    if header is None:
-        header = f".include {os.environ['SIGNOFF_HEADER']}"
-        cells_header = f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}"
-
     figures = simulate(transistor_deck(cells_header), folder, "transistors")
     bias1, bias2, share = required(figures, ("bias1_v", "bias2_v", "input_share"), folder)
     simulate(stage_deck(cells_header, bias1, bias2), folder, "stages")
@@ -502,29 +502,73 @@ def check(folder=None, header=None, cells_header=None):
     for name, value in results.items():
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")
-        print(f"{name} = {value:.4f}")
     return results, parameters
 
 
-def two_tone(cells=None, folder=None):
-    """Transistors against the model at tt, 1.2 V and 27 C: IIP3 from two-tone runs at 6 GHz."""
-    folder = folder or tempfile.mkdtemp(prefix="perwa-twotone-")
-    cells = cells or EXTRACTED
-    _, options, _ = configuration()
-    corner = f"\n.options {options}\n.param vdd=1.2" if options else "\n.param vdd=1.2"
-    header = kit_header("tt", "typ", 27) + corner
-    cells_header = kit_header("tt", "typ", 27, cells) + corner
-    print(f"Corner tt, typical passives, 1.2 V, 27 C, cells {' and '.join(os.path.relpath(cell, ROOT) for cell in cells)}")
-    results, parameters = check(os.path.join(folder, "model"), header, cells_header)
+def check():
+    """The model bench at the corner that signoff hands over, its figures printed."""
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    header = f".include {os.environ['SIGNOFF_HEADER']}"
+    cells_header = f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}"
+    results, _ = bench(folder, header, cells_header)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
 
-    transistor_ip3 = []
-    for power in (TONE_POWER_DBM, TONE_POWER_DBM + 10):
-        run = os.path.join(folder, f"transistors_{abs(int(power))}dbm")
-        simulate(two_tone_deck(cells_header, power), run, "twotone")
-        transistor_ip3.append(two_tone_result(run, "transistors", power))
-        print(f"transistors_iip3_at_{abs(int(power))}dbm_in = {transistor_ip3[-1]:.4f}")
-    print(f"model_iip3_dbm = {results['iip3_dbm']:.4f}")
-    print(f"difference_db = {results['iip3_dbm'] - transistor_ip3[0]:.4f}")
+
+# Two-tone runs of the transistors
+
+def corner_headers(corner, options, cells):
+    """Kit header of a CI corner without and with the cells, as signoff writes them."""
+    process, passives = corner_point(corner)
+    settings = ([f".options {options}"] if options else []) + [f".param vdd={corner['vdd']}"]
+    header = "\n".join([kit_header(process, passives, corner["temp"]), *settings])
+    cells_header = "\n".join([kit_header(process, passives, corner["temp"], cells), *settings])
+    return header, cells_header
+
+
+def corner_two_tone(corner, options, cells, folder):
+    """The model bench and the transistors' two-tone run at one CI corner."""
+    where = os.path.join(folder, corner["name"])
+    header, cells_header = corner_headers(corner, options, cells)
+    results, _ = bench(os.path.join(where, "model"), header, cells_header)
+    run = os.path.join(where, "transistors")
+    simulate(two_tone_deck(cells_header, TONE_POWER_DBM), run, "twotone")
+    results["transistors_iip3_dbm"] = two_tone_result(run, "transistors", TONE_POWER_DBM)
+    return results
+
+
+def two_tone(cells=None, folder=TWO_TONE_FOLDER):
+    """Transistors against the model at each CI corner: IIP3 from two tones about 6 GHz."""
+    cells = cells or EXTRACTED
+    corners, options, _ = configuration()
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, cells, folder), corners))
+
+    print(f"Cells {' and '.join(os.path.relpath(os.path.abspath(cell), ROOT) for cell in cells)}, code 8. "
+          f"Two tones of {TONE_POWER_DBM:g} dBm at {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz; "
+          "The products column gives the transistors' third-order products below the tones.")
+    print()
+    lines = []
+    failures = 0
+    for corner, (results, error) in zip(corners, outcomes):
+        conditions = [corner["name"], *corner_point(corner), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+        if error:
+            failures += 1
+            lines.append(conditions + [""] * 7 + [f"failed to run: {error}"])
+            continue
+        transistors = results["transistors_iip3_dbm"]
+        difference = results["iip3_dbm"] - transistors
+        lines.append(conditions + [
+            f"{transistors:.2f}", f"{2 * (transistors - TONE_POWER_DBM):.1f}", f"{results['iip3_dbm']:.2f}",
+            f"{difference:+.2f}", f"{results['stage1_gate_ip3_v']:.3f}", f"{results['stage2_gate_ip3_v']:.3f}",
+            f"{results['s21_error_db']:.3f}",
+            "within 1 dB" if abs(difference) <= IIP3_AGREEMENT_DB else f"{abs(difference):.2f} dB apart"])
+    print_table(["Corner", "Process", "Passives", "Supply", "Temperature", "Transistors IIP3 (dBm)",
+                 "Products (dB)", "Model IIP3 (dBm)", "Model - transistors (dB)", "Stage 1 gate IP3 (V)",
+                 "Stage 2 gate IP3 (V)", "S21 error (dB)", "Result"], lines)
+    return 1 if failures else 0
 
 
 def cards(runs):
@@ -563,7 +607,7 @@ def main(argv):
         elif len(argv) == 3 and argv[1] == "cards":
             cards(argv[2])
         elif argv[1:2] == ["twotone"]:
-            two_tone(argv[2:] or None)
+            return two_tone(argv[2:] or None)
         else:
             print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST ...]", file=sys.stderr)
             return 2

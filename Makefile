@@ -29,7 +29,7 @@ layout:
 	$(call draw,lna_core)
 	$(call draw,bias)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	$(call draw,$*)
 
 # Extracted core and bias block

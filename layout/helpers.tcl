@@ -1,0 +1,43 @@
+# Drawing helpers shared by the block scripts
+# Coordinates are expressions, evaluated in the caller's variables.
+proc coords {values} {
+    lmap v $values {format %.3f [uplevel 2 [list expr $v]]}
+}
+
+proc point {args} {
+    lassign [coords $args] x y
+    box values ${x}um ${y}um ${x}um ${y}um
+}
+
+proc area {args} {
+    lassign [coords $args] x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc rect {layer args} {
+    uplevel 1 [list area {*}$args]
+    paint $layer
+}
+
+# Metal from layer `from` to layer `to` over the box, with the vias between
+proc stack {from to args} {
+    lassign [coords $args] x1 y1 x2 y2
+    for {set m $from} {$m <= $to} {incr m} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        paint m$m
+    }
+    for {set m $from} {$m < $to} {incr m} {
+        set inset [expr {$m == 5 ? 0.33 : 0.06}]
+        box values [expr {$x1 + $inset}]um [expr {$y1 + $inset}]um \
+            [expr {$x2 - $inset}]um [expr {$y2 - $inset}]um
+        paint via$m
+    }
+}
+
+proc pin {name layer args} {
+    uplevel 1 [list rect $layer {*}$args]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}

@@ -13,7 +13,7 @@ xref_resistor nres vss vss rppd w=2u l=19.8u b=0 ; 2.6 kohm sets 54.7 uA at tt, 
 
 * Start-up
 xstart_cut start_supply pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; cuts the pull-up in power-down, far stronger than it
-xstart_pullup start nbias start_supply vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; charges the drawn start node's 70 fF to the injection threshold in 0.1 us, weakened by nbias once running
+xstart_pullup start nbias start_supply vdd sg13_lv_pmos w=0.15u l=15u ng=1 ; charges the drawn start node's 70 fF to the injection threshold in about 0.15 us, weakened by nbias once running
 xstart_sense start nbias start_return vss sg13_lv_nmos w=1u l=1u ng=1 ; far stronger than the pull-up, holds start near vss
 xstart_inject pbias start start_return vss sg13_lv_nmos w=1u l=0.5u ng=1 ; pulls pbias down from vdd while start is high
 * The leg's current returns through a copy of the reference resistor, so the ratio of the two

@@ -1,4 +1,4 @@
-# Perwa bias block, placed from the kit's device generators and wired by hand
+# Perwa bias block, placed from the kit's device generators and wired on one track a net beside each row
 
 # Device sizes, as in the bias schematic: total width, length and fingers (w l ng), resistors w l
 set dac_unit {13.8 1 2}
@@ -7,7 +7,7 @@ set ref_nmos_diode {8 2 2}
 set ref_nmos_wide {32 2 8}
 set ref_resistor {2 19.8}
 set start_cut {0.5 0.13 1}
-set start_pullup {0.15 10 1}
+set start_pullup {0.15 15 1}
 set start_sense {1 1 1}
 set start_inject {1 0.5 1}
 set start_clamp {0.5 0.13 1}

@@ -534,21 +534,5 @@ foreach net $ports {
     pin $net m4 $r1 0 $r2 1
 }
 
-select top cell
-puts "bias: [box values] um"
-gds write build/layout/bias.magic.gds
-
-# EXTBlock over each resistor's pSD
-# Magic writes rppd without it, and the SG13G2 Layout Rules (Rppd.d) need it.
-exec python3 -c {
-import os, sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-os.remove(sys.argv[1])
-psd, extblock = (layout.layer(n, 0) for n in (14, 111))
-for cell in layout.each_cell():
-    if cell.name.startswith(("bias_xref_dummy", "bias_xref_resistor", "bias_xstart_return", "bias_xsense_resistor")):
-        cell.shapes(extblock).insert(cell.shapes(psd))
-layout.write(sys.argv[2])
-} build/layout/bias.magic.gds build/layout/bias.gds
+write_gds bias {bias_xref_dummy bias_xref_resistor bias_xstart_return bias_xsense_resistor} {}
 quit -noprompt

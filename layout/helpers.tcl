@@ -41,3 +41,26 @@ proc pin {name layer args} {
     port make
     select clear
 }
+
+# Write the top cell's GDS, with EXTBlock over each listed resistor cell's pSD and nSD over
+# each rhigh's. Magic writes rppd and rhigh without them, and the SG13G2 Layout Rules (Rppd.d,
+# Rhi.b, Rhi.e) need them.
+proc write_gds {name resistors rhigh} {
+    select top cell
+    puts "$name: [box values] um"
+    gds write build/layout/$name.magic.gds
+    exec python3 -c {
+import os, sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+os.remove(sys.argv[1])
+resistors, rhigh = tuple(sys.argv[3].split()), tuple(sys.argv[4].split())
+psd, extblock, nsd = (layout.layer(n, 0) for n in (14, 111, 7))
+for cell in layout.each_cell():
+    if cell.name.startswith(resistors):
+        cell.shapes(extblock).insert(cell.shapes(psd))
+    if rhigh and cell.name.startswith(rhigh):
+        cell.shapes(nsd).insert(cell.shapes(psd))
+layout.write(sys.argv[2])
+} build/layout/$name.magic.gds build/layout/$name.gds $resistors $rhigh
+}

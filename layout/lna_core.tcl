@@ -293,23 +293,5 @@ pin rfout m6 {$x + 1.1} {$yco - 2} {$x + 3.1} {$yco + 2}
 # Ground bus joining both rows
 pin vss m6 {[dict get $s1 left]} $bus_bottom {[dict get $s2 right]} $bus_top
 
-select top cell
-puts "lna_core: [box values] um"
-gds write build/layout/lna_core.magic.gds
-
-# EXTBlock over each resistor's pSD, and nSD over rhigh's
-# Magic writes rppd and rhigh without them, and the SG13G2 Layout Rules (Rppd.d, Rhi.b, Rhi.e) need them.
-exec python3 -c {
-import os, sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-os.remove(sys.argv[1])
-psd, extblock, nsd = (layout.layer(n, 0) for n in (14, 111, 7))
-for cell in layout.each_cell():
-    if cell.name.startswith(("lna_core_rf", "lna_core_rl", "lna_core_rg")):
-        cell.shapes(extblock).insert(cell.shapes(psd))
-    if cell.name.startswith("lna_core_rg"):
-        cell.shapes(nsd).insert(cell.shapes(psd))
-layout.write(sys.argv[2])
-} build/layout/lna_core.magic.gds build/layout/lna_core.gds
+write_gds lna_core {lna_core_rf lna_core_rl lna_core_rg} {lna_core_rg}
 quit -noprompt

@@ -6,7 +6,8 @@ stages. The first stage carries a multiple-feedback input network, a shunt feedb
 and cap_cmim from drain to the tap of a transformer. The second stage has a shunt-peaking coil
 and drives 50 ohm with the 100 fF of the mixer input. A constant-gm reference with a 4-bit
 current DAC biases both stages, and the part is trimmed in production from one reading of supply
-current.
+current. A power-down pin, pd, turns the macro off between ranging frames, and it wakes within
+1 us.
 
 ```
                       coils (lumped, outside the drawn core)
@@ -19,8 +20,9 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
                    +----|--CF--RF-+              |
                         ib1                     ib2
                          \                      /
-   vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs
-                                trim3..trim0, test
+   vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
+                 power-down switches, fast-settle switch from ib1 to xp with its timer
+                                trim3..trim0, test, pd
 ```
 
 ## Ports
@@ -32,6 +34,7 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
 | vdd, vss | supply | 1.08 to 1.32 V |
 | trim3..trim0 | in | static trim code, CMOS levels, mid scale 1000 |
 | test | in | static, low in operation; high for the trim reading |
+| pd | in | power-down, CMOS level, high = down; overrides test |
 
 ## Results
 

@@ -36,10 +36,23 @@ TIME_STEP = 1e-12
 SETTLE = 5e-9
 WINDOW = 20e-9
 
-# Gate sweep of each stage about its bias point
+# Gate and drain sweep of each stage about its bias point
 GATE_SPAN = 0.04
 GATE_STEP = 0.002
+DRAIN_SPAN = 0.1
+DRAIN_STEP = 0.05
 POLYNOMIAL_ORDER = 5
+DRAIN_ORDER = 3
+
+# Each stage's gate and drain, and the node forced to move its drain at DC
+STAGE_NODES = {1: ("g1", "d1"), 2: ("xcore.g2", "xcore.d2")}
+DRAIN_FEEDS = {1: "d1", 2: "pk"}
+
+# Small-signal runs of the cascade, on a 50 MHz grid that holds the tones, the products, their
+# difference and their sums
+CASCADE_SWEEP = (241, 0.1e9, 12.1e9)
+CASCADE_NODES = {"gate1": "v(g1)", "drain1": "v(d1)", "gate2": "v(xcore.g2)", "drain2": "v(xcore.d2)", "out": "v(out)"}
+CASCADE_VECTORS = ("v(p1)", *CASCADE_NODES.values())
 
 FIT_ITERATIONS = 200
 
@@ -202,26 +215,108 @@ def poles(parameters):
     return np.roots([1 / pole ** 2, 1 / (quality * pole), 1])
 
 
-def stage_ip3(voltage, current):
-    """Peak gate voltage at the third-order intercept, from a DC transfer sweep about the bias point."""
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if voltage.size < POLYNOMIAL_ORDER + 3 or voltage.size != current.size:
-        raise ModelError("too few points in the gate sweep")
-    if not np.all(np.isfinite(current)) or np.any(np.diff(voltage) <= 0):
-        raise ModelError("gate sweep is not a finite, rising sweep")
-    offset = voltage - voltage[voltage.size // 2]
-    coefficients = np.polynomial.polynomial.polyfit(offset / GATE_SPAN, current, POLYNOMIAL_ORDER)
-    linear = coefficients[1] / GATE_SPAN
-    cubic = coefficients[3] / GATE_SPAN ** 3
-    if linear <= 0 or cubic == 0:
-        raise ModelError(f"gate sweep gives gm {linear:.3g} S and cubic {cubic:.3g} A/V^3")
-    return math.sqrt(4 / 3 * abs(linear / cubic))
+def sweep_points(span, step):
+    return round(2 * span / step) + 1
 
 
-def input_ip3(gate_ip3, gate_gains):
-    """Peak voltage at rfin at the intercept, the stages referred to the input and added in power."""
-    return 1 / math.sqrt(sum((gain / ip3) ** 2 for ip3, gain in zip(gate_ip3, gate_gains)))
+def stage_coefficients(gate, drain, current):
+    """Drain current of one stage as a polynomial in gate and drain voltage about the middle of its sweep.
+
+    Returns K with K[m, n] the coefficient of vg^m vd^n in A/V^(m+n), up to third order.
+    """
+    gate, drain, current = (np.asarray(values, dtype=float) for values in (gate, drain, current))
+    orders = [(m, n) for m in range(POLYNOMIAL_ORDER + 1) for n in range(DRAIN_ORDER + 1) if m + n <= POLYNOMIAL_ORDER]
+    if not gate.size == drain.size == current.size or gate.size < 2 * len(orders):
+        raise ModelError("too few points in the stage sweep")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(current))):
+        raise ModelError("stage sweep holds a value that is not finite")
+    middle = gate.size // 2
+    x = (gate - gate[middle]) / GATE_SPAN
+    y = (drain - drain[middle]) / DRAIN_SPAN
+    if np.ptp(x) < 1 or np.ptp(y) < 0.5:
+        raise ModelError(f"stage sweep spans {np.ptp(gate):.3g} V of gate and {np.ptp(drain):.3g} V of drain")
+    columns = np.column_stack([x ** m * y ** n for m, n in orders])
+    solution = np.linalg.lstsq(columns, current, rcond=None)[0]
+    coefficients = np.zeros((4, 4))
+    for (m, n), value in zip(orders, solution):
+        if m + n <= 3:
+            coefficients[m, n] = value / (GATE_SPAN ** m * DRAIN_SPAN ** n)
+    if coefficients[1, 0] <= 0 or coefficients[3, 0] == 0:
+        raise ModelError(f"stage sweep gives gm {coefficients[1, 0]:.3g} S and cubic {coefficients[3, 0]:.3g} A/V^3")
+    return coefficients
+
+
+def gate_ip3(coefficients):
+    """Peak gate voltage at the third-order intercept with the drain held."""
+    return math.sqrt(4 / 3 * abs(coefficients[1, 0] / coefficients[3, 0]))
+
+
+def multiply(first, second):
+    """Product of two spectra, each a map from order (a, b), at a f1 + b f2, to a complex amplitude."""
+    product = {}
+    for p, left in first.items():
+        for q, right in second.items():
+            order = (p[0] + q[0], p[1] + q[1])
+            product[order] = product.get(order, 0) + left * right
+    return product
+
+
+FIRST_ORDERS = ((1, 0), (-1, 0), (0, 1), (0, -1))
+SECOND_ORDERS = ((2, 0), (1, -1), (-1, 1), (0, 2))
+PRODUCT_ORDERS = ((2, -1), (-1, 2))
+
+
+def cascade_ratio(coefficients, response):
+    """Third-order products against the tones at the output, for two tones of unit amplitude.
+
+    coefficients maps each stage to its K; response(source, node, order) is the small-signal
+    response at node to a unit source at a f1 + b f2, the source being "input" or a stage whose
+    current is drawn from its drain. The second-order voltages at each gate and drain are mixed
+    again in the square-law terms, with the phases that the network gives them at f1 - f2 and 2 f1.
+    """
+    nodes = {stage: (f"gate{stage}", f"drain{stage}") for stage in coefficients}
+
+    def spectrum(source, node, orders, amplitudes):
+        return {order: response(source, node, order) * amplitudes[order] for order in orders}
+
+    # First order, half the unit tone in each exponential
+    half = dict.fromkeys(FIRST_ORDERS, 0.5)
+    first = {node: spectrum("input", node, FIRST_ORDERS, half) for pair in nodes.values() for node in pair}
+    first["out"] = spectrum("input", "out", FIRST_ORDERS, half)
+
+    # Second-order currents and the voltages that they raise
+    second_current = {}
+    for stage, (gate, drain) in nodes.items():
+        k = coefficients[stage]
+        g, d = first[gate], first[drain]
+        terms = [(k[2, 0], g, g), (k[1, 1], g, d), (k[0, 2], d, d)]
+        second_current[stage] = {order: sum(c * multiply(a, b).get(order, 0) for c, a, b in terms)
+                                  for order in SECOND_ORDERS}
+    second = {node: {order: sum(response(stage, node, order) * second_current[stage][order] for stage in nodes)
+                     for order in SECOND_ORDERS} for pair in nodes.values() for node in pair}
+
+    # Third-order currents, cubic terms and second-order voltages mixed again
+    products = dict.fromkeys(PRODUCT_ORDERS, 0)
+    for stage, (gate, drain) in nodes.items():
+        k = coefficients[stage]
+        g, d, g2, d2 = first[gate], first[drain], second[gate], second[drain]
+        cubic = [(k[3, 0], g, g, g), (k[2, 1], g, g, d), (k[1, 2], g, d, d), (k[0, 3], d, d, d)]
+        mixed = [(2 * k[2, 0], g, g2), (k[1, 1], g, d2), (k[1, 1], d, g2), (2 * k[0, 2], d, d2)]
+        for order in PRODUCT_ORDERS:
+            current = sum(c * multiply(multiply(a, b), e).get(order, 0) for c, a, b, e in cubic)
+            current += sum(c * multiply(a, b).get(order, 0) for c, a, b in mixed)
+            products[order] += response(stage, "out", order) * current
+
+    tones = np.mean([abs(first["out"][order]) for order in ((1, 0), (0, 1))])
+    return np.mean([abs(value) for value in products.values()]) / tones
+
+
+def cascade_ip3(coefficients, response):
+    """Tone amplitude at the source's EMF at the third-order intercept."""
+    ratio = cascade_ratio(coefficients, response)
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise ModelError(f"cascade gives a product ratio of {ratio:.3g}")
+    return 1 / math.sqrt(ratio)
 
 
 def available_dbm(peak, share):
@@ -334,33 +429,57 @@ def macro(tone_power_dbm=None, forced=()):
 
 
 def transistor_deck(header):
-    return deck("Perwa model bench, transistors", header, macro(), [
+    # Each current source draws from a stage's drain, as the transistor's own current does.
+    injections = ["Iinject1 d1 0 dc 0 ac 0", "Iinject2 xcore.d2 0 dc 0 ac 0"]
+    cascade = " ".join(CASCADE_VECTORS)
+    return deck("Perwa model bench, transistors", header, [*macro(), *injections], [
         "op",
         "let bias1 = v(ib1)",
         "let bias2 = v(ib2)",
+        "let drain1 = v(d1)",
+        "let feed2 = v(pk)",
         'echo "bias1_v = $&bias1"',
         'echo "bias2_v = $&bias2"',
-        *s_parameter_runs("transistors", "v(g1) v(xcore.g2)"),
+        'echo "drain1_v = $&drain1"',
+        'echo "feed2_v = $&feed2"',
+        *s_parameter_runs("transistors", "v(g1) v(d1) v(xcore.g2) v(xcore.d2)"),
         f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
-        "let gate1 = mag(v(g1)/v(in))",
-        "let gate2 = mag(v(xcore.g2)/v(in))",
         "let share = mag(v(in)/v(p1))",
-        'echo "gate1_gain = $&gate1"',
-        'echo "gate2_gain = $&gate2"',
         'echo "input_share = $&share"',
+
+        # Small-signal responses of the cascade to the input and to each stage's current
+        f"ac {sweep(CASCADE_SWEEP)}",
+        f"wrdata cascade_input.txt {cascade}",
+        "alter vport1 ac=0",
+        "alter iinject1 ac=1",
+        f"ac {sweep(CASCADE_SWEEP)}",
+        f"wrdata cascade_stage1.txt {cascade}",
+        "alter iinject1 ac=0",
+        "alter iinject2 ac=1",
+        f"ac {sweep(CASCADE_SWEEP)}",
+        f"wrdata cascade_stage2.txt {cascade}",
     ])
 
 
-def stage_deck(header, bias1, bias2):
-    """Each stage's bias pin forced and swept, the supply current read; stage 2 has no DC path to stage 1."""
-    forced = [f"Vforce1 ib1 0 dc {bias1:.6f}", f"Vforce2 ib2 0 dc {bias2:.6f}"]
+def stage_deck(header, bias1, bias2, drain1, feed2):
+    """Each stage's bias pin and drain forced and swept, the current into its drain read.
+
+    Stage 2's drain is moved through pk and read at d2, 63 ohm away. The stages have no DC path
+    between them, and the bias block sees a fixed supply, so the current that the supply and
+    the drain's source deliver changes only with the swept stage.
+    """
+    points = {1: (bias1, drain1), 2: (bias2, feed2)}
+    forced = [line for stage, (bias, drain) in points.items()
+              for line in (f"Vforce{stage} ib{stage} 0 dc {bias:.6f}", f"Vdrain{stage} {DRAIN_FEEDS[stage]} 0 dc {drain:.6f}")]
 
     # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
-    control = ["option reltol=1e-6"]
-    for stage, bias in ((1, bias1), (2, bias2)):
-        control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g}",
-                    f"wrdata stage{stage}.txt i(vdd)"]
-    return deck("Perwa model bench, gate sweeps", header, macro(forced=forced), control)
+    control = ["option reltol=1e-6", "save v(g1) v(d1) v(xcore.g2) v(xcore.d2) i(vdd) i(vdrain1) i(vdrain2)"]
+    for stage, (bias, drain) in points.items():
+        gate_node, drain_node = STAGE_NODES[stage]
+        control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g} "
+                    f"Vdrain{stage} {drain - DRAIN_SPAN:.6f} {drain + DRAIN_SPAN:.6f} {DRAIN_STEP:g}",
+                    f"wrdata stage{stage}.txt v({gate_node}) v({drain_node}) i(vdd) i(vdrain{stage})"]
+    return deck("Perwa model bench, stage sweeps", header, macro(forced=forced), control)
 
 
 def two_tone_runs(prefix):
@@ -421,6 +540,34 @@ def two_tone_result(folder, prefix, power_dbm):
     return two_tone_ip3(rows[:, 0], rows[:, 1], power_dbm)
 
 
+def stage_sweep(folder, stage):
+    rows = read_columns(os.path.join(folder, f"stage{stage}.txt"),
+                        sweep_points(GATE_SPAN, GATE_STEP) * sweep_points(DRAIN_SPAN, DRAIN_STEP))
+    if rows.shape[1] != 5:
+        raise ModelError(f"{folder}: stage{stage}.txt has {rows.shape[1]} columns, expected 5")
+    return stage_coefficients(rows[:, 1], rows[:, 2], -(rows[:, 3] + rows[:, 4]))
+
+
+def cascade_response(folder):
+    """The response function of cascade_ratio, from the three small-signal runs in folder."""
+    tables = {source: rf.read_table(os.path.join(folder, f"cascade_{name}.txt"), CASCADE_VECTORS, complex_values=True)
+              for source, name in (("input", "input"), (1, "stage1"), (2, "stage2"))}
+    expected = np.linspace(CASCADE_SWEEP[1], CASCADE_SWEEP[2], CASCADE_SWEEP[0])
+    for table in tables.values():
+        if table.frequency.size != expected.size or not np.allclose(table.frequency, expected, rtol=1e-9):
+            raise ModelError(f"{table.path}: frequencies differ from the sweep {sweep(CASCADE_SWEEP)}")
+    drive = tables["input"].vectors["v(p1)"]
+    if np.any(np.abs(drive - 1) > 1e-6):
+        raise ModelError(f"{tables['input'].path}: port 1 is not driven with unit amplitude")
+
+    def response(source, node, order):
+        frequency = order[0] * TONES[0] + order[1] * TONES[1]
+        value = tables[source].vectors[CASCADE_NODES[node]][rf.point_index(expected, abs(frequency))]
+        return value if frequency > 0 else np.conj(value)
+
+    return response
+
+
 def required(figures, names, where):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -455,23 +602,21 @@ def fit(folder, figures, transistors):
     source_share = np.abs(impedance / (impedance + Z0))
     parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * source_share) ** 2)))
 
-    # Cubic term from each stage's gate sweep, referred to rfin at 6 GHz
-    gate_ip3 = []
-    for stage in (1, 2):
-        rows = read_columns(os.path.join(folder, f"stage{stage}.txt"), round(2 * GATE_SPAN / GATE_STEP) + 1)
-        gate_ip3.append(stage_ip3(rows[:, 0], -rows[:, 1]))
-    gains = required(figures, ("gate1_gain", "gate2_gain"), folder)
-    parameters["input_ip3"] = input_ip3(gate_ip3, gains)
-    return parameters, rms, gate_ip3
+    # Cubic term from each stage's sweep and the cascade's small-signal responses, referred to rfin
+    coefficients = {stage: stage_sweep(folder, stage) for stage in STAGE_NODES}
+    emf = cascade_ip3(coefficients, cascade_response(folder))
+    parameters["input_ip3"] = emf * required(figures, ("input_share",), folder)[0]
+    return parameters, rms, coefficients
 
 
 def bench(folder, header, cells_header):
     """The model bench at one corner: transistor runs, fit, card, model runs, comparison."""
     figures = simulate(transistor_deck(cells_header), folder, "transistors")
-    bias1, bias2, share = required(figures, ("bias1_v", "bias2_v", "input_share"), folder)
-    simulate(stage_deck(cells_header, bias1, bias2), folder, "stages")
+    operating_point = required(figures, ("bias1_v", "bias2_v", "drain1_v", "feed2_v"), folder)
+    share = required(figures, ("input_share",), folder)[0]
+    simulate(stage_deck(cells_header, *operating_point), folder, "stages")
     frequency, transistors, transistor_noise = network(folder, "transistors")
-    parameters, rms, gate_ip3 = fit(folder, figures, (frequency, transistors, transistor_noise))
+    parameters, rms, coefficients = fit(folder, figures, (frequency, transistors, transistor_noise))
 
     card = os.path.join(folder, CARD)
     write_card(card, parameters, f"fitted in {folder}")
@@ -495,9 +640,9 @@ def bench(folder, header, cells_header):
         "nf_transistors_db": float(rf.noise_figure_db(transistor_noise.vectors["inoise_spectrum"][noise_point])),
         "nf_model_db": float(rf.noise_figure_db(model_noise.vectors["inoise_spectrum"][noise_point])),
         "gain_fit_rms_db": rms,
-        "iip3_stages_dbm": available_dbm(parameters["input_ip3"], share),
-        "stage1_gate_ip3_v": gate_ip3[0],
-        "stage2_gate_ip3_v": gate_ip3[1],
+        "iip3_cascade_dbm": available_dbm(parameters["input_ip3"], share),
+        "stage1_gate_ip3_v": gate_ip3(coefficients[1]),
+        "stage2_gate_ip3_v": gate_ip3(coefficients[2]),
     }
     for name, value in results.items():
         if not np.isfinite(value):

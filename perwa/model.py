@@ -711,8 +711,8 @@ def two_tone(cells=None, folder=TWO_TONE_FOLDER):
             f"{results['s21_error_db']:.3f}",
             "within 1 dB" if abs(difference) <= IIP3_AGREEMENT_DB else f"{abs(difference):.2f} dB apart"])
     print_table(["Corner", "Process", "Passives", "Supply", "Temperature", "Transistors IIP3 (dBm)",
-                 "Products (dB)", "Model IIP3 (dBm)", "Model - transistors (dB)", "Stage 1 gate IP3 (V)",
-                 "Stage 2 gate IP3 (V)", "S21 error (dB)", "Result"], lines)
+                 "Products (dB)", "Model IIP3 (dBm)", "Model - transistors (dB)", "Stage 1 gate IP3, drain held (V)",
+                 "Stage 2 gate IP3, drain held (V)", "S21 error (dB)", "Result"], lines)
     return 1 if failures else 0
 
 

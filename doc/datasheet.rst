@@ -188,19 +188,19 @@ was simulated, and the model rows come from the Verilog-A model fitted at the sa
    * - \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - model
      - at most 0.5
-     - 0.034
-     - 0.027
-     - 0.015
-     - 0.038
-     - 0.047
+     - 0.020
+     - 0.013
+     - 0.026
+     - 0.026
+     - 0.037
    * - IIP3 at 6 GHz, two tones (dBm)
      - model
      - stretch, at least -12
-     - -5.79
-     - -6.91
-     - -2.97
-     - -3.88
-     - -9.52
+     - -5.94
+     - -5.92
+     - -6.19
+     - -5.71
+     - -7.49
 
 The S11 stretch goal of -10 dB is met at every corner but ff_hot, at -9.97 dB. The start-up
 rows run each corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold
@@ -441,8 +441,10 @@ code.
 At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted core
 and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz without the
 6.5 GHz point, and the input and output terms to S11 and S22 in the band. The noise voltage is
-sized from .noise over the band. The cubic term comes from a DC sweep of each stage's gate
-voltage about its bias point, referred to rfin with the gate gains at 6 GHz. The bench then
+sized from .noise over the band. The cubic term comes from DC sweeps of each stage's gate and
+drain voltage about its bias point, mixed through small-signal runs of the cascade at the
+tones, their difference and their sums, as the design notes describe (Cubic term from
+low-frequency sweeps). The bench then
 runs the card in ngspice and compares S21 at 6.5 GHz with the transistors, and takes IIP3 from
 two tones 100 MHz apart about 6 GHz at -30 dBm each.
 
@@ -452,9 +454,9 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=51.99 lin=0.6128n cin=1.141p gain=0.1345
-   + zero_frequency=3.574g pole_frequency=5.568g pole_quality=0.796 rout=111.6
-   + noise_density=0.4253n input_ip3=0.1663)
+   .model perwa_card perwa_lna (rin=56.39 lin=0.4453n cin=1.091p gain=0.1044
+   + zero_frequency=2.147g pole_frequency=5.261g pole_quality=0.6865 rout=109.6
+   + noise_density=0.4553n input_ip3=0.171)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -471,72 +473,74 @@ Each parameter must be given, since all default to zero.
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 51.99
-     - 56.63
-     - 61.14
-     - 48.04
-     - 46.06
+     - 56.39
+     - 58.87
+     - 61.73
+     - 53.79
+     - 50.96
    * - lin (nH)
-     - 0.613
-     - 0.514
-     - 0.381
-     - 0.682
-     - 0.721
+     - 0.445
+     - 0.316
+     - 0.157
+     - 0.551
+     - 0.626
    * - cin (pF)
-     - 1.141
-     - 1.114
-     - 1.206
-     - 1.129
-     - 0.970
+     - 1.091
+     - 1.058
+     - 1.118
+     - 1.077
+     - 0.911
    * - gain (mS)
-     - 134.5
-     - 115.9
-     - 79.4
-     - 136.4
-     - 120.8
+     - 104.4
+     - 74.0
+     - 0.00783
+     - 110.0
+     - 103.7
    * - zero_frequency (GHz)
-     - 3.574
-     - 3.201
-     - 1.859
-     - 3.454
-     - 3.387
+     - 2.147
+     - 1.431
+     - 0.000138
+     - 2.327
+     - 2.583
    * - pole_frequency (GHz)
-     - 5.568
-     - 5.396
-     - 4.702
-     - 5.602
-     - 5.801
+     - 5.261
+     - 4.832
+     - 4.222
+     - 5.463
+     - 5.818
    * - pole_quality
-     - 0.796
-     - 0.720
-     - 0.622
-     - 0.860
-     - 0.922
+     - 0.687
+     - 0.610
+     - 0.537
+     - 0.747
+     - 0.816
    * - rout (ohm)
+     - 109.6
      - 111.6
-     - 113.5
-     - 127.2
-     - 112.4
-     - 97.9
+     - 125.1
+     - 110.5
+     - 96.3
    * - noise_density (nV/sqrt(Hz))
-     - 0.425
-     - 0.499
-     - 0.439
-     - 0.360
-     - 0.442
+     - 0.455
+     - 0.529
+     - 0.465
+     - 0.389
+     - 0.475
    * - input_ip3 (V peak at rfin)
-     - 0.166
-     - 0.153
-     - 0.249
-     - 0.199
-     - 0.103
+     - 0.171
+     - 0.177
+     - 0.177
+     - 0.171
+     - 0.136
 
-Against the transistors the model's S21 lies within 0.05 dB at 6.5 GHz and within 0.13 dB from
-3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.09 to 0.25 dB above the transistors',
+Against the transistors the model's S21 lies within 0.04 dB at 6.5 GHz and within 0.10 dB from
+3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.08 to 0.21 dB above the transistors',
 since the noise voltage is sized for the band, and its highest S11 in the band lies within
-0.21 dB of the transistors' except at ff_cold, where it is 1.3 dB lower. ``make twotone`` ran
-two tones at 6 GHz on the extracted core at tt (``doc/runs/twotone.txt``) and gave an IIP3 of
--6.20 dBm at -30 dBm a tone, against -5.79 dBm from the model, 0.41 dB apart.
+0.36 dB of the transistors'. At ss_cold the gain fit puts the zero at 138 kHz with a gain of
+7.8 uS, which together act as a differentiator in the band. ``make twotone`` ran two tones at
+6 GHz on the extracted core and bias block at the five corners (``doc/runs/twotone.txt``). The
+transistors' IIP3 lies between -7.92 and -6.00 dBm at -30 dBm a tone, and the model's lies 0.27
+to 0.43 dB above it at every corner.
 
 Views
 -----

@@ -81,11 +81,13 @@ First review
      - A low-frequency sweep from rfin to rfout misses the in-band circuit, so the cubic term
        would be wrong.
      - low
-     - The model takes its cubic term from each stage's gate-voltage sweep, referred to rfin
-       with the gate gains at 6 GHz from the same corner's AC run.
-     - iip3_model (-9.52 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone``
-       runs two tones at 6 GHz on the extracted core at tt and gives -6.20 dBm against the
-       model's -5.79 dBm, 0.41 dB apart.
+     - The model takes its cubic term from DC sweeps of each stage's gate and drain, mixed
+       through the same corner's small-signal runs at the tones, their difference and their
+       sums (design notes, Cubic term from low-frequency sweeps).
+     - iip3_model (-7.49 dBm at ff_hot, the lowest, in ``signoff sim`` of the model bench at
+       the five corners). ``make twotone`` runs two tones at 6 GHz on the extracted core and
+       bias block at the five corners, and the model lies 0.27 to 0.43 dB above the
+       transistors at each.
    * - 9
      - The worst power case and the corner with the most current were wrong.
      - low

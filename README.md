@@ -53,8 +53,8 @@ details that an integrator and a test engineer need.
 | Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.91 | -11.31 | -11.19 | -10.51 | -9.97 |
 | Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.16 | 2.33 | 2.16 | 2.03 | 2.35 |
 | Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
-| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.034 | 0.027 | 0.015 | 0.038 | 0.047 |
-| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.79 | -6.91 | -2.97 | -3.88 | -9.52 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.020 | 0.013 | 0.026 | 0.026 | 0.037 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.94 | -5.92 | -6.19 | -5.71 | -7.49 |
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
@@ -130,7 +130,7 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 | `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
-| `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at tt beside the model's |
+| `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at the five corners beside the model's |
 | `make plots`, `make layout-plot` | the pictures in `doc/plots/` |
 | `bash .ci/run` | what CI runs: installs the Python packages, then `make test` |
 

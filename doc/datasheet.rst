@@ -7,7 +7,8 @@ give about 16 dB of gain at 6.5 GHz. The first stage has a multiple-feedback inp
 tapped transformer at the gate and a shunt path of rppd and cap_cmim from the drain to the tap,
 which together set the 50 ohm input. The second stage has a shunt-peaking coil and drives 50 ohm
 with the 100 fF of the mixer input. A constant-gm reference with a 4-bit current DAC biases both
-stages, and the part is trimmed in production from one reading of supply current.
+stages, and the part is trimmed in production from one reading of supply current. A power-down
+pin turns the macro off between ranging frames, and it wakes within 1 us.
 
 Block diagram
 -------------
@@ -24,8 +25,9 @@ Block diagram
                    +----|--CF--RF-+              |
                         ib1                     ib2
                          \                      /
-     vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs
-                                  trim3..trim0, test
+     vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
+                   power-down switches, fast-settle switch from ib1 to xp with its timer
+                                  trim3..trim0, test, pd
 
 Pins
 ----
@@ -52,6 +54,10 @@ Pins
    * - test
      - in
      - Static. Low in operation, high for the trim reading
+   * - pd
+     - in
+     - Power-down, CMOS level, high = down. Static in operation, switched by the receiver's
+       sequencer. Overrides test
    * - xp, xt, g1
      - coil
      - Input transformer: primary from xp to the tap xt, secondary from xt to the gate g1
@@ -81,7 +87,7 @@ Operating conditions
      - 3.5 to 9.5 GHz
    * - Coils
      - As in the coil table below, Q of 10 at 6.5 GHz
-   * - Trim pins
+   * - Trim, test and pd pins
      - Driven through up to 10 kohm, static in operation
 
 Performance

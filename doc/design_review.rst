@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had only the specification and the plan,
-and later a second time from the plan alone. Each finding below names its failing case, its
+later a second time from the plan alone, and again before the power-down mode and the drawn bias
+block were designed. Each finding below names its failing case, its
 severity, the fix that the design took and the test or run that covers it. Runs named
 ``make review-*`` and ``make crossings`` write their results to ``doc/runs/``. A figure from
-CI's signoff run comes from the extracted core with the bias block as a schematic. The
+CI's signoff run comes from the extracted core and the extracted bias block. The
 ``make review-stages`` and ``make review-headroom`` runs use the schematic.
 
 First review
@@ -194,6 +195,79 @@ clone. Its findings are numbered on from the first review.
      - ``tests/test_circuits.py`` looks for references to planning documents in the circuits'
        comments.
 
+Review of the power-down mode and the drawn bias
+-----------------------------------------------
+
+The power-down and drawn-bias parts of the plan were reviewed by reading the plan, the locked
+rows, the circuits as they stood and the kit's model cards. The review numbered its five
+findings 14 to 18. They are numbered on here from the project's own list, so that they do not
+clash with the rows above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - M1's gate node carries about 9 pF with CF's Miller charge, so its 23 kohm feed alone
+       settles in 1.2 to 1.5 us, over the 1 us of wake_up, before the reference's own pole of
+       about 120 ns.
+     - high
+     - A transmission gate (8 um PMOS, 4 um NMOS) joins ib1 to M1's gate node, at xp through
+       the transformer, during power-down and for a fast-settle interval after pd falls. A timer
+       ends the interval: a PMOS mirror of the reference charges a 0.15 pF MIM, so the interval
+       starts only once the reference runs, and a long inverter opens the switch at its
+       threshold. The reference pole was cut as well, by twice the reference current and wider
+       pass gates in the DAC's gate lines (design notes, Wake-up held back by the reference's
+       gate line).
+     - wake_up at every corner, cold and hot (WAKE_WORST in CI's signoff run). The wakeup bench
+       prints the fast-settle interval at every corner (FAST_RANGE). nf_band holds with the
+       switch at xp (NF_WORST at ss_hot, against 3.65 dB before).
+   * - 16
+     - With the start-up leg disabled, the current after pd falls stays at leakage, which a
+       settling window judged against its own end would pass.
+     - high
+     - wake_up is judged against the current just before pd rose. A current that has not
+       returned by the end of the 20 us window reads 20 us.
+     - wake_up, and fault C, which drives the start-up leg's clamp from pdb in the schematic
+       and the layout so that the leg is disabled once pd falls. It is caught by wake_up in the
+       faults check of CI's signoff run. ``tests/test_wakeup.py`` checks a macro that never
+       returns and one that returns to another current.
+   * - 17
+     - The startup bench read three devices by name, which the extracted bias block renames,
+       so bias_startup could not run once the bias block was drawn.
+     - high
+     - The benches probe nets only. The reference current is the voltage across its resistor,
+       and the start-up leg returns through a copy of that resistor, whose voltage over the
+       reference's is the leg's share of the reference current at every corner. The start-up
+       goals startup_leg and startup_reference moved into the bias block's configuration.
+     - bias_startup, startup_leg and startup_reference in ``signoff run signoff/bias.toml`` on
+       the extracted bias block (LEG_WORST of the reference at most, ff_cold at -40 C).
+   * - 18
+     - A clamp on the start node alone carries the pull-up's current in power-down, and a cut
+       alone leaves the start node floating until leakage turns the injection device on.
+     - medium
+     - Both: a 0.5 um PMOS cuts the pull-up's supply and a 0.5 um NMOS clamps the start node,
+       each driven by pd.
+     - power_down at every corner, cold and hot (PD_WORST at ff_cold and 85 C in CI's signoff
+       run), and the project row power_down_ramp, a power-up from a 1 ms ramp with pd high
+       (RAMP_WORST).
+   * - 19
+     - The reference master had three 8 um fingers and the DAC units 6.9 um fingers, so they
+       could not share one interdigitated array without a change of size.
+     - medium
+     - Both reference branches have eight 6.9 um fingers and carry twice the former current,
+       which the wake-up also needed, with the reference rppd at 2 by 19.8 um. ib1 is 432.3 uA
+       at tt against 432.9 uA before. The trim table was rebuilt on both extracted blocks, and
+       the worst error after trim at the fifteen points is 0.23 dB. The headroom run gives the
+       resistor branch 0.126 V of margin, against 0.146 V before.
+     - lvs of the bias block in its own configuration, power (POWER_TT at tt in CI's signoff
+       run), trim and trim_points, and ``make review-headroom``.
+
 Planted circuit fault and the model
 -----------------------------------
 
@@ -202,7 +276,7 @@ so that the mutual inductance subtracts from the two windings in place of adding
 model is refitted to the faulted transistors at each corner, so it follows them and model_s21
 stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.85 dB at ss_cold in the
 faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
-without the fault and ``make fault-b-model`` with it, both on the extracted core at code 8).
+without the fault and ``make fault-b-model`` with it, both on the extracted core and bias block at code 8).
 
 .. list-table::
    :header-rows: 1
@@ -214,32 +288,32 @@ without the fault and ``make fault-b-model`` with it, both on the extracted core
      - With
    * - S21 at 6.5 GHz (dB)
      - tt
-     - 16.19
-     - 15.12
+     - 16.13
+     - 14.91
    * - S21 at 6.5 GHz (dB)
      - ss_cold
-     - 13.45
-     - 12.39
+     - 13.34
+     - 12.11
    * - IIP3 at 6 GHz (dBm)
      - tt
-     - -5.79
-     - -4.79
+     - -5.94
+     - -4.75
    * - IIP3 at 6 GHz (dBm)
      - ff_hot
-     - -9.52
-     - -8.40
+     - -7.49
+     - -6.07
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - tt
-     - -12.00
-     - -8.08
+     - -10.65
+     - -6.24
    * - Input series inductance lin (nH)
      - tt
-     - 0.613
+     - 0.441
      - 0
    * - Highest \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - all five
-     - 0.047
-     - 0.015
+     - 0.037
+     - 0.014
 
 With the fault the input looks capacitive across the whole band, so the fit sets the series
 inductance to zero.

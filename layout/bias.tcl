@@ -60,8 +60,10 @@ set dac_nets {A {ib1 pdac} B {ib2 pdac} a3 {ib1 gate3} b3 {ib2 gate3} a2 {ib1 ga
 # Metal2 to a channel of Metal3 tracks under the row, sources and drains rise to a channel over it,
 # one track a net. Metal4 risers at the left join a net's tracks in different channels, and carry
 # the ports down to the lower edge. Tracks lie in this order outward from their row. stage1_gate
-# runs between the quiet ib1 and ib2, since beside settleb it took a 3 mV kick when the switch opened.
-set order {sense_tap vss vdd ib1 stage1_gate ib2 pbias nbias pdac gate3 gate2 gate1 gate0 nres
+# reaches xp, so it runs between vss and vdd and its switch sits next to the risers. Beside
+# settleb it took a 3 mV kick when the switch opened, and beside ib1 it coupled the DAC's noise
+# towards the input.
+set order {sense_tap vss stage1_gate vdd ib1 ib2 pbias nbias pdac gate3 gate2 gate1 gate0 nres
     start_return start start_supply timer settle settleb sense senseb nand_mid pd pdb test
     trim3 trimb3 trim2 trimb2 trim1 trimb1 trim0 trimb0}
 set ports {vdd vss trim3 trim2 trim1 trim0 test pd ib1 ib2 stage1_gate}
@@ -150,6 +152,7 @@ lappend rows [list R [list \
     {gap 2} \
     [list cap XCsettle $settle_cap timer vss]]]
 lappend rows [list N [list \
+    [mos xsettle_pass_n nmos $settle_pass_n stage1_gate settle ib1] \
     [list fet xref_nmos_wide1 nmos $wide_f $l2 [expr {$wide_half + 2}] $wide_strips $wide_gates 0] \
     [list fet xref_nmos_diode nmos $diode_f $l2 [expr {[lindex $ref_nmos_diode 2] + 2}] $diode_strips $diode_gates 0] \
     [list fet xref_nmos_wide2 nmos $wide_f $l2 [expr {$wide_half + 2}] $wide_strips $wide_gates 0] \
@@ -161,8 +164,7 @@ lappend rows [list N [list \
     [mos xstart_clamp nmos $start_clamp start pd vss] \
     [mos xsettle_reset nmos $settle_reset timer pd vss] \
     [mos xsettle_inv1_n nmos $settle_inv1_n settle timer vss] \
-    [mos xsettle_inv2_n nmos $settle_inv2_n settleb settle vss] \
-    [mos xsettle_pass_n nmos $settle_pass_n stage1_gate settle ib1]]]
+    [mos xsettle_inv2_n nmos $settle_inv2_n settleb settle vss]]]
 set items [list \
     [mos xpd_inv_n nmos $pd_inv_n pdb pd vss] \
     [mos xpd_nbias nmos $pd_switch nbias pd vss] \
@@ -178,13 +180,13 @@ foreach b {0 1 2 3} {
 }
 lappend rows [list N $items]
 lappend rows [list P [list \
+    [mos xsettle_pass_p pmos $settle_pass_p stage1_gate settleb ib1] \
     [mos xstart_cut pmos $start_cut start_supply pd vdd] \
     [mos xstart_pullup pmos $start_pullup start nbias start_supply] \
     [mos xsense_pmos pmos $sense_p vss senseb vdd] \
     [mos xsettle_source pmos $settle_source timer pbias vdd] \
     [mos xsettle_inv1_p pmos $settle_inv1_p settle timer vdd] \
-    [mos xsettle_inv2_p pmos $settle_inv2_p settleb settle vdd] \
-    [mos xsettle_pass_p pmos $settle_pass_p stage1_gate settleb ib1]]]
+    [mos xsettle_inv2_p pmos $settle_inv2_p settleb settle vdd]]]
 set items [list \
     [mos xpd_inv_p pmos $pd_inv_p pdb pd vdd] \
     [mos xpd_pbias pmos $pd_switch pbias pdb vdd] \

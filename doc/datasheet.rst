@@ -94,10 +94,9 @@ Performance
 -----------
 
 Every figure below was printed by ``signoff run signoff/perwa.toml`` in ``bash .ci/run`` on a
-clean clone, at the mid-scale code unless a row says otherwise. Each run simulates the core
-extracted by Magic with the bias block as a schematic and lumped coils. signoff labels these
-figures "on the schematic" because the bias block has no layout. The source column says what
-was simulated, and the model rows come from the Verilog-A model fitted at the same corner.
+clean clone, at the mid-scale code unless a row says otherwise. Each run simulates the core and
+the bias block as extracted by Magic, with lumped coils. The source column says what was
+simulated, and the model rows come from the Verilog-A model fitted at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -114,51 +113,51 @@ was simulated, and the model rows come from the Verilog-A model fitted at the sa
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - extracted
      - at least 10
-     - 13.68
-     - 12.36
-     - 11.06
-     - 14.49
-     - 14.02
+     - 13.80
+     - 12.46
+     - 11.11
+     - 14.61
+     - 14.18
    * - The same with each coil's estimated self-capacitance (dB)
      - extracted
      - at least 10
-     - 13.52
-     - 12.19
-     - 10.88
-     - 14.34
-     - 13.87
+     - 13.63
+     - 12.27
+     - 10.90
+     - 14.44
+     - 14.02
    * - S21 at 6.5 GHz (dB)
      - extracted
      -
-     - 16.16
-     - 14.82
-     - 13.44
+     - 16.17
+     - 14.84
+     - 13.42
      - 16.92
-     - 16.40
+     - 16.44
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most 5.5
-     - 3.08
-     - 3.65
-     - 2.93
-     - 2.53
-     - 3.45
+     - 3.14
+     - 3.71
+     - 2.99
+     - 2.59
+     - 3.51
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most -6
-     - -11.91
-     - -11.31
-     - -11.19
-     - -10.51
-     - -9.97
+     - -11.07
+     - -10.52
+     - -10.40
+     - -11.01
+     - -10.06
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - above 1
+     - 2.17
+     - 2.34
      - 2.16
-     - 2.33
-     - 2.16
-     - 2.03
-     - 2.35
+     - 2.04
+     - 2.36
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - below 1
@@ -166,64 +165,64 @@ was simulated, and the model rows come from the Verilog-A model fitted at the sa
      - 0.958
      - 0.956
      - 0.976
-     - 0.977
+     - 0.978
    * - Supply current after a 1 ms ramp at -40 C (mA)
      - extracted
      - at least 2
-     - 9.21
-     - 7.08
-     - 7.08
-     - 11.81
-     - 10.11
+     - 9.22
+     - 7.09
+     - 7.09
+     - 11.80
+     - 10.12
    * - Supply current after a 1 ms ramp at 85 C (mA)
      - extracted
      - at least 2
-     - 14.64
-     - 11.55
-     - 11.55
-     - 18.43
-     - 16.10
+     - 14.75
+     - 11.63
+     - 11.63
+     - 18.58
+     - 16.23
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - extracted
      - below 0.01
-     - 3.3e-6
-     - 3.2e-6
-     - 1.1e-5
-     - 4.4e-6
-     - 7.3e-6
+     - 3.6e-06
+     - 3.2e-06
+     - 1.1e-05
+     - 6.8e-06
+     - 6.7e-06
    * - \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - model
      - at most 0.5
-     - 0.020
-     - 0.013
      - 0.026
-     - 0.026
-     - 0.037
+     - 0.019
+     - 0.011
+     - 0.030
+     - 0.041
    * - IIP3 at 6 GHz, two tones (dBm)
      - model
      - stretch, at least -12
-     - -5.94
-     - -5.92
-     - -6.19
-     - -5.71
-     - -7.49
+     - -5.85
+     - -5.88
+     - -6.16
+     - -5.58
+     - -7.37
 
-The S11 stretch goal of -10 dB is met at every corner but ff_hot, at -9.97 dB. The start-up
-rows run each corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold
-give the same supply currents.
+The stretch row for S11 (at most -10 dB) is met at every corner. The start-up rows run each
+corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the same
+supply currents. The power-down and wake-up figures are in their own section below.
 
 .. figure:: plots/s21_s11_nf.png
 
    S21, S11 and NF at the five corners, from ``signoff sim`` runs of the sp and noise benches
-   on the extracted core (``make plots``).
+   on the extracted blocks (``make plots``).
 
 Power
 -----
 
 The specification sets power at tt, 1.2 V and 27 C with the mid-scale code, at most 16 mW, and
-CI's signoff run gives 14.29 mW there. The table below comes from ``make review-power``
+CI's signoff run gives 14.35 mW there. The table below comes from ``make review-power``
 (``doc/runs/power.txt``), which takes supply current from a transient after a 1 ms ramp on the
-extracted core. The integrator should budget for the last row, the fast, hot, high-supply case
+extracted blocks. The integrator should budget for the last row, the fast, hot, high-supply case
 at code 15.
 
 .. list-table::
@@ -237,18 +236,23 @@ at code 15.
      - Source
    * - tt, typical passives, 1.2 V, 27 C
      - 8
-     - 11.91
-     - 14.29
+     - 11.96
+     - 14.35
      - extracted
    * - tt, typical passives, 1.2 V, 27 C
      - 15
-     - 14.04
-     - 16.85
+     - 14.08
+     - 16.90
+     - extracted
+   * - ff, bcs passives, 1.32 V, 85 C
+     - 8
+     - 18.58
+     - 24.52
      - extracted
    * - ff, bcs passives, 1.32 V, 85 C
      - 15
-     - 21.59
-     - 28.50
+     - 21.75
+     - 28.71
      - extracted
 
 A part trimmed to code 15 is a slow or low-resistance part, so the code-15 rows are bounds and
@@ -259,21 +263,118 @@ Start-up
 
 The bias reference starts without help from the supply ramp. ``make review-startup``
 (``doc/runs/startup_slow.txt``) ramps the supply from 0 V to its final value in 10 ms on the
-extracted core at code 8, at -40 and 85 C, for the process, passive and supply points of the
-five corners. Every case starts, and the start-up leg releases to at most 0.59 % of the
+extracted blocks at code 8, at -40 and 85 C, for the process, passive and supply points of the
+five corners. Every case starts, and the start-up leg releases to at most 0.50 % of the
 reference current. The supply current follows the supply without lag. It reaches half its final
-value between 0.63 and 0.71 V of supply, 99 % of it within 1.5 % of the final supply, and stays
-within 1 % of its final value from 0.1 to 0.15 ms before the end of the ramp. The time to full
-bias current is therefore set by the ramp, and the bias is complete once the supply has settled.
-In CI, the startup bench checks the same with a 1 ms ramp at every corner, cold and hot, and
-holds the reference current within 0.0003 % of its value after a ramp ten times slower.
+value between 0.63 and 0.71 V of supply, and 99 % of it within 1.5 % of the final supply. The
+time to full bias current is therefore set by the ramp, and the bias is complete once the supply
+has settled. In CI, the startup bench checks the same with a 1 ms ramp at every corner, cold and
+hot, in the macro's configuration and in the bias block's own, where the leg releases to at most
+0.504 % of the reference current and the reference current lies within 0.0003 % of its value
+after a ramp ten times slower.
+
+Power-down
+----------
+
+pd turns the macro off between ranging frames. With pd high the reference is held in its zero
+state by switches on its gate lines, the start-up leg is both cut at its pull-up and clamped at
+its start node, every DAC leg is off, the test-mode sense legs are off whatever test says, and
+ib1 and ib2 are pulled to vss, so that M1 and M2 are off with their gates discharged through
+their feed resistors. The macro then draws only leakage, most of it in M1, M2 and the wide
+NMOS of the reference.
+
+When pd falls, the start-up leg restarts the reference, and the DAC's gate lines, the mirror
+diodes and the stage gates follow. M1's gate node carries about 9 pF, CF's Miller charge
+included, which its 23 kohm feed alone would settle in 1.2 to 1.5 us. A transmission gate in
+the bias block therefore joins ib1 to that node, at the transformer's tap xt, while pd is high
+and for a fast-settle interval after it falls. A timer ends the interval: a mirror of the
+reference charges a 0.15 pF MIM, so the interval starts only once the reference runs, and a
+long inverter opens the switch at its threshold. With the switch and its wiring in place, the
+highest NF at ss_hot is 3.71 dB, against 3.65 dB before the power-down mode was
+added.
+
+The table gives the figures of CI's signoff run at each corner, at -40 and at 85 C, at the
+mid-scale code with test low. The supply current is the highest from 10 us to 1 ms after pd
+rises. The wake-up time runs from the start of pd's falling edge until the supply current stays
+within 1 % of its value just before pd rose, judged over 20 us. The fast-settle interval runs
+from the same point until the switch opens.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Current, -40 C (uA)
+     - Current, 85 C (uA)
+     - Wake-up, -40 C (us)
+     - Wake-up, 85 C (us)
+     - Fast settle, -40 C (us)
+     - Fast settle, 85 C (us)
+   * - tt
+     - 0.002
+     - 0.321
+     - 0.38
+     - 0.38
+     - 0.44
+     - 0.41
+   * - ss_hot
+     - 0.000
+     - 0.071
+     - 0.66
+     - 0.57
+     - 0.64
+     - 0.58
+   * - ss_cold
+     - 0.000
+     - 0.071
+     - 0.66
+     - 0.57
+     - 0.64
+     - 0.58
+   * - ff_cold
+     - 0.009
+     - 1.248
+     - 0.30
+     - 0.29
+     - 0.32
+     - 0.32
+   * - ff_hot
+     - 0.006
+     - 1.115
+     - 0.32
+     - 0.37
+     - 0.37
+     - 0.36
+
+The limits are 2 uA and 1 us at every corner, cold and hot. A power-up from a 1 ms supply ramp
+with pd high leaves at most 1.25 uA (ff_cold at 85 C), and raising test with pd
+high changes the current by at most 0.6 %, both project rows of the same run. ``make
+crossings`` adds the wake-up at codes 0 and 15 at every CI corner, at ff, bcs, 85 C and 1.32 V
+(the most leakage) and at ss, wcs, -40 C and 1.08 V. The slowest of those is 0.74 us and
+the highest current 1.26 uA (``doc/runs/crossings.txt``).
+
+The receiver's sequencer should drive pd as follows:
+
+1. Keep the trim code on trim3..trim0 and test low at all times in operation. pd overrides test.
+2. Raise pd after the last sample of a ranging frame. The supply current falls below 2 uA
+   within 0.13 us at every corner.
+3. Lower pd at least 1 us before the LNA is needed. The gain is not valid during that
+   microsecond, and the supply current can overshoot its running value by up to 30 % for
+   about 0.1 us (ff_cold at -40 C) while the reference settles.
+4. At power-up, pd may be high while the supply ramps. The macro stays down.
+
+.. figure:: plots/wakeup.png
+
+   Supply current, M1's gate and the fast-settle switch's control through a wake-up at ss_cold
+   and -40 C, the slowest corner (``make plots``, from ``signoff sim`` of the wakeup bench on the
+   extracted blocks).
 
 Trim
 ----
 
 The gain of a part moves with its process and passive corner. One supply-current reading at the
 tester, taken in a test mode, selects the DAC code that brings S21 at 6.5 GHz back to its typical
-value of 16.16 dB.
+value of 16.17 dB.
 
 The tester runs these steps at 1.2 V and 27 C:
 
@@ -297,61 +398,61 @@ error follows them, so the reading is about 3.9 mA at tt.
      - Reading below (mA)
      - Code
    * -
-     - 3.350
+     - 3.417
      - 15
-   * - 3.350
-     - 3.441
+   * - 3.417
+     - 3.508
      - 14
-   * - 3.441
-     - 3.532
+   * - 3.508
+     - 3.599
      - 13
-   * - 3.532
-     - 3.623
+   * - 3.599
+     - 3.690
      - 12
-   * - 3.623
-     - 3.714
+   * - 3.690
+     - 3.781
      - 11
-   * - 3.714
-     - 3.805
+   * - 3.781
+     - 3.873
      - 10
-   * - 3.805
-     - 3.895
+   * - 3.873
+     - 3.964
      - 9
-   * - 3.895
-     - 3.986
+   * - 3.964
+     - 4.055
      - 8
-   * - 3.986
-     - 4.077
+   * - 4.055
+     - 4.146
      - 7
-   * - 4.077
-     - 4.168
+   * - 4.146
+     - 4.237
      - 6
-   * - 4.168
-     - 4.259
+   * - 4.237
+     - 4.328
      - 5
-   * - 4.259
-     - 4.350
+   * - 4.328
+     - 4.419
      - 4
-   * - 4.350
-     - 4.441
+   * - 4.419
+     - 4.511
      - 3
-   * - 4.441
-     - 4.532
+   * - 4.511
+     - 4.602
      - 2
-   * - 4.532
-     - 4.622
+   * - 4.602
+     - 4.693
      - 1
-   * - 4.622
+   * - 4.693
      -
      - 0
 
 The table is ``trim/table.csv``, built by ``python3 -m perwa.trim table`` from fifteen runs of
-the extracted core (tt, ss, ff, sf and fs, each with typical, bcs and wcs passives) as a
-least-squares line of best code against reading. One code step is worth 91 uA of reading and
-about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA. Such an
-error shifts the line's code by 0.11 step, about 0.02 dB, and near a row boundary it can select
-the next code, at a cost of one step. The DAC sets each stage current to Inom (24 + code)/32 in
-normal operation, so one code step is about 3 % of each stage current.
+the extracted core and bias block (tt, ss, ff, sf and fs, each with typical, bcs and wcs
+passives) as a least-squares line of best code against reading. One code step is worth 91 uA of
+reading and about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
+Such an error shifts the line's code by 0.11 step, about 0.02 dB, and near a row boundary it can
+select the next code, at a cost of one step. The DAC sets each stage current to Inom (24 +
+code)/32 in normal operation, so one code step is about 3 % of each stage current.
 
 .. list-table::
    :header-rows: 1
@@ -361,35 +462,35 @@ normal operation, so one code step is about 3 % of each stage current.
      - S21 error before trim (dB)
      - S21 error after trim (dB)
    * - The four process and passive corners of CI (signoff run)
-     - 0.93 at most
+     - 0.95 at most
      - 0.10 at most
    * - Ten mismatch samples at tt (signoff run)
      -
-     - 0.25 at most
+     - 0.29 at most
    * - The fifteen table points (signoff run, ``make review-trim``)
-     - 0.93 at most
-     - 0.17 at most
+     - 0.94 at most
+     - 0.23 at most
    * - Ten mismatch samples each at sf and fs (``make trim-mismatch-crossings``)
-     - 0.27 at most
-     - 0.27 at most
+     - 0.21 at most
+     - 0.38 at most
 
-The error is \|S21 at 6.5 GHz - 16.16 dB\| on the extracted core. The specification allows
-1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot correct it, and the
-errors over mismatch are the spread that remains.
+The error is \|S21 at 6.5 GHz - 16.17 dB\| on the extracted core and bias block. The
+specification allows 1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot
+correct it, and the errors over mismatch are the spread that remains.
 
 .. figure:: plots/trim.png
 
    S21 error at 6.5 GHz before and after trim, and the code against the reading, at the fifteen
-   table points of the extracted core (``make plots`` from ``doc/runs/trim_points.txt`` and
+   table points of the extracted blocks (``make plots`` from ``doc/runs/trim_points.txt`` and
    ``trim/table.csv``).
 
 Corners beyond CI
 ~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the sp and start-up benches at 41 crossings of the specification's
-ranges on the extracted core (``doc/runs/crossings.txt``). One case misses. At ss_cold with
-code 0, S21 is 9.26 dB. No slow part is trimmed to code 0, since the table gives the slow table
-points codes 6 to 13, and the case is listed as open.
+``make crossings`` runs the sp, start-up and wake-up benches at 63 crossings of the
+specification's ranges on the extracted blocks (``doc/runs/crossings.txt``). One case misses. At
+ss_cold with code 0, S21 is 9.25 dB. No slow part is trimmed to code 0, since the table
+gives the slow table points codes 6 to 13, and the case is listed as open.
 
 Coils
 -----
@@ -431,7 +532,7 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Shunt peaking of stage 2, which holds S21 at the top of the band
 
 L3 comes within 1.3 GHz of its self-resonance at the top of the band. The row with each coil's
-estimated self-capacitance above covers it, at 10.88 dB of S21 at ss_cold. A coil with less
+estimated self-capacitance above covers it, at 10.90 dB of S21 at ss_cold. A coil with less
 capacitance than the geometry assumed, or a higher Q, only helps.
 
 Verilog-A model
@@ -445,14 +546,13 @@ behaviour, it is unilateral, and it follows the amplifier from 3 to 10 GHz at th
 code.
 
 At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted core
-and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz without the
-6.5 GHz point, and the input and output terms to S11 and S22 in the band. The noise voltage is
-sized from .noise over the band. The cubic term comes from DC sweeps of each stage's gate and
-drain voltage about its bias point, mixed through small-signal runs of the cascade at the
-tones, their difference and their sums, as the design notes describe (Cubic term from
-low-frequency sweeps). The bench then
-runs the card in ngspice and compares S21 at 6.5 GHz with the transistors, and takes IIP3 from
-two tones 100 MHz apart about 6 GHz at -30 dBm each.
+and bias block and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz
+without the 6.5 GHz point, and the input and output terms to S11 and S22 in the band. The noise
+voltage is sized from .noise over the band. The cubic term comes from DC sweeps of each stage's
+gate and drain voltage about its bias point, mixed through small-signal runs of the cascade at
+the tones, their difference and their sums, as the design notes describe (Cubic term from
+low-frequency sweeps). The bench then runs the card in ngspice and compares S21 at 6.5 GHz with
+the transistors, and takes IIP3 from two tones 100 MHz apart about 6 GHz at -30 dBm each.
 
 To use the model, compile it with ``openvaf model/perwa_lna.va`` (``make model`` writes
 ``build/model/perwa_lna.osdi``), load it with ``osdi`` in ngspice, and give a card for the
@@ -460,9 +560,9 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=56.39 lin=0.4453n cin=1.091p gain=0.1044
-   + zero_frequency=2.147g pole_frequency=5.261g pole_quality=0.6865 rout=109.6
-   + noise_density=0.4553n input_ip3=0.171)
+   .model perwa_card perwa_lna (rin=51.01 lin=0.5059n cin=1.111p gain=0.1187
+   + zero_frequency=2.733g pole_frequency=5.476g pole_quality=0.7491 rout=111.2
+   + noise_density=0.4257n input_ip3=0.1641)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -479,80 +579,80 @@ Each parameter must be given, since all default to zero.
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 56.39
-     - 58.87
-     - 61.73
-     - 53.79
-     - 50.96
+     - 51.01
+     - 54.19
+     - 57.62
+     - 48.04
+     - 45.63
    * - lin (nH)
-     - 0.445
-     - 0.316
-     - 0.157
-     - 0.551
-     - 0.626
+     - 0.506
+     - 0.406
+     - 0.271
+     - 0.582
+     - 0.640
    * - cin (pF)
-     - 1.091
-     - 1.058
-     - 1.118
-     - 1.077
-     - 0.911
+     - 1.111
+     - 1.067
+     - 1.120
+     - 1.110
+     - 0.949
    * - gain (mS)
-     - 104.4
-     - 74.0
-     - 0.00783
-     - 110.0
-     - 103.7
-   * - zero_frequency (GHz)
-     - 2.147
-     - 1.431
-     - 0.000138
-     - 2.327
-     - 2.583
-   * - pole_frequency (GHz)
-     - 5.261
-     - 4.832
-     - 4.222
-     - 5.463
-     - 5.818
-   * - pole_quality
-     - 0.687
-     - 0.610
-     - 0.537
-     - 0.747
-     - 0.816
-   * - rout (ohm)
+     - 118.7
+     - 99.17
+     - 44.66
+     - 120.7
      - 109.6
-     - 111.6
-     - 125.1
-     - 110.5
-     - 96.3
+   * - zero_frequency (GHz)
+     - 2.733
+     - 2.336
+     - 0.884
+     - 2.721
+     - 2.819
+   * - pole_frequency (GHz)
+     - 5.476
+     - 5.248
+     - 4.498
+     - 5.571
+     - 5.843
+   * - pole_quality
+     - 0.749
+     - 0.678
+     - 0.581
+     - 0.807
+     - 0.876
+   * - rout (ohm)
+     - 111.2
+     - 113.1
+     - 126.8
+     - 112.2
+     - 97.6
    * - noise_density (nV/sqrt(Hz))
-     - 0.455
-     - 0.529
-     - 0.465
-     - 0.389
-     - 0.475
+     - 0.426
+     - 0.497
+     - 0.438
+     - 0.362
+     - 0.443
    * - input_ip3 (V peak at rfin)
+     - 0.164
+     - 0.170
      - 0.171
-     - 0.177
-     - 0.177
-     - 0.171
-     - 0.136
+     - 0.164
+     - 0.130
 
 Against the transistors the model's S21 lies within 0.04 dB at 6.5 GHz and within 0.10 dB from
-3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.08 to 0.21 dB above the transistors',
+3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.11 to 0.26 dB above the transistors',
 since the noise voltage is sized for the band, and its highest S11 in the band lies within
-0.36 dB of the transistors'. At ss_cold the gain fit puts the zero at 138 kHz with a gain of
-7.8 uS, which together act as a differentiator in the band. ``make twotone`` ran two tones at
+0.60 dB of the transistors'. At ss_cold the gain fit puts the zero at 883500 kHz with a gain of
+44660.0 uS, which together act as a differentiator in the band. ``make twotone`` ran two tones at
 6 GHz on the extracted core and bias block at the five corners (``doc/runs/twotone.txt``). The
-transistors' IIP3 lies between -7.92 and -6.00 dBm at -30 dBm a tone, and the model's lies 0.27
-to 0.43 dB above it at every corner.
+transistors' IIP3 lies between -7.95 and -6.01 dBm at -30 dBm a tone, and the model's lies 0.37
+to 0.57 dB above it at every corner.
 
 Views
 -----
 
 ``make views`` writes a Touchstone file of the macro at each of the five corners and code 8
-into ``build/views/``, from the sp bench on the extracted core. They are build products and are
+into ``build/views/``, from the sp bench on the extracted blocks. They are build products and are
 not kept in the repository.
 
 Layout
@@ -564,3 +664,14 @@ between the amplifier and its mirror diode. The four MIM capacitors take most of
 .. figure:: plots/lna_core_layout.png
 
    The drawn core, whole and both stage rows (``make layout-plot``).
+
+The bias block is 105.6 by 191.0 um. The DAC's units of both outputs, the reference master and
+its leg-a mirror share one array of 6.9 by 1 um fingers in four rows, common-centroid for every
+device but bit 0, with dummy units at the row ends. The reference's 1:4 NMOS pair is drawn as
+wide device, diode, wide device with dummy fingers, and the reference resistor lies beside its
+copy in the start-up leg's return with dummy segments on either side. The logic, switches and
+sense legs stand in rows below the array, each row with a tie strip along its length.
+
+.. figure:: plots/bias_layout.png
+
+   The drawn bias block (``make layout-plot``).

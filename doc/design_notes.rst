@@ -218,3 +218,97 @@ ff_hot), but its own noise kept NF at 3.80 dB, so it was not kept. The switch no
 in its rows, next to the risers, its track runs between vss and vdd, and it joins the tap xt.
 ``signoff sim`` of the noise and sp benches then gives 3.71 dB of NF at ss_hot and -10.06 dB of
 S11 at ff_hot, against 3.74 and -10.08 dB at xp.
+
+Cubic term from low-frequency sweeps
+------------------------------------
+
+The model's cubic term must come from short low-frequency sweeps of the cells, with small-signal
+runs for the linear transfer functions. ``make twotone`` holds the model to 20 ns of two tones
+of -30 dBm at 5.95 and 6.05 GHz on the extracted core and bias block, which stays outside CI as
+the reference.
+
+The first model took each stage's gate IP3 from a DC sweep of its bias pin, with the drain on
+its DC load, referred the stages to rfin with their gate gains at 6 GHz and added them in power.
+It was 3.61 dB optimistic at ss_cold and 1.79 dB pessimistic at ff_hot. Most of the
+third-order products arise in stage 2, whose gate also carries second-order products at the
+tones' difference and sum, from stage 1's output and from its own drain through Cgd. In stage
+2's square-law term they give products of the same size as its cubic term. A DC sweep with the
+gate held by a source sees none of them.
+
+Two other DC sweeps were tried earlier, against the schematic bias block. With 77, 163 and
+363 ohm of DC load on stage 2's drain its gate IP3 at ss_cold was 0.89, 0.55 and 0.36 V, against
+about 0.59 V in the two-tone run. Its in-band load is about 40 ohm, while at DC the drain is
+reached only through the 63 ohm RL2, so no sweep can load it as in band. Sweeping both stages
+together, with stage 2's gate following d1 at the in-band interstage gain, gave -5.84 dBm at
+ss_cold against -6.49 dBm, but -1.12 dBm at tt against -6.21 dBm. At DC the second-order
+products arrive with one fixed sign, while in band they arrive shifted in phase.
+
+The model now treats each stage as a linear part, which the small-signal runs hold, and a
+nonlinear drain current, the sum of K_mn vg^m vd^n over m + n of 2 and 3 about the bias point.
+K comes from a DC sweep of each stage with its bias pin and its drain forced, 41 gate points
+over 80 mV by 5 drain points over 200 mV, fitted to fifth order in the gate and third in the
+drain. Stage 1's drain is forced at d1, and stage 2's at pk and read at d2. Three AC runs from
+0.1 to 12.1 GHz in 50 MHz steps give the response H of each gate, each drain and rfout to the
+source, and the response Z of each to a unit current drawn from either drain. By the method of
+nonlinear currents the products at 2 f1 - f2 then follow in three steps.
+
+#. The first-order voltages are H at f1 and f2.
+#. Each stage's second-order current, K20 vg^2 + K11 vg vd + K02 vd^2, at f1 - f2 and 2 f1 raises
+   second-order voltages at both gates and drains through Z at those frequencies.
+#. Each stage's third-order current at 2 f1 - f2 is the cubic terms of the first-order voltages
+   plus 2 K20 vg vg2 + K11 (vg vd2 + vd vg2) + 2 K02 vd vd2, where vg2 and vd2 are the
+   second-order voltages. It reaches rfout through Z at 2 f1 - f2.
+
+The ratio of products to tones at rfout gives the intercept at the source, which is referred to
+rfin with the input share at 6 GHz. For two memoryless stages a and b this reduces to
+b1 a3 + 2 a1 a2 b2 + b3 a1^3. Two thirds of the middle term pass through f1 - f2, so if the
+interstage response changes sign at 100 MHz, that term changes sign and falls to a third. The
+unit tests check both cases and a filtered cascade against a periodic simulation.
+
+Both models were compared in ``make twotone``, whose runs of the transistors gave the same
+figures both times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Transistors (dBm)
+     - Per-stage DC sweeps (dBm)
+     - Cascade (dBm)
+     - Cascade's S21 error (dB)
+   * - tt
+     - -6.21
+     - -5.86
+     - -5.94
+     - 0.020
+   * - ss_hot
+     - -6.27
+     - -6.93
+     - -5.92
+     - 0.013
+   * - ss_cold
+     - -6.49
+     - -2.88
+     - -6.19
+     - 0.026
+   * - ff_cold
+     - -6.00
+     - -3.95
+     - -5.71
+     - 0.026
+   * - ff_hot
+     - -7.92
+     - -9.71
+     - -7.49
+     - 0.037
+
+The cascade is kept, since it lies within 0.43 dB of the transistors at every corner where the
+per-stage sweeps missed by up to 3.61 dB. It is 0.27 to 0.43 dB optimistic throughout, and the
+cause of that offset has not been looked into. Both of its additions matter. Evaluated again on
+the bench's own runs, the intercept at ss_cold would be 4.0 dBm without the second-order
+voltages mixed again, and -5.6 dBm without the drain terms. At ff_hot the latter gives -4.2 dBm.
+Fitting to fourth order in the gate moves ff_hot by 0.37 dB, while fifth and sixth order agree
+within 0.01 dB. The model bench takes 14 s a corner in ``signoff sim``.
+These figures were taken with the fast-settle switch joined at xp. With it at xt, ``make
+twotone`` gives the cascade 0.37 to 0.57 dB above the transistors (``doc/runs/twotone.txt``).

@@ -36,14 +36,14 @@ First review
      - high
      - Stage 1 carries 5.5 mA and stage 2 5.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
        L3 and shunt peaking on stage 2.
-     - s21_band at every corner (11.06 dB at ss_cold in CI's signoff run). ``make review-stages``
+     - s21_band at every corner (11.11 dB at ss_cold in CI's signoff run). ``make review-stages``
        gives 15.0 dB and 12.1 dB for stage 1 and 0.5 dB and 1.8 dB for stage 2 at 3.5 and
        9.5 GHz at ss_hot, with S21 of 16.9 and 14.3 dB.
    * - 3
      - The noise budget did not close at ss_hot.
      - high
      - The larger stage-1 current of finding 2.
-     - nf_band at every corner (3.65 dB at ss_hot in CI's signoff run). ``make review-stages``
+     - nf_band at every corner (3.71 dB at ss_hot in CI's signoff run). ``make review-stages``
        gives the NF at the stage-1 output and at rfout. Stage 2 adds 6 % of the added noise at
        3.5 GHz and 17 % at 9.5 GHz.
    * - 4
@@ -56,7 +56,7 @@ First review
        (see the second review, case 1).
      - trim and trim_mismatch. ``make review-trim`` gives reading, best code and the error before
        and after trim at the fifteen points of the extracted core. No pair trips the rule, the
-       worst fit residual is 1.01 codes and the worst error after trim 0.17 dB.
+       worst fit residual is 0.84 codes and the worst error after trim 0.23 dB.
    * - 5
      - A bias leg stacked a PMOS VSG, an NMOS VGS and a switch, 1.30 V against 1.08 V.
      - high
@@ -85,10 +85,9 @@ First review
      - The model takes its cubic term from DC sweeps of each stage's gate and drain, mixed
        through the same corner's small-signal runs at the tones, their difference and their
        sums (design notes, Cubic term from low-frequency sweeps).
-     - iip3_model (-7.49 dBm at ff_hot, the lowest, in ``signoff sim`` of the model bench at
-       the five corners). ``make twotone`` runs two tones at 6 GHz on the extracted core and
-       bias block at the five corners, and the model lies 0.27 to 0.43 dB above the
-       transistors at each.
+     - iip3_model (-7.37 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone`` runs two
+       tones at 6 GHz on the extracted core and bias block at the five corners, and the model lies
+       0.37 to 0.57 dB above the transistors at each.
    * - 9
      - The worst power case and the corner with the most current were wrong.
      - low
@@ -119,7 +118,7 @@ The second review worked two cases through the plan by reading alone. Both held 
        is the sense legs' alone: an NMOS of the amplifier length, a PMOS (its corner moves the
        reference current) and an rppd resistor. Their weights were fitted to the fifteen points.
      - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
-       trim (0.17 dB in CI's signoff run). ``make review-trim`` records the points.
+       trim (0.23 dB in CI's signoff run). ``make review-trim`` records the points.
    * - 2
      - K and \|delta\| can pass while the amplifier has a growing internal mode, which the AC runs
        and the slow start-up transient do not show.
@@ -155,9 +154,9 @@ clone. Its findings are numbered on from the first review.
        2.0 dB lost on the extraction's finger-by-finger devices and 0.9 dB on the wiring.
        Stage 2 now takes the same bias current as stage 1, 30 % more than before, which gave
        0.9 dB for about 1.2 mW at tt.
-     - s21_band and core_s21_band on the extracted core at every corner (11.06 dB at ss_cold in
-       CI's signoff runs). ``make crossings`` runs the sp bench on the extracted core at the
-       crossings.
+     - s21_band and core_s21_band on the extracted core at every corner (11.11 dB at ss_cold in CI's
+       signoff run of the macro). ``make crossings`` runs the sp bench on the extracted blocks at
+       the crossings.
    * - 11
      - A 16 nH stage-1 feed drawn as a spiral resonates near 5 GHz, and 63 fF across it lowered
        S21 at fs, -40 C, 1.08 V, wcs from 11.58 to 10.52 dB.
@@ -171,7 +170,7 @@ clone. Its findings are numbered on from the first review.
        series loss that a Q of 10 allows at 6.5 GHz, so a wider and larger spiral, as in the
        failing case, is not needed. The feed was kept.
      - Project row s21_band_coil_capacitance: the sp bench at every corner with every coil's
-       estimated capacitance, lowest S21 at least 10 dB (10.88 dB at ss_cold in CI's signoff
+       estimated capacitance, lowest S21 at least 10 dB (10.90 dB at ss_cold in CI's signoff
        run).
    * - 12
      - Mb1 and Mb2 were single fingers mirroring 24-finger stages, so one small device's
@@ -181,8 +180,8 @@ clone. Its findings are numbered on from the first review.
        ten mismatch samples at tt the worst error after trim fell from 0.51 to 0.28 dB with the
        same seeds on the schematic. Four fingers gave 0.26 dB, so two were kept. Each diode is
        drawn in its stage's row, with dummy fingers at both ends and between it and the stage.
-     - trim_mismatch (0.25 dB on the extracted core in CI's signoff run) and ``make
-       trim-mismatch-crossings`` (0.27 dB over ten samples each at sf and fs).
+     - trim_mismatch (0.29 dB on the extracted blocks in CI's signoff run) and ``make
+       trim-mismatch-crossings`` (0.38 dB over ten samples each at sf and fs).
    * - 13
      - With PDK_ROOT unset the trim and review scripts fell back to a fixed kit path.
      - low
@@ -196,7 +195,7 @@ clone. Its findings are numbered on from the first review.
        comments.
 
 Review of the power-down mode and the drawn bias
------------------------------------------------
+------------------------------------------------
 
 The power-down and drawn-bias parts of the plan were reviewed by reading the plan, the locked
 rows, the circuits as they stood and the kit's model cards. The review numbered its five
@@ -217,26 +216,26 @@ clash with the rows above.
        settles in 1.2 to 1.5 us, over the 1 us of wake_up, before the reference's own pole of
        about 120 ns.
      - high
-     - A transmission gate (8 um PMOS, 4 um NMOS) joins ib1 to M1's gate node, at xp through
-       the transformer, during power-down and for a fast-settle interval after pd falls. A timer
-       ends the interval: a PMOS mirror of the reference charges a 0.15 pF MIM, so the interval
-       starts only once the reference runs, and a long inverter opens the switch at its
-       threshold. The reference pole was cut as well, by twice the reference current and wider
-       pass gates in the DAC's gate lines (design notes, Wake-up held back by the reference's
-       gate line).
-     - wake_up at every corner, cold and hot (WAKE_WORST in CI's signoff run). The wakeup bench
-       prints the fast-settle interval at every corner (FAST_RANGE). nf_band holds with the
-       switch at xp (NF_WORST at ss_hot, against 3.65 dB before).
+     - A transmission gate (8 um PMOS, 4 um NMOS) joins ib1 to M1's gate node, at the transformer's
+       tap xt, during power-down and for a fast-settle interval after pd falls. A timer ends the
+       interval: a PMOS mirror of the reference charges a 0.15 pF MIM, so the interval starts only
+       once the reference runs, and a long inverter opens the switch at its threshold. The reference
+       pole was cut as well, by twice the reference current and wider pass gates in the DAC's gate
+       lines (design notes, Wake-up held back by the reference's gate line).
+     - wake_up at every corner, cold and hot (0.66 us at ss, -40 C, the longest in CI's signoff
+       run). The wakeup bench prints the fast-settle interval at every corner (0.32 to 0.64 us).
+       nf_band holds with the switch at xt (3.71 dB at ss_hot, against 3.65 dB before).
    * - 16
      - With the start-up leg disabled, the current after pd falls stays at leakage, which a
        settling window judged against its own end would pass.
      - high
      - wake_up is judged against the current just before pd rose. A current that has not
        returned by the end of the 20 us window reads 20 us.
-     - wake_up, and fault C, which drives the start-up leg's clamp from pdb in the schematic
-       and the layout so that the leg is disabled once pd falls. It is caught by wake_up in the
-       faults check of CI's signoff run. ``tests/test_wakeup.py`` checks a macro that never
-       returns and one that returns to another current.
+     - wake_up, and fault C, which drives the start-up leg's clamp from pdb in the schematic and the
+       layout so that the leg is disabled once pd falls. It is caught by wake_up in the faults check
+       of CI's signoff run at all ten corner and temperature pairs, with 1.68 us at the least.
+       ``tests/test_wakeup.py`` checks a macro that never returns and one that returns to another
+       current.
    * - 17
      - The startup bench read three devices by name, which the extracted bias block renames,
        so bias_startup could not run once the bias block was drawn.
@@ -246,16 +245,16 @@ clash with the rows above.
        reference's is the leg's share of the reference current at every corner. The start-up
        goals startup_leg and startup_reference moved into the bias block's configuration.
      - bias_startup, startup_leg and startup_reference in ``signoff run signoff/bias.toml`` on
-       the extracted bias block (LEG_WORST of the reference at most, ff_cold at -40 C).
+       the extracted bias block (0.50 % of the reference at most, ff_cold at -40 C).
    * - 18
      - A clamp on the start node alone carries the pull-up's current in power-down, and a cut
        alone leaves the start node floating until leakage turns the injection device on.
      - medium
      - Both: a 0.5 um PMOS cuts the pull-up's supply and a 0.5 um NMOS clamps the start node,
        each driven by pd.
-     - power_down at every corner, cold and hot (PD_WORST at ff_cold and 85 C in CI's signoff
+     - power_down at every corner, cold and hot (1.25 uA at ff_cold and 85 C in CI's signoff
        run), and the project row power_down_ramp, a power-up from a 1 ms ramp with pd high
-       (RAMP_WORST).
+       (1.25 uA).
    * - 19
      - The reference master had three 8 um fingers and the DAC units 6.9 um fingers, so they
        could not share one interdigitated array without a change of size.
@@ -265,7 +264,7 @@ clash with the rows above.
        at tt against 432.9 uA before. The trim table was rebuilt on both extracted blocks, and
        the worst error after trim at the fifteen points is 0.23 dB. The headroom run gives the
        resistor branch 0.126 V of margin, against 0.146 V before.
-     - lvs of the bias block in its own configuration, power (POWER_TT at tt in CI's signoff
+     - lvs of the bias block in its own configuration, power (14.35 mW at tt in CI's signoff
        run), trim and trim_points, and ``make review-headroom``.
 
 Planted circuit fault and the model
@@ -274,9 +273,10 @@ Planted circuit fault and the model
 The second planted circuit fault connects the input transformer's secondary the other way round,
 so that the mutual inductance subtracts from the two windings in place of adding to them. The
 model is refitted to the faulted transistors at each corner, so it follows them and model_s21
-stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.85 dB at ss_cold in the
+stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.55 dB at ss_cold in the
 faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
-without the fault and ``make fault-b-model`` with it, both on the extracted core and bias block at code 8).
+without the fault and ``make fault-b-model`` with it, both on the extracted core and bias
+block at code 8).
 
 .. list-table::
    :header-rows: 1

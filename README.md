@@ -38,60 +38,98 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
 
 ## Results
 
-The core (lna_core) is drawn and every figure of the whole macro below comes from its extracted
-netlist, with the bias block as a schematic and lumped coils of Q = 10 at 6.5 GHz. The figures
-were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at the
-mid-scale code unless a row says otherwise. signoff marks each of these figures "on the
-schematic", since the bias block has no layout; its note "lna_core, extracted by Magic" in each
-run's netlist shows the core that was simulated. The source column says whether a figure comes
-from the extracted core or from the Verilog-A model, fitted at the same corner. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives these and the power, start-up, trim, coil and model
-details that an integrator and a test engineer need.
+Both blocks are drawn, and every figure of the whole macro below comes from the extracted core
+(lna_core) and the extracted bias block (bias), with lumped coils of Q = 10 at 6.5 GHz. The
+figures were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at
+the mid-scale code unless a row says otherwise. The source column says whether a figure comes
+from the extracted blocks or from the Verilog-A model, fitted at the same corner. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives these and the power, power-down, start-up, trim,
+coil and model details that an integrator and a test engineer need.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.68 | 12.36 | 11.06 | 14.49 | 14.02 |
-| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.52 | 12.19 | 10.88 | 14.34 | 13.87 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.08 | 3.65 | 2.93 | 2.53 | 3.45 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.91 | -11.31 | -11.19 | -10.51 | -9.97 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.16 | 2.33 | 2.16 | 2.03 | 2.35 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
-| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.020 | 0.013 | 0.026 | 0.026 | 0.037 |
-| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.94 | -5.92 | -6.19 | -5.71 | -7.49 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.80 | 12.46 | 11.11 | 14.61 | 14.18 |
+| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.63 | 12.27 | 10.90 | 14.44 | 14.02 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.14 | 3.71 | 2.99 | 2.59 | 3.51 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.07 | -10.52 | -10.40 | -11.01 | -10.06 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.17 | 2.34 | 2.16 | 2.04 | 2.36 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.978 |
+| Supply current with pd high, 10 us to 1 ms after pd rises, -40 and 85 C (uA) | extracted | at most 2 | 0.002 / 0.321 | 0.000 / 0.071 | 0.000 / 0.071 | 0.009 / 1.248 | 0.006 / 1.115 |
+| Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.38 / 0.38 | 0.66 / 0.57 | 0.66 / 0.57 | 0.30 / 0.29 | 0.32 / 0.37 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.026 | 0.019 | 0.011 | 0.030 | 0.041 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.85 | -5.88 | -6.16 | -5.58 | -7.37 |
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
-| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.29 mW |
-| Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.08 mA or more |
+| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.35 mW |
+| Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.09 mA or more |
+| The same in the bias block's own configuration (bias_startup) | extracted | at least 2 mA | 7.09 mA or more |
+| Supply current after a 1 ms ramp with pd high, every corner at -40 and 85 C (project row) | extracted | at most 2 uA | 1.25 uA or less |
 | S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.10 dB or less |
-| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.25 dB |
-| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.17 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.88 and 0.93 dB |
+| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.29 dB |
+| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.23 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.88 and 0.95 dB |
 
-The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot (-9.97 dB). The
-core's own configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS and extraction
-and gives the same lowest S21 at every corner (core_s21_band, 11.06 dB at ss_cold). Two planted
-circuit faults, the feedback resistor ten times its value and the input transformer's secondary
-connected the other way round, are caught by the S11 and S21 rows, and a missing via in the
-layout by LVS.
+The stretch row for S11 (at most -10 dB) is met at every corner. The core's own configuration,
+`signoff run signoff/lna_core.toml`, passes DRC, LVS and extraction, and its lowest S21 with the
+bias block as a schematic is 11.05 dB at ss_cold (core_s21_band). The bias block's own,
+`signoff run signoff/bias.toml`, passes DRC, LVS and extraction, and its start-up rows hold on
+the extracted block with the core as a schematic. Three planted circuit faults, the feedback
+resistor ten times its value, the input transformer's secondary connected the other way round
+and the start-up leg's clamp driven from pdb, are caught by the S11, S21 and wake-up rows, and a
+missing via in the core's layout by LVS.
 
 ![S21, S11 and NF at the five corners](doc/plots/s21_s11_nf.png)
 
 The plot is made by `make plots` (needs matplotlib) from `signoff sim` runs of the sp and noise
-benches on the extracted core.
+benches on the extracted blocks.
 
 ## Layout
 
-The core is 195.4 by 52.2 um. `layout/lna_core.tcl` places the kit's generated devices in Magic
-and wires them, and `make layout` writes `build/layout/lna_core.gds`. Each stage is one row of
-29 fingers: a dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a
-dummy. The four MIM capacitors take most of the area, and the coils are supplied by the
-integrator. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the GDS as a
-second look beside the kit's deck (`make rules`).
+Both blocks are drawn in Magic from the kit's device generators, each by one script, and `make
+layout` writes their GDS to `build/layout/`. The two scripts share their drawing helpers
+(`layout/helpers.tcl`). `layout/rules.py` measures LU.b and the wide-metal spacing rules on
+both GDS files as a second look beside the kit's deck (`make rules`).
+
+The core is 195.4 by 52.2 um (`layout/lna_core.tcl`). Each stage is one row of 29 fingers: a
+dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a dummy. The four
+MIM capacitors take most of the area, and the coils are supplied by the integrator.
 
 ![Core layout, whole and both stage rows](doc/plots/lna_core_layout.png)
 
-The picture is made by `make layout-plot` (layout/plot.py).
+The bias block is 105.6 by 191.0 um (`layout/bias.tcl`). Its matched devices are drawn as
+follows.
+
+| Devices | Arrangement |
+|---|---|
+| DAC units of ib1 and ib2, the reference master and its leg-a mirror | One array of four rows of 24 units, each unit two 6.9 by 1 um fingers sharing a drain. Rows 2 and 3 are rows 1 and 0 turned about the array's centre, so every device but bit 0 is common-centroid. Dummy units at the row ends are tied to vdd. |
+| 1:4 NMOS pair of the reference | Wide device, diode, wide device, each group of 4 by 2 um fingers with a dummy finger at both ends |
+| Reference resistor | Beside its copy in the start-up leg's return, with a dummy segment on either side tied to vss |
+| Logic, switches, sense legs, timer | Two NMOS and two PMOS rows below the array, the resistors and the timer's MIM at the bottom |
+
+Each row's gates drop to a channel of Metal3 tracks below it and its sources and drains rise to
+one above it, one track a net, and Metal4 risers at the left join the channels and carry the
+ports to the lower edge. Every NMOS row has a substrate tie strip and every PMOS row an N-well
+tie strip along its length, which puts every N+ area within 5.72 um of a tie. The supply risers
+are 4 um wide and the tracks where the 4 mA test-mode sense leg meets them 2 um, for the current
+at ff, bcs, 85 C, 1.32 V and code 15. The fast-settle switch stands first in its rows, next to
+the risers, with its track between vss and vdd, since it reaches the input through xt.
+
+![Bias block layout](doc/plots/bias_layout.png)
+
+The pictures are made by `make layout-plot` (layout/plot.py).
+
+## Power-down
+
+pd high turns the macro off: the reference is held in its zero state, the start-up leg is cut
+and its start node clamped, the DAC and the sense legs are off, and ib1 and ib2 are pulled to
+vss. When pd falls, the reference restarts and a transmission gate holds M1's gate node at ib1
+until a timer, charged from the reference, opens it, since the gate's 23 kohm feed alone would
+take 1.2 to 1.5 us. The highest current with pd high is 1.25 uA and the longest
+wake-up 0.66 us over the CI corners at -40 and 85 C. The datasheet gives both at
+every corner, with the fast-settle interval and how the receiver's sequencer should drive pd.
+
+![Supply current and M1's gate through a wake-up at ss_cold, -40 C](doc/plots/wakeup.png)
 
 ## Trim
 
@@ -99,22 +137,24 @@ The tester sets code 1000, raises `test` and reads the supply current at 1.2 V a
 mode both stage currents are off and three sense legs conduct. Their currents follow the NMOS
 corner, the PMOS corner (which moves the reference current) and rppd, weighted as the gain error
 follows them. `trim/table.csv` maps the reading to a code. It is generated by `python3 -m
-perwa.trim table` from fifteen runs of the extracted core (tt, ss, ff, sf and fs, each with
-typical, bcs and wcs passives) as a least-squares line of best code against reading, and CI
-rebuilds it and compares. A reading beyond the table takes its nearest end and says so. The DAC
-sets each stage current to Inom (24 + code)/32, so one code step is about 3 % of the current.
+perwa.trim table` from fifteen runs of the extracted core and bias block (tt, ss, ff, sf and fs,
+each with typical, bcs and wcs passives) as a least-squares line of best code against reading,
+and CI rebuilds it and compares. A reading beyond the table takes its nearest end and says so.
+The DAC sets each stage current to Inom (24 + code)/32, so one code step is about 3 % of the
+current.
 
 ## Corners beyond CI
 
-`make crossings` runs the sp and startup benches on the extracted core once at the crossings of
-the specification's ranges (41 cases: ss cold and ff hot at 1.08 V with both passive corners,
-sf and fs at both temperature ends, both supplies and both passive corners, ss cold at 1.32 V,
-and every CI corner at codes 0, 15 and its own table code). Its record is
-`doc/runs/crossings.txt`. One case misses: code 0 at ss_cold gives 9.26 dB of S21. No slow part
-is trimmed to code 0, since the table gives the slow table points codes 6 to 13, and the case
-stands in `signoff/pending`. `make trim-mismatch-crossings` runs the trim bench with ten
-mismatch samples each at sf and fs, and its worst error after trim is 0.27 dB
-(`doc/runs/trim_mismatch_crossings.txt`).
+`make crossings` runs the sp, startup and wakeup benches on the extracted blocks once at the
+crossings of the specification's ranges (63 cases: ss cold and ff hot at 1.08 V with
+both passive corners, sf and fs at both temperature ends, both supplies and both passive
+corners, ss cold at 1.32 V, every CI corner at codes 0, 15 and its own table code, the wake-up
+at ff, bcs, 85 C and 1.32 V and at ss, wcs, -40 C and 1.08 V, and the wake-up at codes 0 and 15
+at every CI corner, cold and hot). Its record is `doc/runs/crossings.txt`. One case misses:
+code 0 at ss_cold gives 9.25 dB of S21. No slow part is trimmed to code 0, since the
+table gives the slow table points codes 6 to 13, and the case stands in `signoff/pending`.
+`make trim-mismatch-crossings` runs the trim bench with ten mismatch samples each at sf and fs,
+and its worst error after trim is 0.38 dB (`doc/runs/trim_mismatch_crossings.txt`).
 
 ## Use
 
@@ -124,11 +164,11 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the layout, the extracted core, the trim table and the model, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds both layouts, the extracted blocks, the trim table and the model, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
 | `make model` | compiles the Verilog-A model to `build/model/perwa_lna.osdi` with OpenVAF |
-| `make layout` | writes the core's GDS to `build/layout/` |
-| `make extract` | writes the extracted core to `build/extracted/` with `signoff extract` |
-| `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
+| `make layout` | writes the core's and the bias block's GDS to `build/layout/` |
+| `make extract` | writes both extracted blocks to `build/extracted/` with `signoff extract` |
+| `make rules` | measures LU.b and the wide-metal spacing on both GDS files |
 | `make sim` | the sp and noise benches at tt, with their figures |
 | `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |

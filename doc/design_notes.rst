@@ -201,9 +201,9 @@ Wake-up bench step
 
 The wake-up deck first asked for a 10 ns step, which ngspice also takes as the largest step, so
 the millisecond of power-down cost 112,000 points and a run took about two minutes. The deck now
-asks for 1 us and lets the solver's error control choose the step. After pd falls the steps are
-between 0.3 and 10 ns, and the wake-up time at tt and 85 C differs from the fine run by less
-than 10 ns.
+asks for 1 us and lets the solver's error control choose the step. In the microsecond after pd
+falls it takes 173 steps at tt and 85 C, from 0.08 to 54 ns, and the wake-up time there differs
+from a run with a 10 ns step by less than 1 ns.
 
 Fast-settle switch on M1's gate
 -------------------------------

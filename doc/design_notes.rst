@@ -196,6 +196,11 @@ the macro is already waking, so the highest current read 17 uA at tt. Each edge 
 where the drive leaves its level (10 % of the swing rising, 90 % falling), and the window ends
 at the falling edge. The wake-up time then includes the edge itself.
 
+With the bias block drawn, the 90 % point still lay 1 ns into the edge, where the extracted
+wiring already carried the edge's charging current, and the highest current read 2.59 uA at
+ff_cold and 85 C. Each edge now starts at the last sample at which the drive is still at its
+level, which is the edge's breakpoint, and the same run reads 1.25 uA.
+
 Wake-up bench step
 ------------------
 
@@ -204,6 +209,19 @@ the millisecond of power-down cost 112,000 points and a run took about two minut
 asks for 1 us and lets the solver's error control choose the step. In the microsecond after pd
 falls it takes 173 steps at tt and 85 C, from 0.08 to 54 ns, and the wake-up time there differs
 from a run with a 10 ns step by less than 1 ns.
+
+Wake-up on the drawn bias block
+-------------------------------
+
+The first extraction of the bias block woke in 1.41 us at ss, -40 C and 1.08 V, against 0.54 us
+with its schematic. Three things had moved. The start node carries 70 fF of drawn wiring, which
+the 0.15 by 30 um pull-up took 0.35 us to lift to the injection threshold. The timer node
+carries 0.1 pF of wiring beside its 0.15 pF MIM, which doubled the fast-settle interval. And
+stage1_gate ran beside settleb for the whole width of the block, 24 fF of coupling that kicked
+M1's gate by 3 mV when the switch opened. The pull-up is now 15 um long, the timer's source
+2 um wide, and stage1_gate no longer runs beside settleb. A 10 um pull-up woke faster still but
+left the start-up leg at 0.76 % of the reference current at ff, -40 C and 1.32 V, against the
+goal of 1 %, so 15 um was kept, with 0.50 % there. The slowest corner now wakes in 0.66 us.
 
 Fast-settle switch on M1's gate
 -------------------------------

@@ -12,7 +12,6 @@ from dataclasses import dataclass
 from perwa import rf, wakeup
 from perwa.spice import CELLS, ROOT, SimulationError, kit_header, parse_figures, simulate
 from perwa.trim import MID_CODE, TABLE, TEMPERATURE, bits, deck, lookup, point_result, read_table
-from perwa.waveform import read_waveform
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 CONFIG = os.path.join(ROOT, "signoff", "perwa.toml")
@@ -199,8 +198,8 @@ def measure(case, options, folder, cells):
         figures = {name: printed.get(name) for name in STARTUP_ROWS}
     elif case.bench == "wakeup":
         simulate(bench_deck("wakeup", header, case.supply, options, code=case.code), where)
-        waveform = read_waveform(os.path.join(where, wakeup.WAVEFORM), 0, wakeup.VECTORS)
-        figures = {name: wakeup.figures(waveform)[name] for name in ("pd_current_ua", "wake_time_us", "fast_settle_us")}
+        printed = wakeup.figures(wakeup.read(where))
+        figures = {name: printed[name] for name in ("pd_current_ua", "wake_time_us", "fast_settle_us")}
     else:
         printed = simulate(bench_deck("sp", header, case.supply, options, case.code if case.corner else None), where)
         figures = rf.code_figures(where, case.code) if case.corner else rf.sp_figures(where)

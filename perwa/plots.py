@@ -7,7 +7,6 @@ import sys
 
 from perwa import rf, trim, wakeup
 from perwa.spice import ROOT, SimulationError
-from perwa.waveform import read_waveform
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 RUNS = os.path.join(ROOT, "build", "signoff")
@@ -156,7 +155,7 @@ def trim_plot():
 def wakeup_plot():
     corner, temperature = WAKEUP_CORNER
     folder = run_bench("wakeup", corner, temperature)
-    waveform = read_waveform(os.path.join(folder, wakeup.WAVEFORM), 0, wakeup.VECTORS)
+    waveform = wakeup.read(folder)
     figures = wakeup.figures(waveform)
     _, fall = wakeup.edges(waveform["time"], waveform["drive"])
     shown = (waveform["time"] > fall - 0.2e-6) & (waveform["time"] < fall + 1.5e-6)

@@ -11,8 +11,8 @@ import numpy as np
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
 from perwa.spice import SimulationError, kit_header, simulate, top_includes
-from perwa.waveform import average, first_reach, read_waveform, settle_time
 from perwa.trim import MID_CODE, pins
+from perwa.waveform import average, first_reach, read_waveform, settle_time
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
 

@@ -50,14 +50,14 @@ def figures(waveform):
     before = average(time, current, rise - BEFORE, rise)
     _, down = window(time, current, rise + DOWN_START, min(rise + DOWN_STOP, fall))
 
-    # A current that has not returned by the end of the window reads the whole window.
-    points, samples = window(time, current, fall, fall + WINDOW)
-    settled = settle_time(points, samples, before, TOLERANCE)
-    wake = WINDOW if settled is None else settled - fall
+    # A signal that has not returned by the end of the window reads the whole window.
+    def return_time(values, target):
+        points, samples = window(time, values, fall, fall + WINDOW)
+        settled = settle_time(points, samples, target, TOLERANCE)
+        return WINDOW if settled is None else settled - fall
 
-    # M1's gate against its value before pd rose
-    points, gate = window(time, waveform["gate"], fall, fall + WINDOW)
-    gate_settled = settle_time(points, gate, average(time, waveform["gate"], rise - BEFORE, rise), TOLERANCE)
+    wake = return_time(current, before)
+    gate = return_time(waveform["gate"], average(time, waveform["gate"], rise - BEFORE, rise))
 
     # Fast-settle interval, until the switch's control falls through half the swing
     half = 0.5 * np.max(waveform["drive"])
@@ -74,16 +74,19 @@ def figures(waveform):
         "pd_current_ua": float(np.max(down)) * 1e6,
         "wake_time_us": wake * 1e6,
         "fast_settle_us": release * 1e6,
-        "gate_settle_us": (WINDOW if gate_settled is None else gate_settled - fall) * 1e6,
+        "gate_settle_us": gate * 1e6,
         "running_current_ma": before * 1e3,
     }
+
+
+def read(folder):
+    return read_waveform(os.path.join(folder, WAVEFORM), 0, VECTORS)
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
-        waveform = read_waveform(os.path.join(folder, WAVEFORM), 0, VECTORS)
-        for name, value in figures(waveform).items():
+        for name, value in figures(read(folder)).items():
             print(f"{name} = {value:.4f}")
     except (SimulationError, OSError) as error:
         print(f"perwa.wakeup: {error}", file=sys.stderr)

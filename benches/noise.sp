@@ -1,10 +1,11 @@
 Perwa noise figure at mid scale
 .param vdd=1.2
 .include circuits/coils.spice
-.include circuits/lna.spice
+.include circuits/perwa_lna.spice
 
 Vdd vdd 0 {vdd}
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna
+Xcoils xp xt g1 d1 pk vdd coils
 
 * mid-scale code 1000, test and pd low, through 10 kohm
 Rtrim3 trim3 vdd 10k

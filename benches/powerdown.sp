@@ -1,11 +1,12 @@
 Perwa power-up in power-down, then test mode in power-down
 .param vdd=1.2
 .include circuits/coils.spice
-.include circuits/lna.spice
+.include circuits/perwa_lna.spice
 
 * Supply ramp of 1 ms with pd high, test raised at 1.2 ms with a 10 ns edge
 Vdd vdd 0 pwl(0 0 1m {vdd} 1.4m {vdd})
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna
+Xcoils xp xt g1 d1 pk vdd coils
 Rpd pd vdd 10k
 Vtest drive_test 0 pwl(0 0 1.2m 0 1.20001m {vdd})
 Rtest drive_test test 10k

@@ -2,10 +2,11 @@ Perwa S-parameters, codes 0, 8 and 15
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
 .include circuits/coils.spice
 .include circuits/bias.spice
-.include circuits/lna.spice
+.include circuits/perwa_lna.spice
 
 Vdd vdd 0 {vdd}
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna
+Xcoils xp xt g1 d1 pk vdd coils
 
 * trim, test and pd pins through 10 kohm
 Vtrim3 drive3 0 {vdd*bit3}

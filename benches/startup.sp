@@ -3,10 +3,11 @@ Perwa start-up from a supply ramp
 .include circuits/coils.spice
 .include circuits/lna_core.spice
 .include circuits/bias.spice
-.include circuits/lna.spice
+.include circuits/perwa_lna.spice
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd} {ramp+0.2m} {vdd})
-Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna
+Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna
+Xcoils xp xt g1 d1 pk vdd coils
 
 * mid-scale code 1000, test and pd low, through 10 kohm
 Rtrim3 trim3 vdd 10k

@@ -352,12 +352,12 @@ def two_tone_ip3(time, output, power_dbm):
 # Decks
 
 def macro_lines():
-    """The instances of the lna top cell, at the top level so that the bias pins can be forced."""
-    with open(os.path.join(ROOT, "circuits", "lna.spice")) as file:
+    """The instances of the perwa_lna top cell, at the top level so that the bias pins can be forced."""
+    with open(os.path.join(ROOT, "circuits", "perwa_lna.spice")) as file:
         text = file.read()
-    match = re.search(r"^\.subckt lna (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    match = re.search(r"^\.subckt perwa_lna (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if not match:
-        raise ModelError("circuits/lna.spice holds no lna subcircuit")
+        raise ModelError("circuits/perwa_lna.spice holds no perwa_lna subcircuit")
     renamed = {"rfin": "in", "rfout": "out", "vss": "0"}
     lines = []
     for line in match.group(2).splitlines():
@@ -424,7 +424,7 @@ def deck(title, header, circuit, control):
 
 def macro(tone_power_dbm=None, forced=()):
     """The macro between the ports, with the mid code, and the bias pins forced where given."""
-    return [f".include {ROOT}/circuits/coils.spice", *macro_lines(), *supplies(), *ports(tone_power_dbm),
+    return [f".include {ROOT}/circuits/coils.spice", *macro_lines(), "Xcoils xp xt g1 d1 pk vdd coils", *supplies(), *ports(tone_power_dbm),
             *forced, ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55"]
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
-from perwa.spice import SimulationError, kit_header, simulate, top_includes
+from perwa.spice import MACRO, SimulationError, kit_header, simulate, top_includes
 from perwa.trim import MID_CODE, pins
 from perwa.waveform import average, first_reach, read_waveform, settle_time
 
@@ -50,7 +50,7 @@ SETTLED = 0.01
 def bench(header, vdd, code, body):
     lines = ["Perwa review run", header, f".param vdd={vdd}", top_includes(),
              "Vdd vdd 0 {vdd}",
-             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna"] + pins(code)
+             *MACRO] + pins(code)
     lines += ["Vport1 p1 0 dc 0 ac 1",
               "Rport1 p1 in 50 noisy=0",
               "Rport2 out 0 50 noisy=0",
@@ -76,11 +76,11 @@ def stages(folder):
             "let current2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]*1000",
             'echo "current1 = $&current1"', 'echo "current2 = $&current2"',
             f"ac lin 1 {frequency} {frequency}",
-            "let stage1 = abs(v(xdut.d1)/v(in))",
-            "let stage2 = abs(v(out)/v(xdut.d1))",
+            "let stage1 = abs(v(d1)/v(in))",
+            "let stage2 = abs(v(out)/v(d1))",
             "let s21 = abs(2*v(out))",
             'echo "stage1 = $&stage1"', 'echo "stage2 = $&stage2"', 'echo "s21 = $&s21"',
-            f"noise v(xdut.d1) vport1 lin 2 {frequency} {frequency + bandwidth}",
+            f"noise v(d1) vport1 lin 2 {frequency} {frequency + bandwidth}",
             'echo "inoise_stage1 = $&inoise_total"',
             "destroy all",
             f"noise v(out) vport1 lin 2 {frequency} {frequency + bandwidth}",
@@ -156,7 +156,7 @@ def ramp_bench(header, options, vdd, code, ramp):
     # A thousand steps per ramp give the startup bench's 1 us on its 1 ms ramp.
     lines = ["Perwa review run, supply ramp", header, f".options {options}", f".param vdd={vdd}", top_includes(),
              f"Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}} {stop:g} {{vdd}})",
-             "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna", *pins(code),
+             *MACRO, *pins(code),
              "Rport1 in 0 50", "Rport2 out 0 50", "Cmixer out 0 100f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save vdd#branch v(vdd) {REFERENCE} {START_RETURN}",

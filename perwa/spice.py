@@ -53,7 +53,12 @@ def signoff_header():
 
 
 def top_includes():
-    return "\n".join(f".include {ROOT}/circuits/{name}.spice" for name in ("coils", "lna"))
+    return "\n".join(f".include {ROOT}/circuits/{name}.spice" for name in ("coils", "perwa_lna"))
+
+
+# The macro between in and out on the supply vdd, with the integrator's coils on its coil pins
+MACRO = ["Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna",
+         "Xcoils xp xt g1 d1 pk vdd coils"]
 
 
 def simulate(text, folder, name="run", models=()):

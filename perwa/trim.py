@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa.spice import ROOT, SimulationError, kit_header, signoff_header, simulate, top_includes
+from perwa.spice import ROOT, SimulationError, MACRO, kit_header, signoff_header, simulate, top_includes
 
 TABLE = os.path.join(ROOT, "trim", "table.csv")
 BUILT_TABLE = os.path.join(ROOT, "build", "trim", "table.csv")
@@ -51,7 +51,7 @@ def deck(header):
         f".param vdd={SUPPLY} test_level=1 {parameters}",
         top_includes(),
         "Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd})",
-        "Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd lna",
+        *MACRO,
     ]
     for bit in range(4):
         lines.append(f"Vtrim{bit} drive{bit} 0 {{vdd*bit{bit}}}")

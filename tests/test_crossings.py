@@ -29,7 +29,7 @@ def test_sp_deck_takes_the_supply_last():
     text = crossings.bench_deck("sp", "* header", 1.08, "reltol=1e-4", 5)
     lines = text.splitlines()
     assert lines[1:3] == ["* header", ".options reltol=1e-4"]
-    assert f".include {ROOT}/circuits/lna.spice" in lines
+    assert f".include {ROOT}/circuits/perwa_lna.spice" in lines
     assert lines[-2:] == [".param vdd=1.08", ".end"]
     assert "foreach code 0 15 8 5" in text
 

@@ -19,8 +19,8 @@ all: build
 
 build: layout extract trim-table model
 
-# Core and bias layouts. Magic exits 0 after an error in the script, so each GDS is removed first
-# and looked for after.
+# Core, bias and macro layouts, and the macro's LEF. Magic exits 0 after an error in the script,
+# so each GDS is removed first and looked for after.
 draw = rm -f build/layout/$(1).gds && \
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null && \
 	test -s build/layout/$(1).gds
@@ -28,16 +28,23 @@ draw = rm -f build/layout/$(1).gds && \
 layout:
 	$(call draw,lna_core)
 	$(call draw,bias)
+	$(call draw,perwa_lna)
+	test -s build/lef/perwa_lna.lef
 
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	$(call draw,$*)
 
-# Extracted core and bias block
-extract: build/layout/lna_core.gds build/layout/bias.gds
+# The macro places both blocks as written
+build/layout/perwa_lna.gds: build/layout/lna_core.gds build/layout/bias.gds
+
+# Extracted core, bias block and macro
+extract: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	test -s $(EXTRACTED)
 	$(SIGNOFF) extract signoff/bias.toml bias
 	test -s build/extracted/bias.spice
+	$(SIGNOFF) extract signoff/perwa_lna.toml perwa_lna
+	test -s build/extracted/perwa_lna.spice
 
 # Trim table from fifteen process points on the extracted core and bias block
 trim-table: extract
@@ -61,10 +68,11 @@ views: extract
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core and bias block
-rules: build/layout/lna_core.gds build/layout/bias.gds
+# Own measurement of LU.b and the wide-metal spacing on the drawn core, bias block and macro
+rules: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds
 	$(PYTHON) layout/rules.py build/layout/bias.gds
+	$(PYTHON) layout/rules.py build/layout/perwa_lna.gds
 
 # Every configuration, each closing on its verdict
 signoff:

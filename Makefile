@@ -86,9 +86,10 @@ signoff:
 test: build pytest rules signoff
 
 # Pictures for the documents; plots needs matplotlib
-layout-plot: build/layout/lna_core.gds build/layout/bias.gds
+layout-plot: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
 	$(PYTHON) layout/plot.py
 	$(PYTHON) layout/plot.py bias
+	$(PYTHON) layout/plot.py perwa_lna
 
 plots:
 	$(PYTHON) -m perwa.plots

@@ -1,5 +1,5 @@
 # Writes doc/plots/lna_core_layout.png with KLayout's LayoutView from build/layout/lna_core.gds,
-# or with the argument bias doc/plots/bias_layout.png, the whole bias block alone
+# or with the argument bias or perwa_lna the whole bias block or macro alone
 import os
 import sys
 
@@ -7,8 +7,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 cell = sys.argv[1] if len(sys.argv) > 1 else "lna_core"
-if cell not in ("lna_core", "bias"):
-    sys.exit("usage: plot.py [lna_core|bias]")
+if cell not in ("lna_core", "bias", "perwa_lna"):
+    sys.exit("usage: plot.py [lna_core|bias|perwa_lna]")
 layout_file = f"build/layout/{cell}.gds"
 picture = f"doc/plots/{cell}_layout.png"
 layer_properties = os.path.join(
@@ -34,7 +34,23 @@ view.set_config("text-color", "#000000")
 view.set_config("text-font", "2")
 view.set_config("default-text-size", "1")
 
-view.load_layout(layout_file, True)
+# The macro shows its own pin names only, at 3 um, since the blocks' labels crowd a picture of it.
+# The logic pins lie 0.8 to 1.6 um apart, too close for names at this scale, so theirs are left out.
+if cell == "perwa_lna":
+    layout = db.Layout(True)
+    layout.read(layout_file)
+    top = layout.top_cell()
+    metal4_text = layout.find_layer(50, 25)
+    for child in layout.each_cell():
+        for index in layout.layer_indexes():
+            if child.cell_index() != top.cell_index() or index == metal4_text:
+                shapes = child.shapes(index)
+                for text in list(shapes.each(db.Shapes.STexts)):
+                    shapes.erase(text)
+    view.set_config("default-text-size", "3")
+    view.show_layout(layout, True)
+else:
+    view.load_layout(layout_file, True)
 view.load_layer_props(layer_properties)
 view.max_hier()
 
@@ -55,12 +71,12 @@ def render(box, pixels_wide, pixels_high):
     return view.get_pixels_with_options(pixels_wide, pixels_high, 0, 0, 0, box)
 
 
-# The bias block alone, at its own proportions
-if cell == "bias":
-    block = top.dbbox().enlarged(1, 1)
-    bias_width = 800
+# The bias block or the macro alone, at its own proportions
+if cell in ("bias", "perwa_lna"):
+    block = top.dbbox().enlarged(1, 1) if cell == "bias" else top.dbbox().enlarged(12, 4)
+    block_width = 800
     os.makedirs(os.path.dirname(picture), exist_ok=True)
-    render(block, bias_width, round(bias_width * block.height() / block.width())).write_png(picture)
+    render(block, block_width, round(block_width * block.height() / block.width())).write_png(picture)
     print(f"wrote {picture}")
     sys.exit()
 

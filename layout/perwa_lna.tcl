@@ -13,12 +13,11 @@ set bias_y 143.14
 set row_y 1
 set column_x 200.2
 
-# Reserved for the input protection: 39 by 52.2 um left of the core, across rfin's strap. It holds
-# diodevdd_2kv above the strap and diodevss_2kv below it, each 37.1 by 13.1 um across, and the small
-# secondary pair of the gate node.
-set site {0 151 39 203.2}
+# Left of the core, x 0 to 39 um and y 151 to 203.2 um, a site of 39 by 52.2 um across rfin's strap
+# stays empty for the input protection. It holds diodevdd_2kv above the strap and diodevss_2kv below
+# it, each 37.1 by 13.1 um laid across, and the small secondary pair of the gate node.
 
-# Bias risers after the turn, lower and upper edge: vdd, vss, stage1_gate, ib1, ib2
+# Bias risers after the turn, lower and upper edge, each bias_y less the riser's x in the block
 set riser_vdd {138.64 142.64}
 set riser_vss {134.14 138.14}
 set riser_settle {130.84 131.14}
@@ -27,9 +26,11 @@ set riser_ib2 {127.84 128.84}
 
 # Supply current at ff, bcs passives, 85 C, 1.32 V and code 15: 22 mA in all
 # The kit's SG13G2 Process Specification allows 15 mA/um in TopMetal1, 2 mA/um in Metal5, 1.4 mA a
-# TopVia1 and 0.4 mA a Via4. vss reaches the core's 2.6 um TopMetal1 ground bus (39 mA) from the
-# right edge. vdd runs on a 3 um TopMetal1 strap (45 mA) under the core, and on 2.2 um (33 mA) from
-# the core's supply pad to the upper edge, where the feed coils of both stages return.
+# TopVia1 and 0.4 mA a Via4; its technology LEF gives TopMetal2 16 mA/um and TopVia2 10 mA a cut.
+# vss reaches the core's 2.6 um TopMetal1 ground bus (39 mA) from the right edge. vdd has a pin on
+# the right edge and one on the upper edge, where the feed coils of both stages return, so all 22 mA
+# may pass between them: a 3 um TopMetal1 strap under the core (45 mA), four TopVia2 cuts at each
+# end of a 4.4 um TopMetal2 jumper over the core (70 mA), and 4.4 um of TopMetal1 up to the edge.
 set vdd_strap {125 146.6 235.4 149.6}
 set vss_strap {182 152.5 235.4 155.1}
 
@@ -125,12 +126,13 @@ foreach x {150 185} {
     rect m5 $x $low {$x + 4} [lindex $vdd_strap 3]
     rect via4 {$x + 0.06} {$low + 0.06} {$x + 3.94} {$high - 0.06}
 }
-lassign [core 90.85 15.755] x y
-rect via6 $x [lindex $vdd_strap 1] {$x + 2.2} [lindex $vdd_strap 3]
-rect m7 $x [lindex $vdd_strap 1] {$x + 2.2} {$y + 2.145}
-rect via6 $x $y {$x + 2.2} {$y + 2.145}
-rect m6 $x $y {$x + 2.2} $height
-pin vdd m6 $x {$height - 1} {$x + 2.2} $height
+lassign [core 89.75 17.5] x y
+rect m6 $x 144.6 {$x + 4.4} 150.8
+rect via6 $x 144.6 {$x + 4.4} 150.8
+rect m7 $x 144.6 {$x + 4.4} {$y + 7}
+rect via6 $x {$y + 2.6} {$x + 4.4} {$y + 7}
+rect m6 $x $y {$x + 4.4} $height
+pin vdd m6 $x {$height - 1} {$x + 4.4} $height
 
 # Logic pins: the bias block's ports on the left edge
 foreach {name y} {pd 115.04 test 113.44 trim3 112.64 trim2 111.04 trim1 109.44 trim0 107.84} {

@@ -134,6 +134,9 @@ rect via6 $x {$y + 2.6} {$x + 4.4} {$y + 7}
 rect m6 $x $y {$x + 4.4} $height
 pin vdd m6 $x {$height - 1} {$x + 4.4} $height
 
+# Substrate ties
+# The top draws no N+ area, and the blocks' tie strips lie within LU.b's 20 um of all of theirs.
+
 # Logic pins: the bias block's ports on the left edge
 foreach {name y} {pd 115.04 test 113.44 trim3 112.64 trim2 111.04 trim1 109.44 trim0 107.84} {
     pin $name m4 0 $y 1 {$y + 0.3}

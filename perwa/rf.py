@@ -36,8 +36,8 @@ class Table:
     vectors: dict
 
 
-def sp_file(directory, code, port):
-    return os.path.join(directory, f"sp_code{code}_port{port}.txt")
+def sp_file(directory, code, port, run="sp"):
+    return os.path.join(directory, f"{run}_code{code}_port{port}.txt")
 
 
 def read_table(path, vectors, complex_values):
@@ -184,10 +184,10 @@ def noise_figure_db(inoise, source_resistance=Z0):
     return 10 * np.log10(factor)
 
 
-def code_run(directory, code):
+def code_run(directory, code, run="sp"):
     """Frequency and S-matrix of one code of an sp run."""
-    port1 = read_table(sp_file(directory, code, 1), SP_VECTORS, complex_values=True)
-    port2 = read_table(sp_file(directory, code, 2), SP_VECTORS, complex_values=True)
+    port1 = read_table(sp_file(directory, code, 1, run), SP_VECTORS, complex_values=True)
+    port2 = read_table(sp_file(directory, code, 2, run), SP_VECTORS, complex_values=True)
     check_points(port1, (*BAND, S21_FREQUENCY, *STABILITY_BAND))
     return port1.frequency, s_parameters(port1, port2)
 
@@ -217,15 +217,30 @@ def sp_figures(directory):
     return figures
 
 
-def code_figures(directory, code):
+def code_figures(directory, code, run="sp"):
     """Gain, match and stability at one code of an sp run."""
-    frequency, s = code_run(directory, code)
+    frequency, s = code_run(directory, code, run)
     k, delta = stability(s)
     return {
         "s21_min_db": band_min(frequency, db(s[:, 1, 0]), *BAND),
         "s11_max_db": band_max(frequency, db(s[:, 0, 0]), *BAND),
         "k_min": band_min(frequency, k, *STABILITY_BAND),
         "delta_max": band_max(frequency, delta, *STABILITY_BAND),
+    }
+
+
+def package_figures(directory):
+    """The sp figures with the supply bond wire, and their change from the ideal supply at code 8."""
+    package = {code: code_figures(directory, code) for code in CODES}
+    ideal = code_figures(directory, 8, run="sp_ideal")
+    middle = package[8]
+    return {
+        "s21_min_db": middle["s21_min_db"],
+        "s11_max_db": middle["s11_max_db"],
+        "k_min": min(figures["k_min"] for figures in package.values()),
+        "delta_max": max(figures["delta_max"] for figures in package.values()),
+        "s21_change_db": abs(middle["s21_min_db"] - ideal["s21_min_db"]),
+        "s11_change_db": abs(middle["s11_max_db"] - ideal["s11_max_db"]),
     }
 
 
@@ -237,13 +252,13 @@ def noise_figures(directory):
     return {"nf_max_db": band_max(table.frequency, nf, *BAND)}
 
 
-BENCHES = {"sp": sp_figures, "noise": noise_figures}
+BENCHES = {"sp": sp_figures, "package": package_figures, "noise": noise_figures}
 
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print("usage: python3 -m perwa.rf {sp|noise} [DIR]", file=sys.stderr)
+        print("usage: python3 -m perwa.rf {sp|package|noise} [DIR]", file=sys.stderr)
         return 2
     bench = arguments[0]
     directory = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR") or "."

@@ -330,3 +330,108 @@ def test_cli_usage():
     result = run_cli("gain")
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+# Package bench, from S-parameters written as the bench writes them
+
+PACKAGE_FREQUENCY = np.linspace(0.1e9, 20e9, 200)
+IN_BAND_S21 = 14.0
+OUT_OF_BAND_S11 = -2.0
+
+
+def write_sp_run(directory, run, code, s21_min_db, s11_max_db, loop=0.2):
+    """Both port files of one code: S21 and S11 flat in band but for one worst point, S22 zero
+    and S12 set so that |S12 S21| is loop."""
+    frequency = PACKAGE_FREQUENCY
+    band = (frequency >= 3.5e9) & (frequency <= 9.5e9)
+    s21_db = np.where(band, IN_BAND_S21, 0.0)
+    s21_db[np.argmin(abs(frequency - 5e9))] = s21_min_db
+    s11_db = np.where(band, -12.0, OUT_OF_BAND_S11)
+    s11_db[np.argmin(abs(frequency - 8e9))] = s11_max_db
+    phase = np.exp(-2j * np.pi * frequency * 100e-12)
+    s21 = 10 ** (s21_db / 20) * phase
+    s11 = 10 ** (s11_db / 20) * phase
+    s12 = loop / s21
+
+    one, zero = np.ones_like(frequency), np.zeros_like(frequency)
+    ports = {1: (one, zero, (1 + s11) / 2, s21 / 2), 2: (zero, one, s12 / 2, 0.5 * one)}
+    for port, vectors in ports.items():
+        header = " frequency" + "".join(f" {name} {name}" for name in rf.SP_VECTORS)
+        lines = [header]
+        for index, point in enumerate(frequency):
+            values = [point]
+            for vector in vectors:
+                values += [np.real(vector[index]), np.imag(vector[index])]
+            lines.append(" " + " ".join(f"{value:.10e}" for value in values))
+        Path(rf.sp_file(directory, code, port, run)).write_text("\n".join(lines) + "\n")
+
+
+def write_package(directory, package=(11.0, -9.0), ideal=(11.4, -9.7), loops=(0.2, 0.2, 0.2)):
+    for code, loop in zip(rf.CODES, loops):
+        write_sp_run(directory, "sp", code, *(package if code == 8 else (13.0, -11.0)), loop=loop)
+    write_sp_run(directory, "sp_ideal", 8, *ideal)
+
+
+def package_k(loop):
+    return (1 - 10 ** (OUT_OF_BAND_S11 / 10) + loop ** 2) / (2 * loop)
+
+
+def test_package_figures_known_answer(tmp_path):
+    write_package(tmp_path)
+    figures = rf.package_figures(tmp_path)
+    assert figures["s21_min_db"] == pytest.approx(11.0, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-6)
+    assert figures["s21_change_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["k_min"] == pytest.approx(package_k(0.2), rel=1e-6)
+    assert figures["delta_max"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("package, ideal", [((11.0, -9.0), (11.4, -9.7)), ((11.4, -9.7), (11.0, -9.0))])
+def test_package_changes_in_both_directions(tmp_path, package, ideal):
+    write_package(tmp_path, package, ideal)
+    figures = rf.package_figures(tmp_path)
+    assert figures["s21_min_db"] == pytest.approx(package[0], abs=1e-6)
+    assert figures["s21_change_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("loops", [(0.4, 0.1, 0.2), (0.1, 0.2, 0.4), (0.2, 0.4, 0.1)])
+def test_package_stability_takes_the_worst_code(tmp_path, loops):
+    write_package(tmp_path, loops=loops)
+    figures = rf.package_figures(tmp_path)
+    assert figures["k_min"] == pytest.approx(package_k(0.4), rel=1e-6)
+    assert figures["delta_max"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_cli_package_figures(tmp_path):
+    write_package(tmp_path)
+    result = run_cli("package", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max",
+                             "s21_change_db", "s11_change_db"]
+    assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["sp_ideal_code8_port2.txt", "sp_code0_port1.txt", "sp_code8_port2.txt"])
+def test_package_missing_run_file(tmp_path, name):
+    write_package(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(rf.RfError, match=f"{name}: file not found"):
+        rf.package_figures(tmp_path)
+    result = run_cli("package", str(tmp_path))
+    assert result.returncode != 0
+    assert f"{name}: file not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_package_garbled_ideal_run(tmp_path):
+    write_package(tmp_path)
+    path = tmp_path / "sp_ideal_code8_port1.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[60] = lines[60].replace("e", "x", 1)
+    path.write_text("".join(lines))
+    result = run_cli("package", str(tmp_path))
+    assert result.returncode != 0
+    assert "sp_ideal_code8_port1.txt:61: not a number" in result.stderr

@@ -1,9 +1,14 @@
 Perwa impulse ringing, codes 0, 8 and 15
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
+
+* Supply bond wire, ideal unless a run sets it. 1 uohm, since ngspice warns of a zero resistor.
+.param bond_inductance=0 bond_resistance=1u
 .include circuits/coils.spice
 .include circuits/perwa_lna.spice
 
-Vdd vdd 0 {vdd}
+Vdd supply 0 {vdd}
+Rbond supply wire {bond_resistance}
+Lbond wire vdd {bond_inductance}
 Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna
 Xcoils xp xt g1 d1 pk vdd coils
 

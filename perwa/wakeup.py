@@ -18,12 +18,18 @@ WINDOW = 20e-6
 BEFORE = 1e-6
 TOLERANCE = 0.01
 
+# Share of the swing within which the drive sits at a level. The drive is an exact PWL source.
+LEVEL_TOLERANCE = 1e-5
+
 
 def edges(time, drive):
     """Times at which the pd drive leaves low and leaves high: the last samples at its levels.
 
-    The edges are breakpoints of the drive, so the power-down window ends before the falling edge
-    moves anything, and the wake-up time includes the edge.
+    A sample counts as at a level only within LEVEL_TOLERANCE of the swing. ngspice steps finely
+    after a breakpoint, so at a fine time step samples fall a few picoseconds into the edge, where
+    the drive already reads 99 % of its swing and the current has started to move. The power-down
+    window therefore ends before the falling edge moves anything, and the wake-up time includes
+    the whole edge.
     """
     swing = np.max(drive)
     if swing <= 0:
@@ -32,8 +38,8 @@ def edges(time, drive):
     changes = np.flatnonzero(np.diff(above.astype(int)))
     if len(changes) != 2 or above[changes[0]] or not above[changes[1]]:
         raise SimulationError(f"the pd drive crosses half its swing {len(changes)} times, not once up and once down")
-    low = np.flatnonzero(drive[:changes[0] + 1] <= 0.01 * swing)
-    high = np.flatnonzero(drive[:changes[1] + 1] >= 0.99 * swing)
+    low = np.flatnonzero(drive[:changes[0] + 1] <= LEVEL_TOLERANCE * swing)
+    high = np.flatnonzero(drive[:changes[1] + 1] >= (1 - LEVEL_TOLERANCE) * swing)
     if not low.size or not high.size:
         raise SimulationError("the pd drive does not start low")
     return float(time[low[-1]]), float(time[high[-1]])

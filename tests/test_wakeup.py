@@ -16,12 +16,13 @@ SUPPLY = 1.2
 GATE = 0.68
 
 
-def waveform(current=None, settle_release=0.3e-6, stop=FALL + 21e-6):
+def waveform(current=None, settle_release=0.3e-6, stop=FALL + 21e-6, extra_times=()):
     time = np.unique(np.concatenate([
         np.linspace(0, RISE + 20e-6, 2001),
         np.linspace(RISE - 2e-6, RISE + 2e-6, 4001),
         np.linspace(RISE + 20e-6, FALL, 2001),
         np.linspace(FALL, stop, 21001),
+        extra_times,
     ]))
     drive = np.interp(time, [0, RISE, RISE + EDGE, FALL, FALL + EDGE, stop], [0, 0, SUPPLY, SUPPLY, 0, 0])
     if current is None:
@@ -92,6 +93,33 @@ def test_current_drawn_during_the_falling_edge_is_left_out():
     current = returning(time)
     current[(time > FALL) & (time <= FALL + EDGE)] = 50e-6
     assert wakeup.figures(waveform(current))["pd_current_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [0.994, 0.999])
+def test_samples_at_the_ends_of_the_edges_are_left_out(share):
+    # At a fine time step ngspice's first steps after each breakpoint land inside the edge, so pd
+    # seems to rise late and to fall late, and the window's end reaches into the falling edge.
+    offsets = EDGE * (1 - share) * np.array([0.5, 1.0])
+    falling = FALL + offsets
+    extra = np.concatenate([RISE + offsets, falling])
+    time = waveform(extra_times=extra)["time"]
+    current = returning(time)
+    current[np.isin(time, falling)] = 1.5e-6
+    run = waveform(current, extra_times=extra)
+    assert np.min(run["drive"][np.isin(time, falling)]) == pytest.approx(share * SUPPLY)
+    assert wakeup.figures(run)["pd_current_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_power_down_window_ends_one_millisecond_after_pd_rises():
+    stop = FALL + 300e-6 + 21e-6
+    run = waveform(stop=stop)
+    time = run["time"]
+    run["drive"] = np.interp(time, [0, RISE, RISE + EDGE, FALL + 300e-6, FALL + 300e-6 + EDGE, stop],
+                             [0, 0, SUPPLY, SUPPLY, 0, 0])
+    current = np.where(time < RISE + EDGE, RUNNING, LEAKAGE)
+    current[(time > RISE + 1.1e-3) & (time < FALL + 300e-6)] = 1.5e-6
+    run["current"] = current
+    assert wakeup.figures(run)["pd_current_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 # Fast-settle interval

@@ -217,9 +217,7 @@ def sp_figures(directory):
     return figures
 
 
-def code_figures(directory, code, run="sp"):
-    """Gain, match and stability at one code of an sp run."""
-    frequency, s = code_run(directory, code, run)
+def run_figures(frequency, s):
     k, delta = stability(s)
     return {
         "s21_min_db": band_min(frequency, db(s[:, 1, 0]), *BAND),
@@ -229,10 +227,20 @@ def code_figures(directory, code, run="sp"):
     }
 
 
+def code_figures(directory, code, run="sp"):
+    """Gain, match and stability at one code of an sp run."""
+    return run_figures(*code_run(directory, code, run))
+
+
 def package_figures(directory):
     """The sp figures with the supply bond wire, and their change from the ideal supply at code 8."""
-    package = {code: code_figures(directory, code) for code in CODES}
-    ideal = code_figures(directory, 8, run="sp_ideal")
+    runs = {code: code_run(directory, code) for code in CODES}
+    ideal_run = code_run(directory, 8, run="sp_ideal")
+    if np.array_equal(runs[8][1], ideal_run[1]):
+        raise RfError("the ideal-supply run at code 8 equals the package run, so the bond wire never changed")
+
+    package = {code: run_figures(*run) for code, run in runs.items()}
+    ideal = run_figures(*ideal_run)
     middle = package[8]
     return {
         "s21_min_db": middle["s21_min_db"],

@@ -435,3 +435,10 @@ def test_package_garbled_ideal_run(tmp_path):
     result = run_cli("package", str(tmp_path))
     assert result.returncode != 0
     assert "sp_ideal_code8_port1.txt:61: not a number" in result.stderr
+
+
+def test_package_ideal_run_equal_to_the_package_run_fails(tmp_path):
+    write_package(tmp_path, package=(11.0, -9.0), ideal=(11.0, -9.0))
+    result = run_cli("package", str(tmp_path))
+    assert result.returncode != 0
+    assert "bond wire never changed" in result.stderr

@@ -25,11 +25,11 @@ LEVEL_TOLERANCE = 1e-5
 def edges(time, drive):
     """Times at which the pd drive leaves low and leaves high: the last samples at its levels.
 
-    A sample counts as at a level only within LEVEL_TOLERANCE of the swing. ngspice steps finely
-    after a breakpoint, so at a fine time step samples fall a few picoseconds into the edge, where
-    the drive already reads 99 % of its swing and the current has started to move. The power-down
-    window therefore ends before the falling edge moves anything, and the wake-up time includes
-    the whole edge.
+    A sample counts as at a level only within LEVEL_TOLERANCE of the swing. At a fine time step
+    ngspice's first sample after an edge's breakpoint lies tens of picoseconds into the edge, where
+    the drive still reads over 99 % of its swing but the current has already moved. So the
+    power-down window ends before the falling edge moves anything at any time step, and the
+    wake-up time includes the whole edge.
     """
     swing = np.max(drive)
     if swing <= 0:

@@ -29,6 +29,21 @@ def read_waveform(path, stop, vectors):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
+def read_columns(path, count):
+    """Rows of a real wrdata file: a header line, then count rows of numbers."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: file not found")
+    with open(path) as file:
+        lines = [line for line in file.read().splitlines()[1:] if line.strip()]
+    try:
+        rows = np.array([[float(token) for token in line.split()] for line in lines])
+    except ValueError:
+        raise SimulationError(f"{path}: not a number in a data row") from None
+    if rows.ndim != 2 or rows.shape[0] != count or rows.shape[1] < 2 or not np.all(np.isfinite(rows)):
+        raise SimulationError(f"{path}: expected {count} rows of finite numbers")
+    return rows
+
+
 def window(time, values, start, stop):
     """Samples from start to stop, with both ends interpolated."""
     inside = (time > start) & (time < stop)

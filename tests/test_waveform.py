@@ -72,3 +72,28 @@ def test_bad_waveform_fails(tmp_path, text, message):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(SimulationError, match="no waveform"):
         waveform.read_waveform(str(tmp_path / "none.txt"), 1e-3, VECTORS)
+
+
+# Columns of a sweep
+
+def test_sweep_columns_read(tmp_path):
+    path = tmp_path / "stage1.txt"
+    path.write_text("v-sweep i(vdd)\n0.5 -1e-3\n0.502 -1.1e-3\n")
+    assert waveform.read_columns(str(path), 2)[:, 1].tolist() == [-1e-3, -1.1e-3]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("v-sweep i(vdd)\n0.5 -1e-3\n0.502 -1.1e-3\n", "expected 41 rows"),
+    ("v-sweep i(vdd)\n" + "0.5 -1e-3\n" * 40, "expected 41 rows"),
+    ("v-sweep i(vdd)\n" + "0.5 one\n" * 41, "not a number"),
+])
+def test_short_or_garbled_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "stage1.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        waveform.read_columns(str(path), 41)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not found"):
+        waveform.read_columns(str(tmp_path / "stage1.txt"), 41)

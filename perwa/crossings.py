@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from perwa import rf, wakeup
-from perwa.spice import CELLS, ROOT, SimulationError, kit_header, parse_figures, simulate
+from perwa.spice import ROOT, SCHEMATICS, SimulationError, inner, is_flat, kit_header, parse_figures, simulate
 from perwa.trim import MID_CODE, TABLE, TEMPERATURE, bits, deck, lookup, point_result, read_table
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
@@ -117,14 +117,20 @@ def corner_cases(corner, table_code):
 
 # Decks
 
-def bench_deck(bench, header, supply, options, last_code=None, code=None):
-    """A bench's own deck on one corner's header, as signoff hands it over, at another supply."""
+def bench_deck(bench, header, supply, options, last_code=None, code=None, flat=False):
+    """A bench's own deck on one corner's header, as signoff hands it over, at another supply.
+
+    flat says whether the header holds the flat extracted macro, whose inner nets the deck then
+    names as signoff renames them.
+    """
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as file:
         lines = file.read().splitlines()
-    # The header holds the cells, so a deck's own copies go, as signoff drops them
-    own = {f"circuits/{cell}.spice" for cell in CELLS}
+    # The header holds the macro, so a deck's own copies go, as signoff drops them
+    own = {os.path.relpath(path, ROOT) for path in SCHEMATICS}
     lines = [line for line in lines if not (re.match(r"\s*\.include\s", line, re.IGNORECASE)
                                             and line.split()[1] in own)]
+    if flat:
+        lines = [flat_names(line) for line in lines]
     title, body = lines[0], [absolute_include(line) for line in lines[1:]]
     if last_code is not None:
         body = codes_last(body, last_code)
@@ -138,6 +144,12 @@ def bench_deck(bench, header, supply, options, last_code=None, code=None):
     end = ends[-1]
     options = [f".options {options}"] if options else []
     return "\n".join([title, header, *options, *body[:end], f".param vdd={supply}", *body[end:]]) + "\n"
+
+
+def flat_names(line):
+    """A line with each net inside the macro's instance (xdut.xbias.pbias) named as in the flat macro."""
+    return re.sub(r"\b(xdut)\.([\w.]+)", lambda match: f"{match.group(1)}.{inner(match.group(2), True)}", line,
+                  flags=re.IGNORECASE)
 
 
 def absolute_include(line):
@@ -180,28 +192,31 @@ def tied_code(lines, code):
 
 # Runs
 
-def table_code(process, passives, rows, folder, cells):
+def table_code(process, passives, rows, folder, netlist):
     """Code of the committed table for one process and passives, from the trim deck's reading."""
     where = os.path.join(folder, f"reading_{process}_{passives}")
-    reading, _ = point_result(simulate(deck(kit_header(process, passives, TEMPERATURE, cells)), where), where)
+    flat = bool(netlist) and is_flat([netlist])
+    reading, _ = point_result(simulate(deck(kit_header(process, passives, TEMPERATURE, netlist), flat), where), where)
     code, note = lookup(rows, reading)
     return reading, code, note
 
 
-def measure(case, options, folder, cells):
+def measure(case, options, folder, netlist):
     if case.code is None:
         raise SimulationError("no table code, since the reading failed")
     where = os.path.join(folder, case.name())
-    header = kit_header(case.process, case.passives, case.temperature, cells)
+    header = kit_header(case.process, case.passives, case.temperature, netlist)
+    flat = bool(netlist) and is_flat([netlist])
     if case.bench == "startup":
-        printed = simulate(bench_deck("startup", header, case.supply, options), where)
+        printed = simulate(bench_deck("startup", header, case.supply, options, flat=flat), where)
         figures = {name: printed.get(name) for name in STARTUP_ROWS}
     elif case.bench == "wakeup":
-        simulate(bench_deck("wakeup", header, case.supply, options, code=case.code), where)
+        simulate(bench_deck("wakeup", header, case.supply, options, code=case.code, flat=flat), where)
         printed = wakeup.figures(wakeup.read(where))
         figures = {name: printed[name] for name in ("pd_current_ua", "wake_time_us", "fast_settle_us")}
     else:
-        printed = simulate(bench_deck("sp", header, case.supply, options, case.code if case.corner else None), where)
+        printed = simulate(bench_deck("sp", header, case.supply, options, case.code if case.corner else None, flat=flat),
+                           where)
         figures = rf.code_figures(where, case.code) if case.corner else rf.sp_figures(where)
         figures = {name: figures[name] for name in SP_ROWS}
         figures["idd_ma"] = printed.get("idd_ma")
@@ -259,7 +274,7 @@ def print_table(header, rows):
         print("| " + " | ".join(row) + " |")
 
 
-def run(cells=None, folder=FOLDER):
+def run(netlist=None, folder=FOLDER):
     corners, options, rows = configuration()
     table_rows, _ = read_table(TABLE)
     shutil.rmtree(folder, ignore_errors=True)
@@ -268,14 +283,14 @@ def run(cells=None, folder=FOLDER):
     # Table codes from the trim deck's reading
     points = sorted({corner_point(corner) for corner in corners})
     with ThreadPoolExecutor(WORKERS) as pool:
-        readings = dict(zip(points, pool.map(lambda point: guarded(table_code, *point, table_rows, folder, cells), points)))
+        readings = dict(zip(points, pool.map(lambda point: guarded(table_code, *point, table_rows, folder, netlist), points)))
 
     cases = crossing_cases()
     for corner in corners:
         result, _ = readings[corner_point(corner)]
         cases += corner_cases(corner, result[1] if result else None)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda case: guarded(measure, case, options, folder, cells), cases))
+        results = list(pool.map(lambda case: guarded(measure, case, options, folder, netlist), cases))
 
     print("Codes of the committed trim table, from the trim deck's reading at 1.2 V and 27 C:")
     print()
@@ -345,15 +360,15 @@ def samples(folder):
 
 def main(argv):
     try:
-        if argv[1:2] == ["run"]:
-            return run(argv[2:])
+        if argv[1:2] == ["run"] and len(argv) <= 3:
+            return run(*argv[2:])
         if len(argv) == 3 and argv[1] == "samples":
             samples(argv[2])
             return 0
     except (ValueError, OSError, KeyError) as error:
         print(f"perwa.crossings: {error}", file=sys.stderr)
         return 1
-    print("usage: python3 -m perwa.crossings run [NETLIST ...] | samples FOLDER", file=sys.stderr)
+    print("usage: python3 -m perwa.crossings run [NETLIST] | samples FOLDER", file=sys.stderr)
     return 2
 
 

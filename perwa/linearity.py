@@ -22,14 +22,15 @@ DRAIN_STEP = 0.05
 POLYNOMIAL_ORDER = 5
 DRAIN_ORDER = 3
 
-# Each stage's gate and drain, and the node forced to move its drain at DC
-STAGE_NODES = {1: ("g1", "d1"), 2: ("xcore.g2", "xcore.d2")}
+# Each stage's gate and drain, and the node forced to move its drain at DC. Stage 2's are inner nets
+# of the flat macro, whose body the decks place at their top level.
+STAGE_NODES = {1: ("g1", "d1"), 2: ("xcore_g2", "xcore_d2")}
 DRAIN_FEEDS = {1: "d1", 2: "pk"}
 
 # Small-signal runs of the cascade, on a 50 MHz grid that holds the tones, the products, their
 # difference and their sums
 CASCADE_SWEEP = (241, 0.1e9, 12.1e9)
-CASCADE_NODES = {"gate1": "v(g1)", "drain1": "v(d1)", "gate2": "v(xcore.g2)", "drain2": "v(xcore.d2)", "out": "v(out)"}
+CASCADE_NODES = {"gate1": "v(g1)", "drain1": "v(d1)", "gate2": "v(xcore_g2)", "drain2": "v(xcore_d2)", "out": "v(out)"}
 CASCADE_VECTORS = ("v(p1)", *CASCADE_NODES.values())
 
 

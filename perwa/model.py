@@ -13,14 +13,13 @@ from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
                               GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
-from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
+from perwa.spice import EXTRACTED, ROOT, SimulationError, inner, kit_header, parse_figures, placed, simulate
 from perwa.waveform import read_columns
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
 COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
 CARD = "perwa_lna.card"
 CARD_MODEL = "perwa_card"
-EXTRACTED = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("lna_core", "bias")]
 TWO_TONE_FOLDER = os.path.join(ROOT, "build", "twotone")
 
 Z0 = rf.Z0
@@ -226,22 +225,6 @@ def two_tone_ip3(time, output, power_dbm):
 
 # Decks
 
-def macro_lines():
-    """The instances of the perwa_lna top cell, at the top level so that the bias pins can be forced."""
-    with open(os.path.join(ROOT, "circuits", "perwa_lna.spice")) as file:
-        text = file.read()
-    match = re.search(r"^\.subckt perwa_lna (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ModelError("circuits/perwa_lna.spice holds no perwa_lna subcircuit")
-    renamed = {"rfin": "in", "rfout": "out", "vss": "0"}
-    lines = []
-    for line in match.group(2).splitlines():
-        if line.strip() and not line.startswith("*"):
-            tokens = line.split()
-            lines.append(" ".join([tokens[0], *(renamed.get(node, node) for node in tokens[1:-1]), tokens[-1]]))
-    return lines
-
-
 def ports(tone_power_dbm=None):
     """50 ohm noiseless ports and the mixer's 100 fF; two tones in series at port 1 for a transient."""
     amplitude = tone_amplitude(tone_power_dbm) if tone_power_dbm is not None else 0
@@ -297,17 +280,23 @@ def deck(title, header, circuit, control):
     return "\n".join(lines)
 
 
-def macro(tone_power_dbm=None, forced=()):
-    """The macro between the ports, with the mid code, and the bias pins forced where given."""
-    return [f".include {ROOT}/circuits/coils.spice", *macro_lines(), "Xcoils xp xt g1 d1 pk vdd coils", *supplies(), *ports(tone_power_dbm),
-            *forced, ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55"]
+def macro(netlist, tone_power_dbm=None, forced=()):
+    """The flat macro of netlist between the ports, with the mid code, and the bias pins forced where given.
+
+    Its body stands at the deck's top level, so that ib1 and ib2, inner nets, can be forced.
+    """
+    body = placed([netlist], {"rfin": "in", "rfout": "out", "vss": "0"})
+    nodeset = " ".join(f"v({inner(net, True)})={volts}" for net, volts in (("xbias.pbias", 0.65), ("xbias.nbias", 0.55)))
+    return [f".include {ROOT}/circuits/coils.spice", *body, "Xcoils xp xt g1 d1 pk vdd coils", *supplies(),
+            *ports(tone_power_dbm), *forced, f".nodeset {nodeset}"]
 
 
-def transistor_deck(header):
+def transistor_deck(header, netlist):
     # Each current source draws from a stage's drain, as the transistor's own current does.
-    injections = ["Iinject1 d1 0 dc 0 ac 0", "Iinject2 xcore.d2 0 dc 0 ac 0"]
+    injections = [f"Iinject{stage} {STAGE_NODES[stage][1]} 0 dc 0 ac 0" for stage in STAGE_NODES]
     cascade = " ".join(CASCADE_VECTORS)
-    return deck("Perwa model bench, transistors", header, [*macro(), *injections], [
+    nodes = " ".join(f"v({node})" for stage in STAGE_NODES for node in STAGE_NODES[stage])
+    return deck("Perwa model bench, transistors", header, [*macro(netlist), *injections], [
         "op",
         "let bias1 = v(ib1)",
         "let bias2 = v(ib2)",
@@ -317,7 +306,7 @@ def transistor_deck(header):
         'echo "bias2_v = $&bias2"',
         'echo "drain1_v = $&drain1"',
         'echo "feed2_v = $&feed2"',
-        *s_parameter_runs("transistors", "v(g1) v(d1) v(xcore.g2) v(xcore.d2)"),
+        *s_parameter_runs("transistors", nodes),
         f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
         "let share = mag(v(in)/v(p1))",
         'echo "input_share = $&share"',
@@ -336,7 +325,7 @@ def transistor_deck(header):
     ])
 
 
-def stage_deck(header, bias1, bias2, drain1, feed2):
+def stage_deck(header, netlist, bias1, bias2, drain1, feed2):
     """Each stage's bias pin and drain forced and swept, the current into its drain read.
 
     Stage 2's drain is moved through pk and read at d2, 63 ohm away. The stages have no DC path
@@ -348,13 +337,14 @@ def stage_deck(header, bias1, bias2, drain1, feed2):
               for line in (f"Vforce{stage} ib{stage} 0 dc {bias:.6f}", f"Vdrain{stage} {DRAIN_FEEDS[stage]} 0 dc {drain:.6f}")]
 
     # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
-    control = ["option reltol=1e-6", "save v(g1) v(d1) v(xcore.g2) v(xcore.d2) i(vdd) i(vdrain1) i(vdrain2)"]
+    nodes = " ".join(f"v({node})" for stage in STAGE_NODES for node in STAGE_NODES[stage])
+    control = ["option reltol=1e-6", f"save {nodes} i(vdd) i(vdrain1) i(vdrain2)"]
     for stage, (bias, drain) in points.items():
         gate_node, drain_node = STAGE_NODES[stage]
         control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g} "
                     f"Vdrain{stage} {drain - DRAIN_SPAN:.6f} {drain + DRAIN_SPAN:.6f} {DRAIN_STEP:g}",
                     f"wrdata stage{stage}.txt v({gate_node}) v({drain_node}) i(vdd) i(vdrain{stage})"]
-    return deck("Perwa model bench, stage sweeps", header, macro(forced=forced), control)
+    return deck("Perwa model bench, stage sweeps", header, macro(netlist, forced=forced), control)
 
 
 def two_tone_runs(prefix):
@@ -371,8 +361,8 @@ def model_deck(header, card):
     return deck("Perwa model bench, model", header, circuit, [*s_parameter_runs("model"), *two_tone_runs("model")])
 
 
-def two_tone_deck(header, power_dbm):
-    return deck("Perwa two-tone run, transistors", header, macro(power_dbm), two_tone_runs("transistors"))
+def two_tone_deck(header, netlist, power_dbm):
+    return deck("Perwa two-tone run, transistors", header, macro(netlist, power_dbm), two_tone_runs("transistors"))
 
 
 # Run output
@@ -440,12 +430,12 @@ def fit(folder, figures, transistors):
     return parameters, rms, coefficients
 
 
-def bench(folder, header, cells_header):
-    """The model bench at one corner: transistor runs, fit, card, model runs, comparison."""
-    figures = simulate(transistor_deck(cells_header), folder, "transistors")
+def bench(folder, header, cells_header, netlist):
+    """The model bench at one corner: transistor runs on the flat macro in netlist, fit, card, model runs, comparison."""
+    figures = simulate(transistor_deck(cells_header, netlist), folder, "transistors")
     operating_point = required(figures, ("bias1_v", "bias2_v", "drain1_v", "feed2_v"), folder)
     share = required(figures, ("input_share",), folder)[0]
-    simulate(stage_deck(cells_header, *operating_point), folder, "stages")
+    simulate(stage_deck(cells_header, netlist, *operating_point), folder, "stages")
     frequency, transistors, transistor_noise = network(folder, "transistors")
     parameters, rms, coefficients = fit(folder, figures, (frequency, transistors, transistor_noise))
 
@@ -485,44 +475,43 @@ def check():
     """The model bench at the corner that signoff hands over, its figures printed."""
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = f".include {os.environ['SIGNOFF_HEADER']}"
-    cells_header = f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}"
-    results, _ = bench(folder, header, cells_header)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    results, _ = bench(folder, header, f"{header}\n.include {netlist}", netlist)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 
 
 # Two-tone runs of the transistors
 
-def corner_headers(corner, options, cells):
-    """Kit header of a CI corner without and with the cells, as signoff writes them."""
+def corner_headers(corner, options, netlist):
+    """Kit header of a CI corner without and with the macro, as signoff writes them."""
     process, passives = corner_point(corner)
     settings = ([f".options {options}"] if options else []) + [f".param vdd={corner['vdd']}"]
     header = "\n".join([kit_header(process, passives, corner["temp"]), *settings])
-    cells_header = "\n".join([kit_header(process, passives, corner["temp"], cells), *settings])
+    cells_header = "\n".join([kit_header(process, passives, corner["temp"], netlist), *settings])
     return header, cells_header
 
 
-def corner_two_tone(corner, options, cells, folder):
+def corner_two_tone(corner, options, netlist, folder):
     """The model bench and the transistors' two-tone run at one CI corner."""
     where = os.path.join(folder, corner["name"])
-    header, cells_header = corner_headers(corner, options, cells)
-    results, _ = bench(os.path.join(where, "model"), header, cells_header)
+    header, cells_header = corner_headers(corner, options, netlist)
+    results, _ = bench(os.path.join(where, "model"), header, cells_header, netlist)
     run = os.path.join(where, "transistors")
-    simulate(two_tone_deck(cells_header, TONE_POWER_DBM), run, "twotone")
+    simulate(two_tone_deck(cells_header, netlist, TONE_POWER_DBM), run, "twotone")
     results["transistors_iip3_dbm"] = two_tone_result(run, "transistors", TONE_POWER_DBM)
     return results
 
 
-def two_tone(cells=None, folder=TWO_TONE_FOLDER):
+def two_tone(netlist=EXTRACTED, folder=TWO_TONE_FOLDER):
     """Transistors against the model at each CI corner: IIP3 from two tones about 6 GHz."""
-    cells = cells or EXTRACTED
     corners, options, _ = configuration()
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, cells, folder), corners))
+        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, netlist, folder), corners))
 
-    print(f"Cells {' and '.join(os.path.relpath(os.path.abspath(cell), ROOT) for cell in cells)}, code 8. "
+    print(f"Macro {os.path.relpath(os.path.abspath(netlist), ROOT)}, code 8. "
           f"Two tones of {TONE_POWER_DBM:g} dBm at {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz; "
           "The products column gives the transistors' third-order products below the tones.")
     print()
@@ -582,10 +571,10 @@ def main(argv):
             check()
         elif len(argv) == 3 and argv[1] == "cards":
             cards(argv[2])
-        elif argv[1:2] == ["twotone"]:
-            return two_tone(argv[2:] or None)
+        elif argv[1:2] == ["twotone"] and len(argv) <= 3:
+            return two_tone(*argv[2:])
         else:
-            print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST ...]", file=sys.stderr)
+            print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST]", file=sys.stderr)
             return 2
     except (SimulationError, OSError, KeyError, rf.RfError) as error:
         print(f"perwa.model: {error}", file=sys.stderr)

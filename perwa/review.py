@@ -10,7 +10,7 @@ import numpy as np
 
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
-from perwa.spice import MACRO, SimulationError, kit_header, simulate, top_includes
+from perwa.spice import MACRO, SimulationError, inner, is_flat, kit_header, simulate, top_includes
 from perwa.trim import MID_CODE, pins
 from perwa.waveform import average, first_reach, read_waveform, settle_time
 
@@ -26,8 +26,8 @@ BIAS_LEGS = {
 }
 
 # Nets that the startup bench reads: the reference resistor and its copy in the start-up leg's return
-REFERENCE = "v(xdut.xbias.nres)"
-START_RETURN = "v(xdut.xbias.start_return)"
+REFERENCE = "xbias.nres"
+START_RETURN = "xbias.start_return"
 
 # The startup bench's 1 ms ramp and the slow 10 ms ramp, each held for 0.2 ms
 HOLD = 0.2e-3
@@ -149,9 +149,13 @@ def headroom(folder):
 
 # Supply ramps
 
-def ramp_bench(header, options, vdd, code, ramp):
-    """Linear supply ramp from 0 V and a hold, as the startup bench takes it, with the waveform written out."""
+def ramp_bench(header, options, vdd, code, ramp, flat):
+    """Linear supply ramp from 0 V and a hold, as the startup bench takes it, with the waveform written out.
+
+    flat says whether the header holds the flat extracted macro or the schematic hierarchy.
+    """
     stop = ramp + HOLD
+    reference, start_return = (f"v(xdut.{inner(net, flat)})" for net in (REFERENCE, START_RETURN))
 
     # A thousand steps per ramp give the startup bench's 1 us on its 1 ms ramp.
     lines = ["Perwa review run, supply ramp", header, f".options {options}", f".param vdd={vdd}", top_includes(),
@@ -159,20 +163,21 @@ def ramp_bench(header, options, vdd, code, ramp):
              *MACRO, *pins(code),
              "Rport1 in 0 50", "Rport2 out 0 50", "Cmixer out 0 100f",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"save vdd#branch v(vdd) {REFERENCE} {START_RETURN}",
+             f"save vdd#branch v(vdd) {reference} {start_return}",
              f"tran {ramp / 1000:g} {stop:g}",
              "let supply = v(vdd)",
              "let current = -i(vdd)",
-             f"let leg = abs({START_RETURN})",
-             f"let reference = {REFERENCE}",
+             f"let leg = abs({start_return})",
+             f"let reference = {reference}",
              f"wrdata {WAVEFORM} " + " ".join(WAVEFORM_VECTORS),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def ramp_run(process, passives, temperature, vdd, code, ramp, options, cells, folder):
+def ramp_run(process, passives, temperature, vdd, code, ramp, options, netlist, folder):
     where = os.path.join(folder, f"{process}_{passives}_{temperature:g}C_{vdd:g}V_code{code}")
-    simulate(ramp_bench(kit_header(process, passives, temperature, cells), options, vdd, code, ramp), where)
+    flat = bool(netlist) and is_flat([netlist])
+    simulate(ramp_bench(kit_header(process, passives, temperature, netlist), options, vdd, code, ramp, flat), where)
     return read_waveform(os.path.join(where, WAVEFORM), ramp + HOLD, WAVEFORM_VECTORS)
 
 
@@ -181,14 +186,14 @@ def final_window(waveform, window):
     return {name: average(waveform["time"], waveform[name], stop - window, stop) for name in WAVEFORM_VECTORS}
 
 
-def power(folder, cells):
+def power(folder, netlist=None):
     """Supply current and power after the 1 ms ramp, typical and at the highest-current corner."""
     _, options, rows = configuration()
     limit = rows["power"]["max"]
     cases = [point + (code,) for point in POWER_POINTS for code in POWER_CODES]
 
     def run(case):
-        final = final_window(ramp_run(*case, POWER_RAMP, options, cells, folder), POWER_WINDOW)
+        final = final_window(ramp_run(*case, POWER_RAMP, options, netlist, folder), POWER_WINDOW)
         return final["current"] * 1e3, final["current"] * final["supply"] * 1e3
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -236,7 +241,7 @@ def slow_start(waveform):
     }
 
 
-def startup(folder, cells):
+def startup(folder, netlist=None):
     """Start-up from a 10 ms supply ramp at the process, passive and supply points of the CI corners."""
     corners, options, rows = configuration()
     leg_limit = rows["startup_leg"]["max"]
@@ -250,7 +255,7 @@ def startup(folder, cells):
              for temperature in STARTUP_TEMPERATURES]
 
     def run(case):
-        return slow_start(ramp_run(*case, MID_CODE, SLOW_RAMP, options, cells, folder))
+        return slow_start(ramp_run(*case, MID_CODE, SLOW_RAMP, options, netlist, folder))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda case: guarded(run, case), cases))
@@ -303,10 +308,10 @@ def main(argv):
     ramped = {"power": power, "startup": startup}
     if len(argv) == 2 and argv[1] in commands:
         work, arguments = commands[argv[1]], []
-    elif len(argv) >= 2 and argv[1] in ramped:
-        work, arguments = ramped[argv[1]], [argv[2:]]
+    elif 2 <= len(argv) <= 3 and argv[1] in ramped:
+        work, arguments = ramped[argv[1]], argv[2:]
     else:
-        print("usage: python3 -m perwa.review stages|headroom | power|startup [NETLIST ...]", file=sys.stderr)
+        print("usage: python3 -m perwa.review stages|headroom | power|startup [NETLIST]", file=sys.stderr)
         return 2
     try:
         return work(tempfile.mkdtemp(prefix=f"perwa-{argv[1]}-"), *arguments) or 0

@@ -5,7 +5,12 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("lna_core", "bias")
+TOP = "perwa_lna"
+SCHEMATICS = tuple(os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in ("lna_core", "bias", TOP))
+EXTRACTED = os.path.join(ROOT, "build", "extracted", f"{TOP}.spice")
+
+# Nodes of each element letter that a placed body may hold; X takes all but its last positional token
+NODE_COUNTS = {"c": 2, "d": 2, "i": 2, "l": 2, "r": 2, "v": 2, "m": 4}
 
 
 class SimulationError(ValueError):
@@ -23,10 +28,10 @@ def kit_models():
     return folder
 
 
-def kit_header(process, passives, temperature, cells=None):
-    """The kit's corner libraries and the cells, as signoff writes them for one corner.
+def kit_header(process, passives, temperature, netlist=None):
+    """The kit's corner libraries and the macro, as signoff writes them for one corner.
 
-    cells lists the netlist files that hold the leaf cells; the default is their schematics.
+    netlist is the flat extracted macro; the default is the schematic hierarchy.
     """
     models = os.path.join(kit_models(), "models")
     diode = process if process in ("tt", "ss", "ff") else "tt"
@@ -39,8 +44,7 @@ def kit_header(process, passives, temperature, cells=None):
         f".lib {models}/cornerDIO.lib dio_{diode}",
         f".temp {temperature}",
     ]
-    cells = cells or [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS]
-    for path in cells:
+    for path in [netlist] if netlist else SCHEMATICS:
         if not os.path.isfile(path):
             raise SimulationError(f"{path}: no such netlist")
         lines.append(f".include {os.path.abspath(path)}")
@@ -53,7 +57,7 @@ def signoff_header():
 
 
 def top_includes():
-    return "\n".join(f".include {ROOT}/circuits/{name}.spice" for name in ("coils", "perwa_lna"))
+    return f".include {ROOT}/circuits/coils.spice"
 
 
 # The macro between in and out on the supply vdd, with the integrator's coils on its coil pins
@@ -96,3 +100,94 @@ def parse_figures(log, returncode, where):
         except ValueError:
             raise SimulationError(f"{where}: unparsed figure line {match.group(0)!r}") from None
     return figures
+
+
+# Netlists
+
+def subcircuits(paths):
+    """Ports and body lines of each subcircuit in the netlist files, by lower-case name.
+
+    Continuation lines are joined and comments dropped.
+    """
+    found = {}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise SimulationError(f"{path}: no such netlist")
+        with open(path) as file:
+            lines = []
+            for line in file.read().splitlines():
+                line = line.split(";", 1)[0].rstrip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:].strip()
+                elif line.strip() and not line.lstrip().startswith("*"):
+                    lines.append(line.strip())
+        current = None
+        for line in lines:
+            tokens = line.split()
+            keyword = tokens[0].lower()
+            if keyword == ".subckt":
+                if current or len(tokens) < 2:
+                    raise SimulationError(f"{path}: unparsed subcircuit line {line!r}")
+                current = tokens[1].lower()
+                found[current] = ([token for token in tokens[2:] if "=" not in token], [])
+            elif keyword == ".ends":
+                current = None
+            elif current:
+                found[current][1].append(line)
+        if current:
+            raise SimulationError(f"{path}: subcircuit {current} has no .ends")
+    return found
+
+
+def element_nodes(line):
+    """Node tokens of one element line, and the subcircuit that an X line instantiates."""
+    tokens = line.split()
+    letter = tokens[0][0].lower()
+    if letter == "x":
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if len(positional) < 2:
+            raise SimulationError(f"unparsed instance {line!r}")
+        return positional[:-1], positional[-1].lower()
+    if letter not in NODE_COUNTS or len(tokens) <= NODE_COUNTS[letter]:
+        raise SimulationError(f"unparsed element {line!r}")
+    return tokens[1:NODE_COUNTS[letter] + 1], None
+
+
+def is_flat(paths, name=TOP):
+    """Whether the macro in the netlist files instantiates none of their other subcircuits."""
+    circuits = subcircuits(paths)
+    if name not in circuits:
+        raise SimulationError(f"{', '.join(paths)}: no subcircuit {name}")
+    return not any(line[0].lower() == "x" and element_nodes(line)[1] in circuits for line in circuits[name][1])
+
+
+def inner(path, flat):
+    """A net inside the macro by its schematic path (xbias.pbias), as the flat extracted macro joins it (xbias_pbias)."""
+    return path.replace(".", "_") if flat else path
+
+
+def placed(paths, nets, name=TOP):
+    """The body of a flat subcircuit at a deck's top level, so that its inner nets can be forced.
+
+    nets maps ports to the deck's nets; a port not in it keeps its name, and inner nets keep theirs.
+    """
+    circuits = subcircuits(paths)
+    if name not in circuits:
+        raise SimulationError(f"{', '.join(paths)}: no subcircuit {name}")
+    ports, body = circuits[name]
+    lower = [port.lower() for port in ports]
+    unknown = [port for port in nets if port.lower() not in lower]
+    if unknown:
+        raise SimulationError(f"{name} has no ports {', '.join(unknown)}")
+    renamed = {port: nets.get(port, port) for port in lower}
+    lines = []
+    for line in body:
+        if line.startswith("."):
+            raise SimulationError(f"{name}: unexpected line {line!r} in the body")
+        nodes, instance = element_nodes(line)
+        if instance in circuits:
+            raise SimulationError(f"{name} is not flat: it instantiates {instance}")
+        tokens = line.split()
+        mapped = [renamed.get(node.lower(), node) for node in nodes]
+        lines.append(" ".join([tokens[0], *mapped, *tokens[1 + len(nodes):]]))
+    return lines

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa.spice import ROOT, SimulationError, MACRO, kit_header, signoff_header, simulate, top_includes
+from perwa.spice import (ROOT, SimulationError, MACRO, inner, is_flat, kit_header, signoff_header, simulate,
+                         top_includes)
 
 TABLE = os.path.join(ROOT, "trim", "table.csv")
 BUILT_TABLE = os.path.join(ROOT, "build", "trim", "table.csv")
@@ -42,8 +43,11 @@ def pins(code):
     return lines + ["Rtest test 0 10k", "Rpd pd 0 10k"]
 
 
-def deck(header):
-    """Mid-code reading in test mode, then S21 at 6.5 GHz at each code in normal mode."""
+def deck(header, flat):
+    """Mid-code reading in test mode, then S21 at 6.5 GHz at each code in normal mode.
+
+    flat says whether the header holds the flat extracted macro or the schematic hierarchy.
+    """
     parameters = " ".join(f"{name}={value}" for name, value in bits(MID_CODE).items())
     lines = [
         "Perwa trim point",
@@ -64,7 +68,7 @@ def deck(header):
         "Rport1 p1 in 50",
         "Rport2 out 0 50",
         "Cmixer out 0 100f",
-        ".nodeset v(xdut.xbias.pbias)=0.65 v(xdut.xbias.nbias)=0.55",
+        f".nodeset v(xdut.{inner('xbias.pbias', flat)})=0.65 v(xdut.{inner('xbias.nbias', flat)})=0.55",
         ".control",
         "set num_threads=1",
         "save vdd#branch",
@@ -182,26 +186,27 @@ def lookup(rows, reading):
 
 # Commands
 
-def simulate_points(cells=None):
-    """Reading and S21 at every code at the fifteen table points."""
+def simulate_points(netlist=None):
+    """Reading and S21 at every code at the fifteen table points, on the flat macro in netlist or the schematics."""
     work = tempfile.mkdtemp(prefix="perwa-trim-")
+    flat = bool(netlist) and is_flat([netlist])
 
     def run(corner):
         folder = os.path.join(work, "_".join(corner))
-        return point_result(simulate(deck(kit_header(*corner, TEMPERATURE, cells)), folder), folder)
+        return point_result(simulate(deck(kit_header(*corner, TEMPERATURE, netlist), flat), folder), folder)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(run, TABLE_POINTS))
 
 
-def build_table(cells=None, out=BUILT_TABLE, points_out=POINTS):
-    results = simulate_points(cells)
+def build_table(netlist=None, out=BUILT_TABLE, points_out=POINTS):
+    results = simulate_points(netlist)
     typical = results[TABLE_POINTS.index(("tt", "typ"))][1][MID_CODE]
     readings = [reading for reading, _ in results]
     best = [best_code(gains, typical) for _, gains in results]
     slope, intercept = fit(readings, best)
     rows = table_rows(slope, intercept)
-    source = " and ".join(os.path.relpath(os.path.abspath(cell), ROOT) for cell in cells) if cells else "the schematics"
+    source = os.path.relpath(os.path.abspath(netlist), ROOT) if netlist else "the schematics"
     write_table(out, rows, typical, source)
 
     # Points, residuals and the identification rule
@@ -235,7 +240,7 @@ def build_table(cells=None, out=BUILT_TABLE, points_out=POINTS):
 def points(table=None):
     """The committed table applied at the fifteen points, on the cells that signoff hands over."""
     rows, typical = read_table(table or TABLE)
-    results = simulate_points([os.environ["SIGNOFF_NETLIST"]])
+    results = simulate_points(os.environ["SIGNOFF_NETLIST"])
     worst = 0.0
     for (process, passives), (reading, gains) in zip(TABLE_POINTS, results):
         code, note = lookup(rows, reading)
@@ -253,7 +258,8 @@ def check(folder=None, table=None):
     rows, typical = read_table(table or TABLE)
 
     # One run holds one mismatch draw, so the reading and every code's S21 share it.
-    reading, gains = point_result(simulate(deck(signoff_header()), folder, "trim"), folder)
+    flat = is_flat([os.environ["SIGNOFF_NETLIST"]])
+    reading, gains = point_result(simulate(deck(signoff_header(), flat), folder, "trim"), folder)
     code, note = lookup(rows, reading)
     if note:
         print(f"note: {note}", file=sys.stderr)
@@ -265,14 +271,14 @@ def check(folder=None, table=None):
 
 def main(argv):
     try:
-        if argv[1:2] == ["table"]:
-            build_table(argv[2:])
+        if argv[1:2] == ["table"] and len(argv) <= 3:
+            build_table(*argv[2:])
         elif argv[1:] == ["check"]:
             check()
         elif argv[1:] == ["points"]:
             points()
         else:
-            print("usage: python3 -m perwa.trim table [NETLIST ...]|check|points", file=sys.stderr)
+            print("usage: python3 -m perwa.trim table [NETLIST]|check|points", file=sys.stderr)
             return 2
     except (SimulationError, OSError, KeyError) as error:
         print(f"perwa.trim: {error}", file=sys.stderr)

@@ -78,8 +78,8 @@ def run_comments(runs, corner, code=CODE):
     # signoff notes each cell on a comment line below the file's title
     with open(cells) as file:
         notes = [line[1:].strip() for line in file.read().splitlines()[1:] if line.startswith("*")]
-    if not any(note.startswith("lna_core, extracted") for note in notes):
-        raise rf.RfError(f"{cells}: the core is not the extracted one")
+    if not any(note.startswith("perwa_lna, extracted") for note in notes):
+        raise rf.RfError(f"{cells}: the macro is not the extracted one")
 
     return [
         f"Perwa LNA macro, S-parameters at corner {corner}, trim code {code} ({code:04b})",

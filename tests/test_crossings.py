@@ -29,9 +29,29 @@ def test_sp_deck_takes_the_supply_last():
     text = crossings.bench_deck("sp", "* header", 1.08, "reltol=1e-4", 5)
     lines = text.splitlines()
     assert lines[1:3] == ["* header", ".options reltol=1e-4"]
-    assert f".include {ROOT}/circuits/perwa_lna.spice" in lines
+    assert [line for line in lines if line.startswith(".include")] == [f".include {ROOT}/circuits/coils.spice"]
     assert lines[-2:] == [".param vdd=1.08", ".end"]
     assert "foreach code 0 15 8 5" in text
+
+
+def test_deck_on_the_flat_macro_names_its_inner_nets_flat():
+    lines = crossings.bench_deck("startup", "* header", 1.2, "", flat=True).splitlines()
+    assert "save vdd#branch v(vdd) v(xdut.xbias_nres) v(xdut.xbias_start_return)" in lines
+    assert not [line for line in lines if "xbias." in line.lower()]
+
+
+def test_deck_on_the_schematics_keeps_the_hierarchy():
+    lines = crossings.bench_deck("startup", "* header", 1.2, "").splitlines()
+    assert "save vdd#branch v(vdd) v(xdut.xbias.nres) v(xdut.xbias.start_return)" in lines
+
+
+@pytest.mark.parametrize("line, flat", [
+    (".nodeset v(xdut.xbias.pbias)=0.65 v(Xdut.xbias.nbias)=0.55", ".nodeset v(xdut.xbias_pbias)=0.65 v(Xdut.xbias_nbias)=0.55"),
+    ("save v(xdut.xcore.xm1.d) v(out)", "save v(xdut.xcore_xm1_d) v(out)"),
+    ("Xdut in out vdd 0 perwa_lna", "Xdut in out vdd 0 perwa_lna"),
+])
+def test_flat_names(line, flat):
+    assert crossings.flat_names(line) == flat
 
 
 # Verdicts

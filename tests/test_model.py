@@ -184,3 +184,45 @@ def test_cards_table_fails_without_a_corner(tmp_path):
     signoff_runs(tmp_path, model.views.corners()[:-1])
     with pytest.raises(model.ModelError, match="no model card"):
         model.cards(str(tmp_path))
+
+
+# Decks on the flat macro
+
+FLAT = """* perwa_lna, extracted
+.subckt perwa_lna rfin rfout vdd vss trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk
+X0 xcore_d2 xcore_g2 vss vss sg13_lv_nmos w=5u l=0.13u
+X1 ib2 xcore_g2 vss rhigh w=0.5u l=7u
+X2 d1 g1 vss vss sg13_lv_nmos w=5u l=0.13u
+X3 ib1 g1 vss rhigh w=0.5u l=7u
+X4 rfin xp cap_cmim w=36u l=36u
+X5 xcore_d2 rfout cap_cmim w=45u l=45u
+Cw0 xbias_pbias vdd 1e-15
+.ends perwa_lna
+"""
+
+
+def test_stage_deck_forces_the_inner_bias_nets_of_the_placed_body(tmp_path):
+    netlist = tmp_path / "perwa_lna.spice"
+    netlist.write_text(FLAT)
+    lines = model.stage_deck("* header", str(netlist), 0.6, 0.55, 0.9, 1.1).splitlines()
+    assert "X4 in xp cap_cmim w=36u l=36u" in lines
+    assert "X5 xcore_d2 out cap_cmim w=45u l=45u" in lines
+    assert "X0 xcore_d2 xcore_g2 0 0 sg13_lv_nmos w=5u l=0.13u" in lines
+    assert ["Vforce1 ib1 0 dc 0.600000", "Vforce2 ib2 0 dc 0.550000"] == [line for line in lines if line.startswith("Vforce")]
+    assert ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55" in lines
+    assert "wrdata stage2.txt v(xcore_g2) v(xcore_d2) i(vdd) i(vdrain2)" in lines
+    assert not [line for line in lines if "perwa_lna" in line]
+
+
+def test_transistor_deck_injects_at_the_inner_drain(tmp_path):
+    netlist = tmp_path / "perwa_lna.spice"
+    netlist.write_text(FLAT)
+    lines = model.transistor_deck("* header", str(netlist)).splitlines()
+    assert ["Iinject1 d1 0 dc 0 ac 0", "Iinject2 xcore_d2 0 dc 0 ac 0"] == [line for line in lines if line.startswith("Iinject")]
+
+
+def test_deck_without_the_macro_fails(tmp_path):
+    netlist = tmp_path / "perwa_lna.spice"
+    netlist.write_text(FLAT.replace("perwa_lna", "lna"))
+    with pytest.raises(model.SimulationError, match="no subcircuit perwa_lna"):
+        model.transistor_deck("* header", str(netlist))

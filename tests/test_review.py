@@ -20,7 +20,7 @@ def test_slow_start_figures():
 # Deck
 
 def test_ramp_deck():
-    lines = review.ramp_bench("* header", "method=gear reltol=1e-4", 1.08, 8, 10e-3).splitlines()
+    lines = review.ramp_bench("* header", "method=gear reltol=1e-4", 1.08, 8, 10e-3, False).splitlines()
     assert lines[1:3] == ["* header", ".options method=gear reltol=1e-4"]
     assert "Vdd vdd 0 pwl(0 0 0.01 {vdd} 0.0102 {vdd})" in lines
     assert ["Rtrim0 trim0 0 10k", "Rtrim1 trim1 0 10k", "Rtrim2 trim2 0 10k", "Rtrim3 trim3 vdd 10k"] == \
@@ -28,6 +28,13 @@ def test_ramp_deck():
     assert "set num_threads=1" in lines
     assert "tran 1e-05 0.0102" in lines
     assert "wrdata ramp.txt supply current leg reference" in lines
+    assert "save vdd#branch v(vdd) v(xdut.xbias.nres) v(xdut.xbias.start_return)" in lines
+
+
+def test_ramp_deck_on_the_flat_macro():
+    lines = review.ramp_bench("* header", "", 1.2, 8, 1e-3, True).splitlines()
+    assert "save vdd#branch v(vdd) v(xdut.xbias_nres) v(xdut.xbias_start_return)" in lines
+    assert "let reference = v(xdut.xbias_nres)" in lines
 
 
 def test_usage():

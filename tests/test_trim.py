@@ -113,9 +113,29 @@ def test_cli_fails_when_simulation_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim, "TABLE", KNOWN)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    (tmp_path / "cells.spice").write_text(".subckt perwa_lna rfin rfout\nR1 rfin rfout 1k\n.ends perwa_lna\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trim.main(["trim", "check"]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_cli_fails_without_the_macro(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "TABLE", KNOWN)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert trim.main(["trim", "check"]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("flat, nodeset", [
+    (True, ".nodeset v(xdut.xbias_pbias)=0.65 v(xdut.xbias_nbias)=0.55"),
+    (False, ".nodeset v(xdut.xbias.pbias)=0.65 v(xdut.xbias.nbias)=0.55"),
+])
+def test_deck_names_the_reference_as_its_netlist_does(flat, nodeset):
+    lines = trim.deck("* header", flat).splitlines()
+    assert nodeset in lines
+    assert [line for line in lines if line.startswith(".include")] == [f".include {spice.ROOT}/circuits/coils.spice"]
 
 
 def test_simulation_error_fails():

@@ -62,7 +62,7 @@ def corner_plot():
     axes[0].set_xlim(0, 14)
     axes[1].set_xlim(0, 14)
     axes[0].legend(fontsize=7)
-    figure.suptitle("Perwa, extracted core and bias block, mid-scale code, from signoff sim of the sp and noise benches", fontsize=9)
+    figure.suptitle("Perwa, extracted macro, mid-scale code, from signoff sim of the sp and noise benches", fontsize=9)
     figure.tight_layout()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     figure.savefig(OUT, dpi=80)
@@ -145,7 +145,7 @@ def trim_plot():
     codes.grid(alpha=0.3)
     codes.legend(fontsize=8)
 
-    figure.suptitle("Perwa trim at the fifteen table points, extracted blocks at 1.2 V and 27 C, "
+    figure.suptitle("Perwa trim at the fifteen table points, extracted macro at 1.2 V and 27 C, "
                     "from doc/runs/trim_points.txt and trim/table.csv", fontsize=9)
     figure.tight_layout()
     os.makedirs(os.path.dirname(TRIM_OUT), exist_ok=True)

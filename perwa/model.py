@@ -13,7 +13,7 @@ from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
                               GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
-from perwa.spice import EXTRACTED, ROOT, SimulationError, inner, kit_header, parse_figures, placed, simulate
+from perwa.spice import EXTRACTED, ROOT, SimulationError, kit_header, parse_figures, placed, simulate
 from perwa.waveform import read_columns
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
@@ -21,6 +21,7 @@ COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
 CARD = "perwa_lna.card"
 CARD_MODEL = "perwa_card"
 TWO_TONE_FOLDER = os.path.join(ROOT, "build", "twotone")
+STAGE_VECTORS = " ".join(f"v({node})" for nodes in STAGE_NODES.values() for node in nodes)
 
 Z0 = rf.Z0
 MIXER_CAPACITANCE = 100e-15
@@ -286,16 +287,14 @@ def macro(netlist, tone_power_dbm=None, forced=()):
     Its body stands at the deck's top level, so that ib1 and ib2, inner nets, can be forced.
     """
     body = placed([netlist], {"rfin": "in", "rfout": "out", "vss": "0"})
-    nodeset = " ".join(f"v({inner(net, True)})={volts}" for net, volts in (("xbias.pbias", 0.65), ("xbias.nbias", 0.55)))
     return [f".include {ROOT}/circuits/coils.spice", *body, "Xcoils xp xt g1 d1 pk vdd coils", *supplies(),
-            *ports(tone_power_dbm), *forced, f".nodeset {nodeset}"]
+            *ports(tone_power_dbm), *forced, ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55"]
 
 
 def transistor_deck(header, netlist):
     # Each current source draws from a stage's drain, as the transistor's own current does.
     injections = [f"Iinject{stage} {STAGE_NODES[stage][1]} 0 dc 0 ac 0" for stage in STAGE_NODES]
     cascade = " ".join(CASCADE_VECTORS)
-    nodes = " ".join(f"v({node})" for stage in STAGE_NODES for node in STAGE_NODES[stage])
     return deck("Perwa model bench, transistors", header, [*macro(netlist), *injections], [
         "op",
         "let bias1 = v(ib1)",
@@ -306,7 +305,7 @@ def transistor_deck(header, netlist):
         'echo "bias2_v = $&bias2"',
         'echo "drain1_v = $&drain1"',
         'echo "feed2_v = $&feed2"',
-        *s_parameter_runs("transistors", nodes),
+        *s_parameter_runs("transistors", STAGE_VECTORS),
         f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
         "let share = mag(v(in)/v(p1))",
         'echo "input_share = $&share"',
@@ -337,8 +336,7 @@ def stage_deck(header, netlist, bias1, bias2, drain1, feed2):
               for line in (f"Vforce{stage} ib{stage} 0 dc {bias:.6f}", f"Vdrain{stage} {DRAIN_FEEDS[stage]} 0 dc {drain:.6f}")]
 
     # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
-    nodes = " ".join(f"v({node})" for stage in STAGE_NODES for node in STAGE_NODES[stage])
-    control = ["option reltol=1e-6", f"save {nodes} i(vdd) i(vdrain1) i(vdrain2)"]
+    control = ["option reltol=1e-6", f"save {STAGE_VECTORS} i(vdd) i(vdrain1) i(vdrain2)"]
     for stage, (bias, drain) in points.items():
         gate_node, drain_node = STAGE_NODES[stage]
         control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g} "

@@ -19,8 +19,8 @@ all: build
 
 build: layout extract trim-table model
 
-# Core and bias layouts. Magic exits 0 after an error in the script, so each GDS is removed first
-# and looked for after.
+# Core, bias and macro layouts, and the macro's LEF. Magic exits 0 after an error in the script,
+# so each GDS is removed first and looked for after.
 draw = rm -f build/layout/$(1).gds && \
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null && \
 	test -s build/layout/$(1).gds
@@ -28,12 +28,22 @@ draw = rm -f build/layout/$(1).gds && \
 layout:
 	$(call draw,lna_core)
 	$(call draw,bias)
+	$(call draw,perwa_lna)
+	test -s build/lef/perwa_lna.lef
 
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	$(call draw,$*)
 
-# Extracted macro, the core, the bias block, the decoupling and the top's wiring in one flat netlist
-extract: build/layout/perwa_lna.gds
+# The macro places both blocks as written
+build/layout/perwa_lna.gds: build/layout/lna_core.gds build/layout/bias.gds
+
+# Extracted core and bias block, and the macro as one flat netlist of the core, the bias block, the
+# decoupling and the top's wiring
+extract: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	test -s build/extracted/lna_core.spice
+	$(SIGNOFF) extract signoff/bias.toml bias
+	test -s build/extracted/bias.spice
 	$(SIGNOFF) extract signoff/perwa_lna.toml perwa_lna
 	test -s $(EXTRACTED)
 
@@ -59,10 +69,11 @@ views: extract
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Own measurement of LU.b and the wide-metal spacing on the drawn core and bias block
-rules: build/layout/lna_core.gds build/layout/bias.gds
+# Own measurement of LU.b and the wide-metal spacing on the drawn core, bias block and macro
+rules: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds
 	$(PYTHON) layout/rules.py build/layout/bias.gds
+	$(PYTHON) layout/rules.py build/layout/perwa_lna.gds
 
 # Every configuration, each closing on its verdict
 signoff:
@@ -76,9 +87,10 @@ signoff:
 test: build pytest rules signoff
 
 # Pictures for the documents; plots needs matplotlib
-layout-plot: build/layout/lna_core.gds build/layout/bias.gds
+layout-plot: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds
 	$(PYTHON) layout/plot.py
 	$(PYTHON) layout/plot.py bias
+	$(PYTHON) layout/plot.py perwa_lna
 
 plots:
 	$(PYTHON) -m perwa.plots

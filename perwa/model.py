@@ -9,16 +9,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa import rf, views
+from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
-from perwa.spice import ROOT, SimulationError, kit_header, parse_figures, simulate
+from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
+                              GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
+from perwa.spice import EXTRACTED, ROOT, SimulationError, kit_header, parse_figures, placed, simulate
+from perwa.waveform import read_columns
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
 COMPILED = os.path.join(ROOT, "build", "model", "perwa_lna.osdi")
 CARD = "perwa_lna.card"
 CARD_MODEL = "perwa_card"
-EXTRACTED = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in ("lna_core", "bias")]
 TWO_TONE_FOLDER = os.path.join(ROOT, "build", "twotone")
+STAGE_VECTORS = " ".join(f"v({node})" for nodes in STAGE_NODES.values() for node in nodes)
 
 Z0 = rf.Z0
 MIXER_CAPACITANCE = 100e-15
@@ -28,31 +31,12 @@ COMPARE_FREQUENCY = 6.5e9
 IIP3_FREQUENCY = 6e9
 NOISE_POINTS = (13, 3.5e9, 9.5e9)
 
-# Two tones 100 MHz apart about 6 GHz; 20 ns holds a whole number of periods of each product.
-TONES = (5.95e9, 6.05e9)
+# Products of the two tones; 20 ns holds a whole number of periods of each.
 PRODUCTS = (5.85e9, 6.15e9)
 TONE_POWER_DBM = -30.0
 TIME_STEP = 1e-12
 SETTLE = 5e-9
 WINDOW = 20e-9
-
-# Gate and drain sweep of each stage about its bias point
-GATE_SPAN = 0.04
-GATE_STEP = 0.002
-DRAIN_SPAN = 0.1
-DRAIN_STEP = 0.05
-POLYNOMIAL_ORDER = 5
-DRAIN_ORDER = 3
-
-# Each stage's gate and drain, and the node forced to move its drain at DC
-STAGE_NODES = {1: ("g1", "d1"), 2: ("xcore.g2", "xcore.d2")}
-DRAIN_FEEDS = {1: "d1", 2: "pk"}
-
-# Small-signal runs of the cascade, on a 50 MHz grid that holds the tones, the products, their
-# difference and their sums
-CASCADE_SWEEP = (241, 0.1e9, 12.1e9)
-CASCADE_NODES = {"gate1": "v(g1)", "drain1": "v(d1)", "gate2": "v(xcore.g2)", "drain2": "v(xcore.d2)", "out": "v(out)"}
-CASCADE_VECTORS = ("v(p1)", *CASCADE_NODES.values())
 
 FIT_ITERATIONS = 200
 
@@ -215,115 +199,6 @@ def poles(parameters):
     return np.roots([1 / pole ** 2, 1 / (quality * pole), 1])
 
 
-def sweep_points(span, step):
-    return round(2 * span / step) + 1
-
-
-def stage_coefficients(gate, drain, current):
-    """Drain current of one stage as a polynomial in gate and drain voltage about the middle of its sweep.
-
-    Returns K with K[m, n] the coefficient of vg^m vd^n in A/V^(m+n), up to third order.
-    """
-    gate, drain, current = (np.asarray(values, dtype=float) for values in (gate, drain, current))
-    orders = [(m, n) for m in range(POLYNOMIAL_ORDER + 1) for n in range(DRAIN_ORDER + 1) if m + n <= POLYNOMIAL_ORDER]
-    if not gate.size == drain.size == current.size or gate.size < 2 * len(orders):
-        raise ModelError("too few points in the stage sweep")
-    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(current))):
-        raise ModelError("stage sweep holds a value that is not finite")
-    middle = gate.size // 2
-    x = (gate - gate[middle]) / GATE_SPAN
-    y = (drain - drain[middle]) / DRAIN_SPAN
-    if np.ptp(x) < 1 or np.ptp(y) < 0.5:
-        raise ModelError(f"stage sweep spans {np.ptp(gate):.3g} V of gate and {np.ptp(drain):.3g} V of drain")
-    columns = np.column_stack([x ** m * y ** n for m, n in orders])
-    solution = np.linalg.lstsq(columns, current, rcond=None)[0]
-    coefficients = np.zeros((4, 4))
-    for (m, n), value in zip(orders, solution):
-        if m + n <= 3:
-            coefficients[m, n] = value / (GATE_SPAN ** m * DRAIN_SPAN ** n)
-    if coefficients[1, 0] <= 0 or coefficients[3, 0] == 0:
-        raise ModelError(f"stage sweep gives gm {coefficients[1, 0]:.3g} S and cubic {coefficients[3, 0]:.3g} A/V^3")
-    return coefficients
-
-
-def gate_ip3(coefficients):
-    """Peak gate voltage at the third-order intercept with the drain held."""
-    return math.sqrt(4 / 3 * abs(coefficients[1, 0] / coefficients[3, 0]))
-
-
-def multiply(first, second):
-    """Product of two spectra, each a map from order (a, b), at a f1 + b f2, to a complex amplitude."""
-    product = {}
-    for p, left in first.items():
-        for q, right in second.items():
-            order = (p[0] + q[0], p[1] + q[1])
-            product[order] = product.get(order, 0) + left * right
-    return product
-
-
-FIRST_ORDERS = ((1, 0), (-1, 0), (0, 1), (0, -1))
-SECOND_ORDERS = ((2, 0), (1, -1), (-1, 1), (0, 2))
-PRODUCT_ORDERS = ((2, -1), (-1, 2))
-
-
-def cascade_ratio(coefficients, response):
-    """Third-order products against the tones at the output, for two tones of unit amplitude.
-
-    coefficients maps each stage to its K; response(source, node, order) is the small-signal
-    response at node to a unit source at a f1 + b f2, the source being "input" or a stage whose
-    current is drawn from its drain. The second-order voltages at each gate and drain are mixed
-    again in the square-law terms, with the phases that the network gives them at f1 - f2 and 2 f1.
-    """
-    nodes = {stage: (f"gate{stage}", f"drain{stage}") for stage in coefficients}
-
-    def spectrum(source, node, orders, amplitudes):
-        return {order: response(source, node, order) * amplitudes[order] for order in orders}
-
-    # First order, half the unit tone in each exponential
-    half = dict.fromkeys(FIRST_ORDERS, 0.5)
-    first = {node: spectrum("input", node, FIRST_ORDERS, half) for pair in nodes.values() for node in pair}
-    first["out"] = spectrum("input", "out", FIRST_ORDERS, half)
-
-    # Second-order currents and the voltages that they raise
-    second_current = {}
-    for stage, (gate, drain) in nodes.items():
-        k = coefficients[stage]
-        g, d = first[gate], first[drain]
-        terms = [(k[2, 0], g, g), (k[1, 1], g, d), (k[0, 2], d, d)]
-        second_current[stage] = {order: sum(c * multiply(a, b).get(order, 0) for c, a, b in terms)
-                                  for order in SECOND_ORDERS}
-    second = {node: {order: sum(response(stage, node, order) * second_current[stage][order] for stage in nodes)
-                     for order in SECOND_ORDERS} for pair in nodes.values() for node in pair}
-
-    # Third-order currents, cubic terms and second-order voltages mixed again
-    products = dict.fromkeys(PRODUCT_ORDERS, 0)
-    for stage, (gate, drain) in nodes.items():
-        k = coefficients[stage]
-        g, d, g2, d2 = first[gate], first[drain], second[gate], second[drain]
-        cubic = [(k[3, 0], g, g, g), (k[2, 1], g, g, d), (k[1, 2], g, d, d), (k[0, 3], d, d, d)]
-        mixed = [(2 * k[2, 0], g, g2), (k[1, 1], g, d2), (k[1, 1], d, g2), (2 * k[0, 2], d, d2)]
-        for order in PRODUCT_ORDERS:
-            current = sum(c * multiply(multiply(a, b), e).get(order, 0) for c, a, b, e in cubic)
-            current += sum(c * multiply(a, b).get(order, 0) for c, a, b in mixed)
-            products[order] += response(stage, "out", order) * current
-
-    tones = np.mean([abs(first["out"][order]) for order in ((1, 0), (0, 1))])
-    return np.mean([abs(value) for value in products.values()]) / tones
-
-
-def cascade_ip3(coefficients, response):
-    """Tone amplitude at the source's EMF at the third-order intercept."""
-    ratio = cascade_ratio(coefficients, response)
-    if not np.isfinite(ratio) or ratio <= 0:
-        raise ModelError(f"cascade gives a product ratio of {ratio:.3g}")
-    return 1 / math.sqrt(ratio)
-
-
-def available_dbm(peak, share):
-    """Available power of a 50 ohm source whose EMF gives peak volts at rfin through share."""
-    return 10 * math.log10((peak / share) ** 2 / (8 * Z0) / 1e-3)
-
-
 def tone_amplitude(power_dbm):
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
 
@@ -350,22 +225,6 @@ def two_tone_ip3(time, output, power_dbm):
 
 
 # Decks
-
-def macro_lines():
-    """The instances of the perwa_lna top cell, at the top level so that the bias pins can be forced."""
-    with open(os.path.join(ROOT, "circuits", "perwa_lna.spice")) as file:
-        text = file.read()
-    match = re.search(r"^\.subckt perwa_lna (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ModelError("circuits/perwa_lna.spice holds no perwa_lna subcircuit")
-    renamed = {"rfin": "in", "rfout": "out", "vss": "0"}
-    lines = []
-    for line in match.group(2).splitlines():
-        if line.strip() and not line.startswith("*"):
-            tokens = line.split()
-            lines.append(" ".join([tokens[0], *(renamed.get(node, node) for node in tokens[1:-1]), tokens[-1]]))
-    return lines
-
 
 def ports(tone_power_dbm=None):
     """50 ohm noiseless ports and the mixer's 100 fF; two tones in series at port 1 for a transient."""
@@ -422,17 +281,21 @@ def deck(title, header, circuit, control):
     return "\n".join(lines)
 
 
-def macro(tone_power_dbm=None, forced=()):
-    """The macro between the ports, with the mid code, and the bias pins forced where given."""
-    return [f".include {ROOT}/circuits/coils.spice", *macro_lines(), "Xcoils xp xt g1 d1 pk vdd coils", *supplies(), *ports(tone_power_dbm),
-            *forced, ".nodeset v(xbias.pbias)=0.65 v(xbias.nbias)=0.55"]
+def macro(netlist, tone_power_dbm=None, forced=()):
+    """The flat macro of netlist between the ports, with the mid code, and the bias pins forced where given.
+
+    Its body stands at the deck's top level, so that ib1 and ib2, inner nets, can be forced.
+    """
+    body = placed([netlist], {"rfin": "in", "rfout": "out", "vss": "0"})
+    return [f".include {ROOT}/circuits/coils.spice", *body, "Xcoils xp xt g1 d1 pk vdd coils", *supplies(),
+            *ports(tone_power_dbm), *forced, ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55"]
 
 
-def transistor_deck(header):
+def transistor_deck(header, netlist):
     # Each current source draws from a stage's drain, as the transistor's own current does.
-    injections = ["Iinject1 d1 0 dc 0 ac 0", "Iinject2 xcore.d2 0 dc 0 ac 0"]
+    injections = [f"Iinject{stage} {STAGE_NODES[stage][1]} 0 dc 0 ac 0" for stage in STAGE_NODES]
     cascade = " ".join(CASCADE_VECTORS)
-    return deck("Perwa model bench, transistors", header, [*macro(), *injections], [
+    return deck("Perwa model bench, transistors", header, [*macro(netlist), *injections], [
         "op",
         "let bias1 = v(ib1)",
         "let bias2 = v(ib2)",
@@ -442,7 +305,7 @@ def transistor_deck(header):
         'echo "bias2_v = $&bias2"',
         'echo "drain1_v = $&drain1"',
         'echo "feed2_v = $&feed2"',
-        *s_parameter_runs("transistors", "v(g1) v(d1) v(xcore.g2) v(xcore.d2)"),
+        *s_parameter_runs("transistors", STAGE_VECTORS),
         f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
         "let share = mag(v(in)/v(p1))",
         'echo "input_share = $&share"',
@@ -461,7 +324,7 @@ def transistor_deck(header):
     ])
 
 
-def stage_deck(header, bias1, bias2, drain1, feed2):
+def stage_deck(header, netlist, bias1, bias2, drain1, feed2):
     """Each stage's bias pin and drain forced and swept, the current into its drain read.
 
     Stage 2's drain is moved through pk and read at d2, 63 ohm away. The stages have no DC path
@@ -473,13 +336,13 @@ def stage_deck(header, bias1, bias2, drain1, feed2):
               for line in (f"Vforce{stage} ib{stage} 0 dc {bias:.6f}", f"Vdrain{stage} {DRAIN_FEEDS[stage]} 0 dc {drain:.6f}")]
 
     # The cubic part of the current is a few parts in a thousand, so the sweep runs tighter than the header.
-    control = ["option reltol=1e-6", "save v(g1) v(d1) v(xcore.g2) v(xcore.d2) i(vdd) i(vdrain1) i(vdrain2)"]
+    control = ["option reltol=1e-6", f"save {STAGE_VECTORS} i(vdd) i(vdrain1) i(vdrain2)"]
     for stage, (bias, drain) in points.items():
         gate_node, drain_node = STAGE_NODES[stage]
         control += [f"dc Vforce{stage} {bias - GATE_SPAN:.6f} {bias + GATE_SPAN:.6f} {GATE_STEP:g} "
                     f"Vdrain{stage} {drain - DRAIN_SPAN:.6f} {drain + DRAIN_SPAN:.6f} {DRAIN_STEP:g}",
                     f"wrdata stage{stage}.txt v({gate_node}) v({drain_node}) i(vdd) i(vdrain{stage})"]
-    return deck("Perwa model bench, stage sweeps", header, macro(forced=forced), control)
+    return deck("Perwa model bench, stage sweeps", header, macro(netlist, forced=forced), control)
 
 
 def two_tone_runs(prefix):
@@ -496,26 +359,11 @@ def model_deck(header, card):
     return deck("Perwa model bench, model", header, circuit, [*s_parameter_runs("model"), *two_tone_runs("model")])
 
 
-def two_tone_deck(header, power_dbm):
-    return deck("Perwa two-tone run, transistors", header, macro(power_dbm), two_tone_runs("transistors"))
+def two_tone_deck(header, netlist, power_dbm):
+    return deck("Perwa two-tone run, transistors", header, macro(netlist, power_dbm), two_tone_runs("transistors"))
 
 
 # Run output
-
-def read_columns(path, count):
-    """Rows of a real wrdata file: a header line, then count rows of numbers."""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: file not found")
-    with open(path) as file:
-        lines = [line for line in file.read().splitlines()[1:] if line.strip()]
-    try:
-        rows = np.array([[float(token) for token in line.split()] for line in lines])
-    except ValueError:
-        raise ModelError(f"{path}: not a number in a data row") from None
-    if rows.ndim != 2 or rows.shape[0] != count or rows.shape[1] < 2 or not np.all(np.isfinite(rows)):
-        raise ModelError(f"{path}: expected {count} rows of finite numbers")
-    return rows
-
 
 def sweep_frequencies():
     count, start, stop = SWEEP
@@ -538,34 +386,6 @@ def network(folder, prefix):
 def two_tone_result(folder, prefix, power_dbm):
     rows = read_columns(os.path.join(folder, f"{prefix}_twotone.txt"), round((SETTLE + WINDOW) / TIME_STEP) + 1)
     return two_tone_ip3(rows[:, 0], rows[:, 1], power_dbm)
-
-
-def stage_sweep(folder, stage):
-    rows = read_columns(os.path.join(folder, f"stage{stage}.txt"),
-                        sweep_points(GATE_SPAN, GATE_STEP) * sweep_points(DRAIN_SPAN, DRAIN_STEP))
-    if rows.shape[1] != 5:
-        raise ModelError(f"{folder}: stage{stage}.txt has {rows.shape[1]} columns, expected 5")
-    return stage_coefficients(rows[:, 1], rows[:, 2], -(rows[:, 3] + rows[:, 4]))
-
-
-def cascade_response(folder):
-    """The response function of cascade_ratio, from the three small-signal runs in folder."""
-    tables = {source: rf.read_table(os.path.join(folder, f"cascade_{name}.txt"), CASCADE_VECTORS, complex_values=True)
-              for source, name in (("input", "input"), (1, "stage1"), (2, "stage2"))}
-    expected = np.linspace(CASCADE_SWEEP[1], CASCADE_SWEEP[2], CASCADE_SWEEP[0])
-    for table in tables.values():
-        if table.frequency.size != expected.size or not np.allclose(table.frequency, expected, rtol=1e-9):
-            raise ModelError(f"{table.path}: frequencies differ from the sweep {sweep(CASCADE_SWEEP)}")
-    drive = tables["input"].vectors["v(p1)"]
-    if np.any(np.abs(drive - 1) > 1e-6):
-        raise ModelError(f"{tables['input'].path}: port 1 is not driven with unit amplitude")
-
-    def response(source, node, order):
-        frequency = order[0] * TONES[0] + order[1] * TONES[1]
-        value = tables[source].vectors[CASCADE_NODES[node]][rf.point_index(expected, abs(frequency))]
-        return value if frequency > 0 else np.conj(value)
-
-    return response
 
 
 def required(figures, names, where):
@@ -603,18 +423,17 @@ def fit(folder, figures, transistors):
     parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * source_share) ** 2)))
 
     # Cubic term from each stage's sweep and the cascade's small-signal responses, referred to rfin
-    coefficients = {stage: stage_sweep(folder, stage) for stage in STAGE_NODES}
-    emf = cascade_ip3(coefficients, cascade_response(folder))
+    emf, coefficients = linearity.intercept(folder)
     parameters["input_ip3"] = emf * required(figures, ("input_share",), folder)[0]
     return parameters, rms, coefficients
 
 
-def bench(folder, header, cells_header):
-    """The model bench at one corner: transistor runs, fit, card, model runs, comparison."""
-    figures = simulate(transistor_deck(cells_header), folder, "transistors")
+def bench(folder, header, cells_header, netlist):
+    """The model bench at one corner: transistor runs on the flat macro in netlist, fit, card, model runs, comparison."""
+    figures = simulate(transistor_deck(cells_header, netlist), folder, "transistors")
     operating_point = required(figures, ("bias1_v", "bias2_v", "drain1_v", "feed2_v"), folder)
     share = required(figures, ("input_share",), folder)[0]
-    simulate(stage_deck(cells_header, *operating_point), folder, "stages")
+    simulate(stage_deck(cells_header, netlist, *operating_point), folder, "stages")
     frequency, transistors, transistor_noise = network(folder, "transistors")
     parameters, rms, coefficients = fit(folder, figures, (frequency, transistors, transistor_noise))
 
@@ -654,44 +473,43 @@ def check():
     """The model bench at the corner that signoff hands over, its figures printed."""
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = f".include {os.environ['SIGNOFF_HEADER']}"
-    cells_header = f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}"
-    results, _ = bench(folder, header, cells_header)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    results, _ = bench(folder, header, f"{header}\n.include {netlist}", netlist)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 
 
 # Two-tone runs of the transistors
 
-def corner_headers(corner, options, cells):
-    """Kit header of a CI corner without and with the cells, as signoff writes them."""
+def corner_headers(corner, options, netlist):
+    """Kit header of a CI corner without and with the macro, as signoff writes them."""
     process, passives = corner_point(corner)
     settings = ([f".options {options}"] if options else []) + [f".param vdd={corner['vdd']}"]
     header = "\n".join([kit_header(process, passives, corner["temp"]), *settings])
-    cells_header = "\n".join([kit_header(process, passives, corner["temp"], cells), *settings])
+    cells_header = "\n".join([kit_header(process, passives, corner["temp"], netlist), *settings])
     return header, cells_header
 
 
-def corner_two_tone(corner, options, cells, folder):
+def corner_two_tone(corner, options, netlist, folder):
     """The model bench and the transistors' two-tone run at one CI corner."""
     where = os.path.join(folder, corner["name"])
-    header, cells_header = corner_headers(corner, options, cells)
-    results, _ = bench(os.path.join(where, "model"), header, cells_header)
+    header, cells_header = corner_headers(corner, options, netlist)
+    results, _ = bench(os.path.join(where, "model"), header, cells_header, netlist)
     run = os.path.join(where, "transistors")
-    simulate(two_tone_deck(cells_header, TONE_POWER_DBM), run, "twotone")
+    simulate(two_tone_deck(cells_header, netlist, TONE_POWER_DBM), run, "twotone")
     results["transistors_iip3_dbm"] = two_tone_result(run, "transistors", TONE_POWER_DBM)
     return results
 
 
-def two_tone(cells=None, folder=TWO_TONE_FOLDER):
+def two_tone(netlist=EXTRACTED, folder=TWO_TONE_FOLDER):
     """Transistors against the model at each CI corner: IIP3 from two tones about 6 GHz."""
-    cells = cells or EXTRACTED
     corners, options, _ = configuration()
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, cells, folder), corners))
+        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, netlist, folder), corners))
 
-    print(f"Cells {' and '.join(os.path.relpath(os.path.abspath(cell), ROOT) for cell in cells)}, code 8. "
+    print(f"Macro {os.path.relpath(os.path.abspath(netlist), ROOT)}, code 8. "
           f"Two tones of {TONE_POWER_DBM:g} dBm at {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz; "
           "The products column gives the transistors' third-order products below the tones.")
     print()
@@ -751,10 +569,10 @@ def main(argv):
             check()
         elif len(argv) == 3 and argv[1] == "cards":
             cards(argv[2])
-        elif argv[1:2] == ["twotone"]:
-            return two_tone(argv[2:] or None)
+        elif argv[1:2] == ["twotone"] and len(argv) <= 3:
+            return two_tone(*argv[2:])
         else:
-            print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST ...]", file=sys.stderr)
+            print("usage: python3 -m perwa.model check|cards FOLDER|twotone [NETLIST]", file=sys.stderr)
             return 2
     except (SimulationError, OSError, KeyError, rf.RfError) as error:
         print(f"perwa.model: {error}", file=sys.stderr)

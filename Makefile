@@ -57,7 +57,7 @@ model build/model/perwa_lna.osdi: model/perwa_lna.va
 	$(OPENVAF) model/perwa_lna.va -o build/model/perwa_lna.osdi
 
 # Main job at the typical corner
-sim:
+sim: extract
 	$(SIGNOFF) sim signoff/perwa.toml sp --corner tt
 	$(SIGNOFF) sim signoff/perwa.toml noise --corner tt
 

@@ -209,6 +209,18 @@ units internal
 property FIXED_BBOX [box values]
 units microns
 
+# Pin directions and uses for the LEF
+foreach {name class use} {
+    rfin input analog rfout output analog
+    xp inout analog xt inout analog g1 inout analog d1 inout analog pk inout analog
+    vdd inout power vss inout ground
+    trim3 input signal trim2 input signal trim1 input signal trim0 input signal
+    test input signal pd input signal
+} {
+    port $name class $class
+    port $name use $use
+}
+
 # LEF abstract, with a header that names its generator
 lef write build/lef/perwa_lna -hide
 set file [open build/lef/perwa_lna.lef]

@@ -47,9 +47,9 @@ extract: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.
 	$(SIGNOFF) extract signoff/perwa_lna.toml perwa_lna
 	test -s $(EXTRACTED)
 
-# Trim table from fifteen process points on the extracted macro
+# Trim table from fifteen process points on the extracted macro, on every core, since CI waits for it
 trim-table: extract
-	PERWA_WORKERS=$(CORES) $(PYTHON) -m perwa.trim table $(NETLISTS)
+	PERWA_WORKERS=$(shell nproc) $(PYTHON) -m perwa.trim table $(NETLISTS)
 
 # Verilog-A model, compiled for ngspice
 model build/model/perwa_lna.osdi: model/perwa_lna.va

@@ -26,47 +26,77 @@ Block diagram
                         ib1                     ib2
                          \                      /
      vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
-                   power-down switches, fast-settle switch from ib1 to xp with its timer
+                   power-down switches, fast-settle switch from ib1 to xt with its timer
                                   trim3..trim0, test, pd
 
 Pins
 ----
 
+The macro is one cell, perwa_lna, of 235.4 by 203.2 um (0.0478 mm^2). Every pin lies on the
+outline as the LEF abstract, ``lef/perwa_lna.lef``, gives it, with the origin at the lower left
+corner. The LEF names rfin an analog input, rfout an analog output, the coil pins analog inouts,
+vdd and vss power and ground, and the logic pins signal inputs.
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 72
+   :widths: 12 10 24 12 42
 
    * - Pin
      - Direction
+     - Side
+     - Layer
      - Description
    * - rfin
      - in
-     - RF input, 50 ohm, AC-coupled inside the core
+     - left, y 174.6 to 176.6 um
+     - TopMetal1
+     - RF input from the pad, 50 ohm, AC-coupled inside the core
    * - rfout
      - out
-     - RF output into 50 ohm and 100 fF, AC-coupled inside the core
-   * - vdd, vss
-     - supply
-     - 1.08 to 1.32 V
-   * - trim3..trim0
-     - in
-     - Static trim code, CMOS levels, 1000 (code 8) before trim
-   * - test
-     - in
-     - Static. Low in operation, high for the trim reading
-   * - pd
-     - in
-     - Power-down, CMOS level, high = down. Static in operation, switched by the receiver's
-       sequencer. Overrides test
+     - right, y 178.1 to 182.1 um
+     - TopMetal1
+     - RF output into the mixer, 50 ohm and 100 fF, AC-coupled inside the core
    * - xp, xt, g1
      - coil
+     - top, x 57.6, 96.8 and 120.6 um
+     - TopMetal1, g1 TopMetal2
      - Input transformer: primary from xp to the tap xt, secondary from xt to the gate g1
    * - d1
      - coil
+     - top, x 150.0 um
+     - TopMetal1
      - Stage-1 drain, fed from vdd through L3
    * - pk
      - coil
+     - top, x 175.5 um
+     - TopMetal1
      - Foot of the shunt-peaking coil LP, whose other end is vdd
+   * - vdd
+     - supply
+     - right, y 146.6 to 149.6 um, and top, x 129.8 to 134.2 um
+     - TopMetal1
+     - 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current
+   * - vss
+     - supply
+     - right, y 152.5 to 155.1 um
+     - TopMetal1
+     - Ground, which is also the RF ground
+   * - trim3..trim0
+     - in
+     - left, y 107.8 to 112.9 um
+     - Metal4
+     - Static trim code, CMOS levels, 1000 (code 8) before trim
+   * - test
+     - in
+     - left, y 113.4 um
+     - Metal4
+     - Static. Low in operation, high for the trim reading
+   * - pd
+     - in
+     - left, y 115.0 um
+     - Metal4
+     - Power-down, CMOS level, high = down. Static in operation, switched by the receiver's
+       sequencer. Overrides test
 
 Operating conditions
 --------------------
@@ -79,6 +109,8 @@ Operating conditions
      - Range
    * - Supply
      - 1.08 to 1.32 V
+   * - Supply wiring
+     - Up to 2 nH and 0.2 ohm in series with vdd. vss is the RF ground
    * - Temperature
      - -40 to 85 C
    * - Source and load
@@ -94,8 +126,9 @@ Performance
 -----------
 
 Every figure below was printed by ``signoff run signoff/perwa.toml`` in ``bash .ci/run`` on a
-clean clone, at the mid-scale code unless a row says otherwise. Each run simulates the core and
-the bias block as extracted by Magic, with lumped coils. The source column says what was
+clean clone, at the mid-scale code unless a row says otherwise. Each run simulates the macro as
+extracted by Magic, one flat netlist of the drawn top with the core, the bias block, the decoupling
+and the top's wiring, with lumped coils. The source column says what was
 simulated, and the model rows come from the Verilog-A model fitted at the same corner.
 
 .. list-table::
@@ -113,51 +146,51 @@ simulated, and the model rows come from the Verilog-A model fitted at the same c
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - extracted
      - at least 10
-     - 13.80
-     - 12.46
-     - 11.11
-     - 14.61
-     - 14.18
+     - 13.78
+     - 12.43
+     - 11.07
+     - 14.59
+     - 14.16
    * - The same with each coil's estimated self-capacitance (dB)
      - extracted
      - at least 10
-     - 13.63
-     - 12.27
-     - 10.90
-     - 14.44
-     - 14.02
+     - 13.60
+     - 12.24
+     - 10.86
+     - 14.41
+     - 14.00
    * - S21 at 6.5 GHz (dB)
      - extracted
      -
-     - 16.17
-     - 14.84
-     - 13.42
-     - 16.92
-     - 16.44
+     - 16.15
+     - 14.81
+     - 13.39
+     - 16.91
+     - 16.42
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most 5.5
-     - 3.14
-     - 3.71
+     - 3.15
+     - 3.72
      - 2.99
      - 2.59
-     - 3.51
+     - 3.52
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most -6
-     - -11.07
-     - -10.52
-     - -10.40
-     - -11.01
-     - -10.06
+     - -10.98
+     - -10.43
+     - -10.31
+     - -10.94
+     - -9.98
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - above 1
-     - 2.17
+     - 2.18
      - 2.34
      - 2.16
      - 2.04
-     - 2.36
+     - 2.37
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - below 1
@@ -194,27 +227,106 @@ simulated, and the model rows come from the Verilog-A model fitted at the same c
      - model
      - at most 0.5
      - 0.026
-     - 0.019
-     - 0.011
-     - 0.030
-     - 0.041
+     - 0.020
+     - 0.012
+     - 0.031
+     - 0.042
    * - IIP3 at 6 GHz, two tones (dBm)
      - model
      - stretch, at least -12
+     - -5.83
      - -5.85
-     - -5.88
-     - -6.16
-     - -5.58
-     - -7.37
+     - -6.12
+     - -5.56
+     - -7.35
 
-The stretch row for S11 (at most -10 dB) is met at every corner. The start-up rows run each
-corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the same
-supply currents. The power-down and wake-up figures are in their own section below.
+The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot, where the macro reads
+-9.98 dB (design notes, S11 stretch at ff_hot). The start-up rows run each corner's process,
+passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the same supply currents. The
+power-down and wake-up figures are in their own section below.
 
 .. figure:: plots/s21_s11_nf.png
 
    S21, S11 and NF at the five corners, from ``signoff sim`` runs of the sp and noise benches
-   on the extracted blocks (``make plots``).
+   on the extracted macro (``make plots``).
+
+Supply and package
+------------------
+
+vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
+it, through the paddle or several down-bonds. The vdd pin may see up to 2 nH and 0.2 ohm of bond
+wire. L3 and LP return the stage currents to vdd, so that wire lies in the RF path of both
+stages. The top therefore carries 14.7 pF of MIM decoupling between vdd and vss, nine capacitors
+of 33 by 33 um. Three sit directly across the supply, and six sit behind a 10 ohm rppd resistor,
+which damps the bank's resonance with the wire near 1 GHz. The kit's MIM model has no leakage
+path, so the bank adds no current in power-down in simulation.
+
+The package bench (``benches/sp_package.sp``) runs the sp bench with the wire in series with vdd
+and compares each figure at the mid-scale code with the same run on an ideal supply. The table
+gives CI's signoff run on the extracted macro. Without the bank (fault D in the same run), the
+highest S11 rises by 1.22 to 1.92 dB and the lowest S21 falls by 0.54 to 0.62 dB over the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 10 10 10
+
+   * - Figure, with 2 nH and 0.2 ohm on vdd
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Lowest S21, 3.5 to 9.5 GHz (dB)
+     - at least 10
+     - 13.74
+     - 12.40
+     - 11.04
+     - 14.55
+     - 14.11
+   * - Highest S11, 3.5 to 9.5 GHz (dB)
+     - at most -6
+     - -10.96
+     - -10.45
+     - -10.37
+     - -10.86
+     - -9.91
+   * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
+     - above 1
+     - 2.18
+     - 2.34
+     - 2.16
+     - 2.05
+     - 2.37
+   * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
+     - below 1
+     - 0.968
+     - 0.958
+     - 0.956
+     - 0.976
+     - 0.977
+   * - Change of the lowest S21 from an ideal supply (dB)
+     - at most 0.5
+     - 0.04
+     - 0.03
+     - 0.03
+     - 0.04
+     - 0.05
+   * - Change of the highest S11 from an ideal supply (dB)
+     - at most 0.5
+     - 0.02
+     - 0.02
+     - 0.06
+     - 0.08
+     - 0.07
+   * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
+     - below 0.01
+     - 3.6e-06
+     - 3.2e-06
+     - 1.2e-05
+     - 4.7e-06
+     - 6.7e-06
 
 Power
 -----
@@ -222,7 +334,7 @@ Power
 The specification sets power at tt, 1.2 V and 27 C with the mid-scale code, at most 16 mW, and
 CI's signoff run gives 14.35 mW there. The table below comes from ``make review-power``
 (``doc/runs/power.txt``), which takes supply current from a transient after a 1 ms ramp on the
-extracted blocks. The integrator should budget for the last row, the fast, hot, high-supply case
+extracted macro. The integrator should budget for the last row, the fast, hot, high-supply case
 at code 15.
 
 .. list-table::
@@ -263,7 +375,7 @@ Start-up
 
 The bias reference starts without help from the supply ramp. ``make review-startup``
 (``doc/runs/startup_slow.txt``) ramps the supply from 0 V to its final value in 10 ms on the
-extracted blocks at code 8, at -40 and 85 C, for the process, passive and supply points of the
+extracted macro at code 8, at -40 and 85 C, for the process, passive and supply points of the
 five corners. Every case starts, and the start-up leg releases to at most 0.50 % of the
 reference current. The supply current follows the supply without lag. It reaches half its final
 value between 0.63 and 0.71 V of supply, and 99 % of it within 1.5 % of the final supply. The
@@ -290,7 +402,7 @@ the bias block therefore joins ib1 to that node, at the transformer's tap xt, wh
 and for a fast-settle interval after it falls. A timer ends the interval: a mirror of the
 reference charges a 0.15 pF MIM, so the interval starts only once the reference runs, and a
 long inverter opens the switch at its threshold. With the switch and its wiring in place, the
-highest NF at ss_hot is 3.71 dB, against 3.65 dB before the power-down mode was
+highest NF at ss_hot is 3.72 dB, against 3.65 dB before the power-down mode was
 added.
 
 The table gives the figures of CI's signoff run at each corner, at -40 and at 85 C, at the
@@ -367,14 +479,14 @@ The receiver's sequencer should drive pd as follows:
 
    Supply current, M1's gate and the fast-settle switch's control through a wake-up at ss_cold
    and -40 C, the slowest corner (``make plots``, from ``signoff sim`` of the wakeup bench on the
-   extracted blocks).
+   extracted macro).
 
 Trim
 ----
 
 The gain of a part moves with its process and passive corner. One supply-current reading at the
 tester, taken in a test mode, selects the DAC code that brings S21 at 6.5 GHz back to its typical
-value of 16.17 dB.
+value of 16.15 dB.
 
 The tester runs these steps at 1.2 V and 27 C:
 
@@ -447,7 +559,7 @@ error follows them, so the reading is about 3.9 mA at tt.
      - 0
 
 The table is ``trim/table.csv``, built by ``python3 -m perwa.trim table`` from fifteen runs of
-the extracted core and bias block (tt, ss, ff, sf and fs, each with typical, bcs and wcs
+the extracted macro (tt, ss, ff, sf and fs, each with typical, bcs and wcs
 passives) as a least-squares line of best code against reading. One code step is worth 91 uA of
 reading and about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
 Such an error shifts the line's code by 0.11 step, about 0.02 dB, and near a row boundary it can
@@ -468,29 +580,32 @@ code)/32 in normal operation, so one code step is about 3 % of each stage curren
      -
      - 0.29 at most
    * - The fifteen table points (signoff run, ``make review-trim``)
-     - 0.94 at most
+     - 0.95 at most
      - 0.23 at most
    * - Ten mismatch samples each at sf and fs (``make trim-mismatch-crossings``)
      - 0.21 at most
      - 0.38 at most
 
-The error is \|S21 at 6.5 GHz - 16.17 dB\| on the extracted core and bias block. The
+The error is \|S21 at 6.5 GHz - 16.15 dB\| on the extracted macro. The
 specification allows 1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot
 correct it, and the errors over mismatch are the spread that remains.
 
 .. figure:: plots/trim.png
 
    S21 error at 6.5 GHz before and after trim, and the code against the reading, at the fifteen
-   table points of the extracted blocks (``make plots`` from ``doc/runs/trim_points.txt`` and
+   table points of the extracted macro (``make plots`` from ``doc/runs/trim_points.txt`` and
    ``trim/table.csv``).
 
 Corners beyond CI
 ~~~~~~~~~~~~~~~~~
 
 ``make crossings`` runs the sp, start-up and wake-up benches at 63 crossings of the
-specification's ranges on the extracted blocks (``doc/runs/crossings.txt``). One case misses. At
-ss_cold with code 0, S21 is 9.25 dB. No slow part is trimmed to code 0, since the table
-gives the slow table points codes 6 to 13, and the case is listed as open.
+specification's ranges on the extracted macro (``doc/runs/crossings.txt``). One case misses. At
+ss_cold with code 0, S21 is 9.21 dB. No slow part is trimmed to code 0, since the table
+gives the slow table points codes 6 to 13, and the case is listed as open. Against the same run
+on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower in every sp case and
+its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents, power-down currents and
+wake-up times agree within the table's last digit.
 
 Coils
 -----
@@ -532,7 +647,7 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Shunt peaking of stage 2, which holds S21 at the top of the band
 
 L3 comes within 1.3 GHz of its self-resonance at the top of the band. The row with each coil's
-estimated self-capacitance above covers it, at 10.90 dB of S21 at ss_cold. A coil with less
+estimated self-capacitance above covers it, at 10.86 dB of S21 at ss_cold. A coil with less
 capacitance than the geometry assumed, or a higher Q, only helps.
 
 Verilog-A model
@@ -545,8 +660,8 @@ voltage and a cubic term that sets IIP3. It has no supply, trim or test pins and
 behaviour, it is unilateral, and it follows the amplifier from 3 to 10 GHz at the mid-scale
 code.
 
-At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted core
-and bias block and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz
+At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted macro
+and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz
 without the 6.5 GHz point, and the input and output terms to S11 and S22 in the band. The noise
 voltage is sized from .noise over the band. The cubic term comes from DC sweeps of each stage's
 gate and drain voltage about its bias point, mixed through small-signal runs of the cascade at
@@ -560,9 +675,9 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=51.01 lin=0.5059n cin=1.111p gain=0.1187
-   + zero_frequency=2.733g pole_frequency=5.476g pole_quality=0.7491 rout=111.2
-   + noise_density=0.4257n input_ip3=0.1641)
+   .model perwa_card perwa_lna (rin=50.77 lin=0.4872n cin=1.106p gain=0.1173
+   + zero_frequency=2.693g pole_frequency=5.486g pole_quality=0.7441 rout=112
+   + noise_density=0.4255n input_ip3=0.1644)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -579,57 +694,57 @@ Each parameter must be given, since all default to zero.
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 51.01
-     - 54.19
-     - 57.62
-     - 48.04
-     - 45.63
+     - 50.77
+     - 53.67
+     - 56.85
+     - 47.98
+     - 45.52
    * - lin (nH)
-     - 0.506
-     - 0.406
-     - 0.271
-     - 0.582
-     - 0.640
+     - 0.487
+     - 0.389
+     - 0.255
+     - 0.564
+     - 0.626
    * - cin (pF)
-     - 1.111
-     - 1.067
-     - 1.120
-     - 1.110
-     - 0.949
+     - 1.106
+     - 1.057
+     - 1.102
+     - 1.108
+     - 0.946
    * - gain (mS)
-     - 118.7
-     - 99.17
-     - 44.66
-     - 120.7
-     - 109.6
+     - 117.3
+     - 98.03
+     - 44.99
+     - 119.5
+     - 108.7
    * - zero_frequency (GHz)
-     - 2.733
-     - 2.336
-     - 0.884
-     - 2.721
-     - 2.819
+     - 2.693
+     - 2.310
+     - 0.899
+     - 2.683
+     - 2.797
    * - pole_frequency (GHz)
-     - 5.476
-     - 5.248
-     - 4.498
-     - 5.571
-     - 5.843
+     - 5.486
+     - 5.263
+     - 4.528
+     - 5.582
+     - 5.861
    * - pole_quality
-     - 0.749
-     - 0.678
-     - 0.581
-     - 0.807
-     - 0.876
+     - 0.744
+     - 0.675
+     - 0.579
+     - 0.801
+     - 0.871
    * - rout (ohm)
-     - 111.2
-     - 113.1
-     - 126.8
-     - 112.2
-     - 97.6
+     - 112.0
+     - 113.9
+     - 127.8
+     - 113.0
+     - 98.2
    * - noise_density (nV/sqrt(Hz))
-     - 0.426
-     - 0.497
-     - 0.438
+     - 0.425
+     - 0.496
+     - 0.437
      - 0.362
      - 0.443
    * - input_ip3 (V peak at rfin)
@@ -637,26 +752,39 @@ Each parameter must be given, since all default to zero.
      - 0.170
      - 0.171
      - 0.164
-     - 0.130
+     - 0.131
 
 Against the transistors the model's S21 lies within 0.04 dB at 6.5 GHz and within 0.10 dB from
 3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.11 to 0.26 dB above the transistors',
-since the noise voltage is sized for the band, and its highest S11 in the band lies within
-0.60 dB of the transistors'. At ss_cold the gain fit puts the zero at 883500 kHz with a gain of
-44660.0 uS, which together act as a differentiator in the band. ``make twotone`` ran two tones at
-6 GHz on the extracted core and bias block at the five corners (``doc/runs/twotone.txt``). The
-transistors' IIP3 lies between -7.95 and -6.01 dBm at -30 dBm a tone, and the model's lies 0.37
-to 0.57 dB above it at every corner.
+since the noise voltage is sized for the band, and its highest S11 in the band lies within 0.63 dB
+of the transistors'. At ss_cold the gain fit puts the zero at 0.899 GHz with a gain of 44.99 mS,
+which together act as a differentiator in the band. ``make twotone`` ran two tones at 6 GHz on the
+extracted macro at the five corners (``doc/runs/twotone.txt``). The transistors' IIP3 lies
+between -7.92 and -5.99 dBm at -30 dBm a tone, and the model's lies 0.38 to 0.58 dB above it at
+every corner.
 
 Views
 -----
 
 ``make views`` writes a Touchstone file of the macro at each of the five corners and code 8
-into ``build/views/``, from the sp bench on the extracted blocks. They are build products and are
+into ``build/views/``, from the sp bench on the extracted macro. They are build products and are
 not kept in the repository.
 
 Layout
 ------
+
+The macro, perwa_lna, is 235.4 by 203.2 um. It places the core along its upper edge, with the
+coil pins above it, rfin to the left and rfout to the right. The bias block is turned a quarter
+clockwise below the core, and its logic ports end on the left edge. The fast-settle line from
+the bias block to xt is 26 um of Metal5, left of every supply strap. The damped decoupling row
+lies along the lower edge and the three undamped capacitors stand in a column right of the bias
+block. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
+1.32 V and code 15. A site of 39 by 52.2 um left of the core, across rfin's strap, is kept
+empty for the input protection.
+
+.. figure:: plots/perwa_lna_layout.png
+
+   The drawn macro (``make layout-plot``).
 
 The core is 195.4 by 52.2 um. Each stage is one row of 29 fingers, with dummies at both ends and
 between the amplifier and its mirror diode. The four MIM capacitors take most of the area.

@@ -198,8 +198,16 @@ at the falling edge. The wake-up time then includes the edge itself.
 
 With the bias block drawn, the 90 % point still lay 1 ns into the edge, where the extracted
 wiring already carried the edge's charging current, and the highest current read 2.59 uA at
-ff_cold and 85 C. Each edge now starts at the last sample at which the drive is still at its
-level, which is the edge's breakpoint, and the same run reads 1.25 uA.
+ff_cold and 85 C. Each edge then started at the last sample at which the drive was within 1 %
+of its level, and the same run read 1.25 uA.
+
+That holds only at the bench's own step, which places no sample inside the 10 ns edge. Run with
+a 10 ns step at ff_cold and 85 C, the deck put a sample 57 ps into the falling edge, where the
+drive stood at 99.4 % of its high level, and the highest current read 1.50 uA against a flat
+1.25 uA over the window. An edge now starts at the last sample at which the drive is within
+1e-5 of its swing of its level, and the window never runs past 1 ms after pd rises. The 10 ns
+run then reads 1.25 uA, and ``tests/test_wakeup.py`` checks a waveform sampled inside both
+edges.
 
 Wake-up bench step
 ------------------
@@ -328,5 +336,49 @@ the bench's own runs, the intercept at ss_cold would be 4.0 dBm without the seco
 voltages mixed again, and -5.6 dBm without the drain terms. At ff_hot the latter gives -4.2 dBm.
 Fitting to fourth order in the gate moves ff_hot by 0.37 dB, while fifth and sixth order agree
 within 0.01 dB. The model bench takes 14 s a corner in ``signoff sim``.
-These figures were taken with the fast-settle switch joined at xp. With it at xt, ``make
-twotone`` gives the cascade 0.37 to 0.57 dB above the transistors (``doc/runs/twotone.txt``).
+These figures were taken with the fast-settle switch joined at xp. With it at xt, on the
+extracted macro, ``make twotone`` gives the cascade 0.38 to 0.58 dB above the transistors
+(``doc/runs/twotone.txt``).
+
+Bond wire in the supply loop
+----------------------------
+
+L3 and LP return both stage currents to vdd, so a bond wire on vdd lies in the RF path of both
+stages. In ``signoff sim`` runs of the package bench on the extracted core and bias block, before
+the top had any decoupling, 2 nH and 0.2 ohm on vdd raised the highest S11 in the band by 1.4 to
+1.7 dB over the five corners against the same run on an ideal supply.
+
+The top now carries 14.7 pF of MIM capacitance between vdd and vss. A third of it sits directly
+across the supply and two thirds behind a 10 ohm rppd resistor, close to the 11.7 ohm
+characteristic impedance of the wire with the whole bank, since the bank and the wire resonate
+below the band. Worked by hand from these lumped values, the supply impedance peaks at 35 ohm near
+0.97 GHz, against 680 ohm with the same capacitance undamped. In CI's signoff run on the extracted
+macro, the wire changes the lowest S21 by at most 0.05 dB and the highest S11 by at most 0.08 dB.
+Fault D removes the bank, and in the same run's faults check the highest S11 then rises by 1.22 to
+1.92 dB, which fails the S11 change row at every corner.
+
+Commands on hierarchical names
+------------------------------
+
+Once the sign-off configuration listed the macro alone, its extracted netlist became one flat
+subcircuit. The trim, trim_points and model commands wrote their own decks with names such as
+``xdut.xbias.nbias`` and copied the top's instance lines to force ib1 and ib2, and signoff rewrites
+names only in decks, so none of them could run. The commands now use the flat names themselves, and
+the model's stage sweeps place the extracted macro's body at their deck's top level with its ports
+mapped, which leaves ib1 and ib2 free to be forced. The trim table built this way from the
+extracted macro has every code boundary of the table built from the separate blocks.
+
+Main job on a fresh clone
+-------------------------
+
+``make sim`` ran the sp and noise benches without building anything first, so on a fresh clone
+it failed on the missing extracted macro. It now depends on ``make extract``.
+
+S11 stretch at ff_hot
+---------------------
+
+With the core and the bias block placed in the top and extracted as one netlist, the highest S11
+at ff_hot rose from -10.06 dB on the separate extracted blocks to -9.98 dB, 0.02 dB above the
+stretch row's -10 dB (``make model-cards``, ``doc/runs/model_cards.txt``). The row is printed and
+gates nothing, and it stands open in ``signoff/pending``. The match is not retuned yet, since the
+input protection that comes next adds capacitance at rfin and moves it again.

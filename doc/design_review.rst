@@ -6,7 +6,8 @@ later a second time from the plan alone, and again before the power-down mode an
 block were designed. Each finding below names its failing case, its
 severity, the fix that the design took and the test or run that covers it. Runs named
 ``make review-*`` and ``make crossings`` write their results to ``doc/runs/``. A figure from
-CI's signoff run comes from the extracted core and the extracted bias block. The
+CI's signoff run comes from the extracted macro, the drawn top with the core and the bias
+block in it, as one flat netlist. The
 ``make review-stages`` and ``make review-headroom`` runs use the schematic.
 
 First review
@@ -36,14 +37,14 @@ First review
      - high
      - Stage 1 carries 5.5 mA and stage 2 5.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
        L3 and shunt peaking on stage 2.
-     - s21_band at every corner (11.11 dB at ss_cold in CI's signoff run). ``make review-stages``
+     - s21_band at every corner (11.07 dB at ss_cold in CI's signoff run). ``make review-stages``
        gives 15.0 dB and 12.1 dB for stage 1 and 0.5 dB and 1.8 dB for stage 2 at 3.5 and
        9.5 GHz at ss_hot, with S21 of 16.9 and 14.3 dB.
    * - 3
      - The noise budget did not close at ss_hot.
      - high
      - The larger stage-1 current of finding 2.
-     - nf_band at every corner (3.71 dB at ss_hot in CI's signoff run). ``make review-stages``
+     - nf_band at every corner (3.72 dB at ss_hot in CI's signoff run). ``make review-stages``
        gives the NF at the stage-1 output and at rfout. Stage 2 adds 6 % of the added noise at
        3.5 GHz and 17 % at 9.5 GHz.
    * - 4
@@ -85,9 +86,9 @@ First review
      - The model takes its cubic term from DC sweeps of each stage's gate and drain, mixed
        through the same corner's small-signal runs at the tones, their difference and their
        sums (design notes, Cubic term from low-frequency sweeps).
-     - iip3_model (-7.37 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone`` runs two
-       tones at 6 GHz on the extracted core and bias block at the five corners, and the model lies
-       0.37 to 0.57 dB above the transistors at each.
+     - iip3_model (-7.35 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone`` runs two
+       tones at 6 GHz on the extracted macro at the five corners, and the model lies 0.38 to
+       0.58 dB above the transistors at each.
    * - 9
      - The worst power case and the corner with the most current were wrong.
      - low
@@ -154,8 +155,8 @@ clone. Its findings are numbered on from the first review.
        2.0 dB lost on the extraction's finger-by-finger devices and 0.9 dB on the wiring.
        Stage 2 now takes the same bias current as stage 1, 30 % more than before, which gave
        0.9 dB for about 1.2 mW at tt.
-     - s21_band and core_s21_band on the extracted core at every corner (11.11 dB at ss_cold in CI's
-       signoff run of the macro). ``make crossings`` runs the sp bench on the extracted blocks at
+     - s21_band and core_s21_band on the extracted core at every corner (11.07 dB at ss_cold in CI's
+       signoff run of the macro). ``make crossings`` runs the sp bench on the extracted macro at
        the crossings.
    * - 11
      - A 16 nH stage-1 feed drawn as a spiral resonates near 5 GHz, and 63 fF across it lowered
@@ -170,7 +171,7 @@ clone. Its findings are numbered on from the first review.
        series loss that a Q of 10 allows at 6.5 GHz, so a wider and larger spiral, as in the
        failing case, is not needed. The feed was kept.
      - Project row s21_band_coil_capacitance: the sp bench at every corner with every coil's
-       estimated capacitance, lowest S21 at least 10 dB (10.90 dB at ss_cold in CI's signoff
+       estimated capacitance, lowest S21 at least 10 dB (10.86 dB at ss_cold in CI's signoff
        run).
    * - 12
      - Mb1 and Mb2 were single fingers mirroring 24-finger stages, so one small device's
@@ -180,7 +181,7 @@ clone. Its findings are numbered on from the first review.
        ten mismatch samples at tt the worst error after trim fell from 0.51 to 0.28 dB with the
        same seeds on the schematic. Four fingers gave 0.26 dB, so two were kept. Each diode is
        drawn in its stage's row, with dummy fingers at both ends and between it and the stage.
-     - trim_mismatch (0.29 dB on the extracted blocks in CI's signoff run) and ``make
+     - trim_mismatch (0.29 dB on the extracted macro in CI's signoff run) and ``make
        trim-mismatch-crossings`` (0.38 dB over ten samples each at sf and fs).
    * - 13
      - With PDK_ROOT unset the trim and review scripts fell back to a fixed kit path.
@@ -224,7 +225,7 @@ clash with the rows above.
        lines (design notes, Wake-up held back by the reference's gate line).
      - wake_up at every corner, cold and hot (0.66 us at ss, -40 C, the longest in CI's signoff
        run). The wakeup bench prints the fast-settle interval at every corner (0.32 to 0.64 us).
-       nf_band holds with the switch at xt (3.71 dB at ss_hot, against 3.65 dB before).
+       nf_band holds with the switch at xt (3.72 dB at ss_hot, against 3.65 dB before).
    * - 16
      - With the start-up leg disabled, the current after pd falls stays at leakage, which a
        settling window judged against its own end would pass.
@@ -267,16 +268,88 @@ clash with the rows above.
      - lvs of the bias block in its own configuration, power (14.35 mW at tt in CI's signoff
        run), trim and trim_points, and ``make review-headroom``.
 
+Review of the macro top
+-----------------------
+
+The macro-top and input-protection parts of the plan were reviewed by reading the plan, the
+specification, the circuits and benches as built, the kit's diode and ESD model cards and the
+sign-off command's manual. The review numbered its five findings 19 to 23, and they are numbered
+20 to 24 here. Findings 21 to 23 concern the input protection, which is built after the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A package bench with 2 nH and 0.2 ohm in series with both vdd and vss would put the two
+       wires in parallel in the input's return, about 1 nH. Even a perfect 50 ohm input would
+       then read about -5.8 dB of S11, and the output current in the same wire would feed back
+       into the input loop, so that the S21 and K rows failed on a sound design and the
+       decoupling fault proved nothing.
+     - high
+     - The package bench puts 2 nH and 0.2 ohm in the vdd loop only. vss is the RF ground, and
+       both ports and the 100 fF sit on vss. Each change of the lowest S21 and the highest S11
+       from the same run with an ideal supply is bounded at 0.5 dB. The top's decoupling bank
+       holds the changes below that (design notes, Bond wire in the supply loop).
+     - The package rows at every corner: S21, S11, K, \|delta\|, both changes and the ringing
+       with the wire (in CI's signoff run the changes are at most 0.05 dB of S21 and 0.08 dB of
+       S11, K is 2.05 or more and the ringing share 1.2e-5 or less). Fault D removes the bank from the top's schematic and
+       its layout script and is caught by package_s11_change (1.22 to 1.92 dB over the five corners in the faults
+       check of CI's signoff run).
+   * - 24
+     - The trim, trim_points and model commands wrote their own decks with hierarchical names,
+       and the model's stage sweeps copied the top's instance lines to force ib1 and ib2. With
+       perwa_lna listed alone, its extracted netlist is one flat subcircuit and signoff rewrites
+       names only in decks, so model_s21, trim, trim_mismatch and trim_points could not run.
+     - high
+     - The commands list perwa_lna and use its flat names. The stage sweeps place the extracted
+       macro's body at their deck's top level with its ports mapped, so that ib1 and ib2 are
+       forced without becoming pins. The trim table was rebuilt from the extracted macro, and
+       every code boundary is unchanged.
+     - model_s21, trim, trim_mismatch and trim_points on the extracted macro at every corner in
+       CI's signoff run (model_s21 0.042 dB, trim 0.10 dB, trim_mismatch 0.29 dB and trim_points
+       0.23 dB at the most). ``tests/test_spice.py`` checks the placed body's port
+       mapping, its inner nets and the failures on a missing or garbled macro.
+
+The three findings on the input protection stand open. They are to be met when the protection
+is built in the site that the top reserves beside rfin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - #
+     - Finding
+     - Fix to be built
+   * - 21
+     - The IO library's diode cells hide their capacitance behind a series resistance of 2.5 to
+       3.1 kohm, so .ac and .noise would see about 3 fF of the 110 fF that silicon puts on rfin.
+     - Protection from the kit's diodevdd_2kv and diodevss_2kv, whose 30 fF is fully seen.
+   * - 22
+     - Magic does not extract the kit's ESD diodes, so a fault that rebuilds only the GDS would
+       meet a stale netlist.
+     - A make target writes the project's own extraction, and ``make extract`` and every fault's
+       build run it.
+   * - 23
+     - A 2 kV HBM zap at rfin couples through C1 and lifts M1's gate node about 5.6 V past vdd,
+       beyond the gate oxide's rating.
+     - A small secondary diode pair from the gate node to vdd and vss, counted in the match and
+       in power_down, with the rating stated from both pairs.
+
 Planted circuit fault and the model
 -----------------------------------
 
 The second planted circuit fault connects the input transformer's secondary the other way round,
 so that the mutual inductance subtracts from the two windings in place of adding to them. The
 model is refitted to the faulted transistors at each corner, so it follows them and model_s21
-stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.55 dB at ss_cold in the
+stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.45 dB at ss_cold in the
 faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
-without the fault and ``make fault-b-model`` with it, both on the extracted core and bias
-block at code 8).
+without the fault and ``make fault-b-model`` with it, both on the extracted macro at code 8).
 
 .. list-table::
    :header-rows: 1
@@ -288,32 +361,32 @@ block at code 8).
      - With
    * - S21 at 6.5 GHz (dB)
      - tt
-     - 16.13
+     - 16.18
      - 14.91
    * - S21 at 6.5 GHz (dB)
      - ss_cold
-     - 13.34
+     - 13.40
      - 12.11
    * - IIP3 at 6 GHz (dBm)
      - tt
-     - -5.94
+     - -5.83
      - -4.75
    * - IIP3 at 6 GHz (dBm)
      - ff_hot
-     - -7.49
-     - -6.07
+     - -7.35
+     - -6.06
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - tt
-     - -10.65
-     - -6.24
+     - -10.78
+     - -6.69
    * - Input series inductance lin (nH)
      - tt
-     - 0.441
+     - 0.487
      - 0
    * - Highest \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - all five
-     - 0.037
-     - 0.014
+     - 0.042
+     - 0.012
 
 With the fault the input looks capacitive across the whole band, so the fit sets the series
 inductance to zero.

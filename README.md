@@ -21,75 +21,126 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
                         ib1                     ib2
                          \                      /
    vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
-                 power-down switches, fast-settle switch from ib1 to xp with its timer
+                 power-down switches, fast-settle switch from ib1 to xt with its timer
                                 trim3..trim0, test, pd
 ```
 
-## Ports
+## Pins
 
-| Port | Direction | Description |
-|---|---|---|
-| rfin | in | RF input, 50 ohm, AC-coupled in the core |
-| rfout | out | RF output into 50 ohm and 100 fF, AC-coupled in the core |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| trim3..trim0 | in | static trim code, CMOS levels, mid scale 1000 |
-| test | in | static, low in operation; high for the trim reading |
-| pd | in | power-down, CMOS level, high = down; overrides test |
+The macro is 235.4 by 203.2 um, 0.0478 mm^2. Every pin lies on the outline as the LEF abstract,
+`lef/perwa_lna.lef`, gives it, with the origin at the lower left corner. The LEF names rfin an
+analog input, rfout an analog output, the coil pins analog inouts, vdd and vss power and ground,
+and the logic pins signal inputs.
+
+| Pin | Direction | Side | Layer | Description |
+|---|---|---|---|---|
+| rfin | in | left, y 174.6 to 176.6 um | TopMetal1 | RF input from the pad, 50 ohm, AC-coupled in the core |
+| rfout | out | right, y 178.1 to 182.1 um | TopMetal1 | RF output into the mixer, 50 ohm and 100 fF, AC-coupled in the core |
+| xp, xt, g1 | coil | top, x 57.6, 96.8 and 120.6 um | TopMetal1, g1 TopMetal2 | input transformer: primary from xp to the tap xt, secondary from xt to M1's gate g1 |
+| d1 | coil | top, x 150.0 um | TopMetal1 | stage-1 drain, fed from vdd through L3 |
+| pk | coil | top, x 175.5 um | TopMetal1 | foot of the shunt-peaking coil LP, whose other end is vdd |
+| vdd | supply | right, y 146.6 to 149.6 um, and top, x 129.8 to 134.2 um | TopMetal1 | 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current |
+| vss | supply | right, y 152.5 to 155.1 um | TopMetal1 | ground, which is also the RF ground |
+| trim3..trim0 | in | left, y 107.8 to 112.9 um | Metal4 | static trim code, CMOS levels, mid scale 1000 |
+| test | in | left, y 113.4 um | Metal4 | static, low in operation, high for the trim reading |
+| pd | in | left, y 115.0 um | Metal4 | power-down, CMOS level, high = down, overrides test |
 
 ## Results
 
-Both blocks are drawn, and every figure of the whole macro below comes from the extracted core
-(lna_core) and the extracted bias block (bias), with lumped coils of Q = 10 at 6.5 GHz. The
-figures were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at
-the mid-scale code unless a row says otherwise. The source column says whether a figure comes
-from the extracted blocks or from the Verilog-A model, fitted at the same corner. The datasheet,
+The macro is drawn as one cell, perwa_lna, which places the drawn core (lna_core) and bias block
+(bias) and draws their wiring, the decoupling and the pins. Every figure below comes from that
+cell as extracted by Magic, one flat netlist, with lumped coils of Q = 10 at 6.5 GHz. The figures
+were printed by `signoff run signoff/perwa.toml` in `bash .ci/run` on a clean clone, at the
+mid-scale code unless a row says otherwise. The source column says whether a figure comes from
+the extracted macro or from the Verilog-A model, fitted at the same corner. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives these and the power, power-down, start-up, trim,
 coil and model details that an integrator and a test engineer need.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.80 | 12.46 | 11.11 | 14.61 | 14.18 |
-| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.63 | 12.27 | 10.90 | 14.44 | 14.02 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.14 | 3.71 | 2.99 | 2.59 | 3.51 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.07 | -10.52 | -10.40 | -11.01 | -10.06 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.17 | 2.34 | 2.16 | 2.04 | 2.36 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.78 | 12.43 | 11.07 | 14.59 | 14.16 |
+| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.60 | 12.24 | 10.86 | 14.41 | 14.00 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.15 | 3.72 | 2.99 | 2.59 | 3.52 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -10.98 | -10.43 | -10.31 | -10.94 | -9.98 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.18 | 2.34 | 2.16 | 2.04 | 2.37 |
 | Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.978 |
 | Supply current with pd high, 10 us to 1 ms after pd rises, -40 and 85 C (uA) | extracted | at most 2 | 0.002 / 0.321 | 0.000 / 0.071 | 0.000 / 0.071 | 0.009 / 1.248 | 0.006 / 1.115 |
 | Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.38 / 0.38 | 0.66 / 0.57 | 0.66 / 0.57 | 0.30 / 0.29 | 0.32 / 0.37 |
-| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.026 | 0.019 | 0.011 | 0.030 | 0.041 |
-| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.85 | -5.88 | -6.16 | -5.58 | -7.37 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.026 | 0.020 | 0.012 | 0.031 | 0.042 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.83 | -5.85 | -6.12 | -5.56 | -7.35 |
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
 | Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.35 mW |
 | Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.09 mA or more |
-| The same in the bias block's own configuration (bias_startup) | extracted | at least 2 mA | 7.09 mA or more |
+| The same on the extracted bias block in its own configuration (bias_startup) | extracted | at least 2 mA | 7.09 mA or more |
+| Lowest S21 in the macro's own configuration, every corner (macro_s21_band) | extracted | at least 10 dB | 11.07 dB |
 | Supply current after a 1 ms ramp with pd high, every corner at -40 and 85 C (project row) | extracted | at most 2 uA | 1.25 uA or less |
 | S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.10 dB or less |
 | The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.29 dB |
 | The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.23 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.88 and 0.95 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.89 and 0.95 dB |
 
-The stretch row for S11 (at most -10 dB) is met at every corner. The core's own configuration,
-`signoff run signoff/lna_core.toml`, passes DRC, LVS and extraction, and its lowest S21 with the
-bias block as a schematic is 11.05 dB at ss_cold (core_s21_band). The bias block's own,
-`signoff run signoff/bias.toml`, passes DRC, LVS and extraction, and its start-up rows hold on
-the extracted block with the core as a schematic. Three planted circuit faults, the feedback
-resistor ten times its value, the input transformer's secondary connected the other way round
-and the start-up leg's clamp driven from pdb, are caught by the S11, S21 and wake-up rows, and a
+The stretch row for S11, at most -10 dB, is met at every corner but ff_hot, where the macro reads
+-9.98 dB and the row stands open (design notes, S11 stretch at ff_hot). The macro's own
+configuration, `signoff run signoff/perwa_lna.toml`, passes DRC, LVS, extraction and the LEF check
+on the drawn top. The core's configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS
+and extraction on the core, and its lowest S21 with the bias block as a schematic is 11.05 dB at
+ss_cold (core_s21_band). The bias block's, `signoff run signoff/bias.toml`, passes the same on the
+bias block, and its start-up rows hold on the extracted block with the core as a schematic. Four
+planted circuit faults, the feedback resistor ten times its value, the input transformer's
+secondary connected the other way round, the start-up leg's clamp driven from pdb and the
+decoupling bank removed, are caught by the S11, S21, wake-up and package S11 change rows, and a
 missing via in the core's layout by LVS.
 
 ![S21, S11 and NF at the five corners](doc/plots/s21_s11_nf.png)
 
 The plot is made by `make plots` (needs matplotlib) from `signoff sim` runs of the sp and noise
-benches on the extracted blocks.
+benches on the extracted macro.
+
+## Supply and package
+
+vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
+it, through the paddle or several down-bonds. The vdd pin may see up to 2 nH and 0.2 ohm of bond
+wire. L3 and LP return the stage currents to vdd, so that wire sits in the RF path, and the top
+therefore carries 14.7 pF of MIM decoupling between vdd and vss, a third of it across the supply
+and two thirds behind a 10 ohm rppd resistor that damps the bank's resonance with the wire near
+1 GHz. The kit's MIM model has no leakage path, and the bank adds no current in power-down in
+simulation. The package bench (`benches/sp_package.sp`) runs the sp bench with the wire in series
+with vdd and compares each figure with the same run on an ideal supply. The table gives CI's
+signoff run on the extracted macro. Without the bank (fault D in the same run), the highest S11
+rises by 1.22 to 1.92 dB and the lowest S21 falls by 0.54 to 0.62 dB over the five corners.
+
+| Figure, with 2 nH and 0.2 ohm on vdd | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.74 | 12.40 | 11.04 | 14.55 | 14.11 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -10.96 | -10.45 | -10.37 | -10.86 | -9.91 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.18 | 2.34 | 2.16 | 2.05 | 2.37 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
+| Change of the lowest S21 from an ideal supply (dB) | at most 0.5 | 0.04 | 0.03 | 0.03 | 0.04 | 0.05 |
+| Change of the highest S11 from an ideal supply (dB) | at most 0.5 | 0.02 | 0.02 | 0.06 | 0.08 | 0.07 |
+| Output 7 to 8 ns after a 40 ps pulse, share of the first peak | below 0.01 | 3.6e-06 | 3.2e-06 | 1.2e-05 | 4.7e-06 | 6.7e-06 |
 
 ## Layout
 
-Both blocks are drawn in Magic from the kit's device generators, each by one script, and `make
-layout` writes their GDS to `build/layout/`. The two scripts share their drawing helpers
-(`layout/helpers.tcl`). `layout/rules.py` measures LU.b and the wide-metal spacing rules on
-both GDS files as a second look beside the kit's deck (`make rules`).
+The macro, the core and the bias block are each drawn in Magic by one script, and `make layout`
+writes their GDS to `build/layout/` and the macro's LEF to `build/lef/`. The scripts share their
+drawing helpers (`layout/helpers.tcl`). `layout/rules.py` measures LU.b and the wide-metal
+spacing rules on the three GDS files as a second look beside the kit's deck (`make rules`).
+
+The top (`layout/perwa_lna.tcl`) places the core along its upper edge, with the coil pins above
+it, rfin to the left and rfout to the right. The bias block is turned a quarter clockwise below
+the core, so that its supply, ib1, ib2 and fast-settle risers run along its upper edge next to
+the core and its logic ports end on the left edge. The fast-settle line to xt is 0.6 um of
+Metal5, 26 um long and left of every supply strap. The damped decoupling row of six MIM
+capacitors lies along the lower edge and the three undamped capacitors stand in a column right
+of the bias block, with the damping resistor laid between the row and the column. The straps are
+sized for 22 mA, the whole supply current at ff, bcs passives, 85 C, 1.32 V and code 15. vss
+reaches the core's 2.6 um TopMetal1 ground bus from the right edge, and a 3 um TopMetal1 strap
+and a 4.4 um TopMetal2 jumper join the two vdd pins. A site of 39 by 52.2 um left of the core,
+across rfin's strap, stays empty for the input protection.
+
+![Macro layout](doc/plots/perwa_lna_layout.png)
 
 The core is 195.4 by 52.2 um (`layout/lna_core.tcl`). Each stage is one row of 29 fingers: a
 dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a dummy. The four
@@ -137,7 +188,7 @@ The tester sets code 1000, raises `test` and reads the supply current at 1.2 V a
 mode both stage currents are off and three sense legs conduct. Their currents follow the NMOS
 corner, the PMOS corner (which moves the reference current) and rppd, weighted as the gain error
 follows them. `trim/table.csv` maps the reading to a code. It is generated by `python3 -m
-perwa.trim table` from fifteen runs of the extracted core and bias block (tt, ss, ff, sf and fs,
+perwa.trim table` from fifteen runs of the extracted macro (tt, ss, ff, sf and fs,
 each with typical, bcs and wcs passives) as a least-squares line of best code against reading,
 and CI rebuilds it and compares. A reading beyond the table takes its nearest end and says so.
 The DAC sets each stage current to Inom (24 + code)/32, so one code step is about 3 % of the
@@ -145,18 +196,26 @@ current.
 
 ## Corners beyond CI
 
-`make crossings` runs the sp, startup and wakeup benches on the extracted blocks once at the
+`make crossings` runs the sp, startup and wakeup benches on the extracted macro once at the
 crossings of the specification's ranges (63 cases: ss cold and ff hot at 1.08 V with
 both passive corners, sf and fs at both temperature ends, both supplies and both passive
 corners, ss cold at 1.32 V, every CI corner at codes 0, 15 and its own table code, the wake-up
 at ff, bcs, 85 C and 1.32 V and at ss, wcs, -40 C and 1.08 V, and the wake-up at codes 0 and 15
 at every CI corner, cold and hot). Its record is `doc/runs/crossings.txt`. One case misses:
-code 0 at ss_cold gives 9.25 dB of S21. No slow part is trimmed to code 0, since the
+code 0 at ss_cold gives 9.21 dB of S21. No slow part is trimmed to code 0, since the
 table gives the slow table points codes 6 to 13, and the case stands in `signoff/pending`.
+Against the same run on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower
+in every sp case and its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents,
+power-down currents and wake-up times agree within the table's last digit.
 `make trim-mismatch-crossings` runs the trim bench with ten mismatch samples each at sf and fs,
-and its worst error after trim is 0.38 dB (`doc/runs/trim_mismatch_crossings.txt`).
+and its worst error after trim is 0.38 dB (`doc/runs/trim_mismatch_crossings.txt`). The flat
+netlist lists its devices in a new order, so each seed now draws different samples than on the
+separate blocks.
 
 ## Use
+
+On a machine with the tools below, `make sim` builds the layouts and the extracted macro and runs
+the sp and noise benches at tt, and `bash .ci/run` runs what CI runs.
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`,
 Magic, Netgen, KLayout and OpenVAF, Python 3 with numpy, pytest, scikit-rf and the klayout
@@ -164,12 +223,12 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 
 | Command | What it does |
 |---|---|
-| `make test` | builds both layouts, the extracted blocks, the trim table and the model, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the layouts, the extracted macro, the trim table and the model, runs pytest and `make rules`, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | writes the GDS of the core, the bias block and the macro to `build/layout/`, and the macro's LEF to `build/lef/` |
+| `make extract` | writes the extracted core, bias block and macro to `build/extracted/` with `signoff extract`, the macro as one flat netlist |
 | `make model` | compiles the Verilog-A model to `build/model/perwa_lna.osdi` with OpenVAF |
-| `make layout` | writes the core's and the bias block's GDS to `build/layout/` |
-| `make extract` | writes both extracted blocks to `build/extracted/` with `signoff extract` |
-| `make rules` | measures LU.b and the wide-metal spacing on both GDS files |
-| `make sim` | the sp and noise benches at tt, with their figures |
+| `make rules` | measures LU.b and the wide-metal spacing on the three GDS files |
+| `make sim` | the sp and noise benches at tt on the extracted macro, with their figures |
 | `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |

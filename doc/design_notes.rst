@@ -382,3 +382,11 @@ at ff_hot rose from -10.06 dB on the separate extracted blocks to -9.98 dB, 0.02
 stretch row's -10 dB (``make model-cards``, ``doc/runs/model_cards.txt``). The row is printed and
 gates nothing, and it stands open in ``signoff/pending``. The match is not retuned yet, since the
 input protection that comes next adds capacitance at rfin and moves it again.
+
+LEF pins without directions
+---------------------------
+
+The first LEF abstract gave every pin its geometry but no direction or use, so a placement tool
+would read rfin, the supplies and the logic pins alike as signal inouts. The layout script now
+sets each pin's class and use before it writes the LEF. The geometry and the extracted netlist
+are unchanged.

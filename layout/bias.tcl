@@ -85,18 +85,10 @@ set riser_space 0.5
 
 drc off
 file mkdir build/layout
-load bias
+set block bias
+load $block
 
 source layout/helpers.tcl
-
-proc device {name generator parameters x y} {
-    load bias_$name
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-    load bias
-    point $x $y
-    getcell bias_$name 0 child 0 0
-}
 
 # Cuts of a via over the overlap of two boxes, 0.055 um inside it, at least one cut
 proc cuts {via x1 y1 x2 y2} {

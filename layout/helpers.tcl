@@ -4,6 +4,17 @@ proc coords {values} {
     lmap v $values {format %.3f [uplevel 2 [list expr $v]]}
 }
 
+# Draw a generator into its own cell and place that cell's origin at x, y in the script's block
+proc device {name generator parameters x y {orient 0}} {
+    set parent $::block
+    load ${parent}_$name
+    box values 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+    load $parent
+    point $x $y
+    getcell ${parent}_$name $orient child 0 0
+}
+
 proc point {args} {
     lassign [coords $args] x y
     box values ${x}um ${y}um ${x}um ${y}um

@@ -49,19 +49,10 @@ set ib_width 0.55
 
 drc off
 file mkdir build/layout
-load lna_core
+set block lna_core
+load $block
 
 source layout/helpers.tcl
-
-# Draw a generator into its own cell and place that cell's origin at x, y
-proc device {name generator parameters x y {orient 0}} {
-    load lna_core_$name
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-    load lna_core
-    point $x $y
-    getcell lna_core_$name $orient child 0 0
-}
 
 # MIM with its outline's lower left corner at x on row_bottom; returns its centre and outline side
 proc mim {name side x} {

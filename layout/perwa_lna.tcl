@@ -42,16 +42,8 @@ source layout/helpers.tcl
 gds readonly true
 gds read build/layout/lna_core.gds
 gds read build/layout/bias.gds
-load perwa_lna
-
-proc device {name generator parameters x y} {
-    load perwa_lna_$name
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-    load perwa_lna
-    point $x $y
-    getcell perwa_lna_$name 0 child 0 0
-}
+set block perwa_lna
+load $block
 
 # Blocks
 point $core_x $core_y

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from perwa import rf, wakeup
-from perwa.spice import ROOT, SCHEMATICS, SimulationError, inner, is_flat, kit_header, parse_figures, simulate
+from perwa.spice import (ROOT, SCHEMATICS, SimulationError, holds_flat_macro, inner, kit_header, parse_figures,
+                         simulate)
 from perwa.trim import MID_CODE, TABLE, TEMPERATURE, bits, deck, lookup, point_result, read_table
 
 WORKERS = int(os.environ.get("PERWA_WORKERS", "2"))
@@ -195,7 +196,7 @@ def tied_code(lines, code):
 def table_code(process, passives, rows, folder, netlist):
     """Code of the committed table for one process and passives, from the trim deck's reading."""
     where = os.path.join(folder, f"reading_{process}_{passives}")
-    flat = bool(netlist) and is_flat([netlist])
+    flat = holds_flat_macro(netlist)
     reading, _ = point_result(simulate(deck(kit_header(process, passives, TEMPERATURE, netlist), flat), where), where)
     code, note = lookup(rows, reading)
     return reading, code, note
@@ -206,7 +207,7 @@ def measure(case, options, folder, netlist):
         raise SimulationError("no table code, since the reading failed")
     where = os.path.join(folder, case.name())
     header = kit_header(case.process, case.passives, case.temperature, netlist)
-    flat = bool(netlist) and is_flat([netlist])
+    flat = holds_flat_macro(netlist)
     if case.bench == "startup":
         printed = simulate(bench_deck("startup", header, case.supply, options, flat=flat), where)
         figures = {name: printed.get(name) for name in STARTUP_ROWS}

@@ -13,7 +13,8 @@ from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
                               GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
-from perwa.spice import EXTRACTED, ROOT, SimulationError, kit_header, parse_figures, placed, simulate
+from perwa.spice import (COILS, EXTRACTED, ROOT, SimulationError, kit_header, parse_figures, placed, simulate,
+                         top_includes)
 from perwa.waveform import read_columns
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
@@ -287,7 +288,7 @@ def macro(netlist, tone_power_dbm=None, forced=()):
     Its body stands at the deck's top level, so that ib1 and ib2, inner nets, can be forced.
     """
     body = placed([netlist], {"rfin": "in", "rfout": "out", "vss": "0"})
-    return [f".include {ROOT}/circuits/coils.spice", *body, "Xcoils xp xt g1 d1 pk vdd coils", *supplies(),
+    return [top_includes(), *body, COILS, *supplies(),
             *ports(tone_power_dbm), *forced, ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55"]
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
-from perwa.spice import MACRO, SimulationError, inner, is_flat, kit_header, simulate, top_includes
+from perwa.spice import MACRO, SimulationError, holds_flat_macro, inner, kit_header, simulate, top_includes
 from perwa.trim import MID_CODE, pins
 from perwa.waveform import average, first_reach, read_waveform, settle_time
 
@@ -176,7 +176,7 @@ def ramp_bench(header, options, vdd, code, ramp, flat):
 
 def ramp_run(process, passives, temperature, vdd, code, ramp, options, netlist, folder):
     where = os.path.join(folder, f"{process}_{passives}_{temperature:g}C_{vdd:g}V_code{code}")
-    flat = bool(netlist) and is_flat([netlist])
+    flat = holds_flat_macro(netlist)
     simulate(ramp_bench(kit_header(process, passives, temperature, netlist), options, vdd, code, ramp, flat), where)
     return read_waveform(os.path.join(where, WAVEFORM), ramp + HOLD, WAVEFORM_VECTORS)
 

@@ -61,8 +61,8 @@ def top_includes():
 
 
 # The macro between in and out on the supply vdd, with the integrator's coils on its coil pins
-MACRO = ["Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna",
-         "Xcoils xp xt g1 d1 pk vdd coils"]
+COILS = "Xcoils xp xt g1 d1 pk vdd coils"
+MACRO = ["Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna", COILS]
 
 
 def simulate(text, folder, name="run", models=()):
@@ -159,6 +159,11 @@ def is_flat(paths, name=TOP):
     if name not in circuits:
         raise SimulationError(f"{', '.join(paths)}: no subcircuit {name}")
     return not any(line[0].lower() == "x" and element_nodes(line)[1] in circuits for line in circuits[name][1])
+
+
+def holds_flat_macro(netlist):
+    """Whether a netlist is given and holds the macro flat; without one a header holds the schematics."""
+    return bool(netlist) and is_flat([netlist])
 
 
 def inner(path, flat):

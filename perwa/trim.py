@@ -10,8 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa.spice import (ROOT, SimulationError, MACRO, inner, is_flat, kit_header, signoff_header, simulate,
-                         top_includes)
+from perwa.spice import (ROOT, SimulationError, MACRO, holds_flat_macro, inner, is_flat, kit_header,
+                         signoff_header, simulate, top_includes)
 
 TABLE = os.path.join(ROOT, "trim", "table.csv")
 BUILT_TABLE = os.path.join(ROOT, "build", "trim", "table.csv")
@@ -189,7 +189,7 @@ def lookup(rows, reading):
 def simulate_points(netlist=None):
     """Reading and S21 at every code at the fifteen table points, on the flat macro in netlist or the schematics."""
     work = tempfile.mkdtemp(prefix="perwa-trim-")
-    flat = bool(netlist) and is_flat([netlist])
+    flat = holds_flat_macro(netlist)
 
     def run(corner):
         folder = os.path.join(work, "_".join(corner))

@@ -1,5 +1,6 @@
 Perwa noise figure at mid scale
 .param vdd=1.2
+.param pad_capacitance=32f
 .include circuits/coils.spice
 .include circuits/perwa_lna.spice
 
@@ -14,6 +15,10 @@ Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
 Rtest test 0 10k
 Rpd pd 0 10k
+
+* The integrator's bond pad at rfin, the kit's 80 um octagon of TopMetal2: about 32 fF to the
+* substrate under mould compound (datasheet, Input port)
+Cpad in 0 {pad_capacitance}
 
 * Both terminations are noiseless. perwa.rf adds the source's noise at 290 K.
 Vport1 p1 0 dc 0 ac 1

@@ -1,5 +1,6 @@
 Perwa impulse ringing, codes 0, 8 and 15
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
+.param pad_capacitance=32f
 
 * Supply bond wire, ideal unless a run sets it. 1 uohm, since ngspice warns of a zero resistor.
 .param bond_inductance=0 bond_resistance=1u
@@ -23,6 +24,10 @@ Rtrim1 drive1 trim1 10k
 Rtrim0 drive0 trim0 10k
 Rtest test 0 10k
 Rpd pd 0 10k
+
+* The integrator's bond pad at rfin, the kit's 80 um octagon of TopMetal2: about 32 fF to the
+* substrate under mould compound (datasheet, Input port)
+Cpad in 0 {pad_capacitance}
 
 * 10 mV, 40 ps pulse with 10 ps edges through 50 ohm, 50 ohm and 100 fF load
 Vpulse p1 0 pulse(0 10m 0.2n 10p 10p 40p 1)

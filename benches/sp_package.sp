@@ -1,5 +1,6 @@
 Perwa S-parameters with the supply bond wire, codes 0, 8 and 15, and the ideal supply at code 8
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
+.param pad_capacitance=32f
 .param bond_inductance=2n bond_resistance=0.2
 .include circuits/coils.spice
 .include circuits/bias.spice
@@ -23,6 +24,10 @@ Rtrim1 drive1 trim1 10k
 Rtrim0 drive0 trim0 10k
 Rtest test 0 10k
 Rpd pd 0 10k
+
+* The integrator's bond pad at rfin, the kit's 80 um octagon of TopMetal2: about 32 fF to the
+* substrate under mould compound (datasheet, Input port)
+Cpad in 0 {pad_capacitance}
 
 * ports, 50 ohm, and the mixer input at rfout
 Vport1 p1 0 dc 0 ac 1

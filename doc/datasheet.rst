@@ -328,6 +328,92 @@ corners.
      - 4.7e-06
      - 6.7e-06
 
+Input port
+----------
+
+rfin reaches the integrator's bond pad, and the kit's ESD pair at rfin (diodevss_2kv to vss,
+diodevdd_4kv to vdd) protects it. The core is matched to 50 ohm behind the capacitance that the
+pad, the pair and rfin's strap put on rfin, about 116 fF to vss. That capacitance is kept on
+purpose. With a bond wire and a capacitor on the board it forms a low-pass pi network, so it must
+not be tuned out on the die.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Part
+     - To vss
+     - How it was found
+   * - Bond pad, the integrator's
+     - 32 fF
+     - The kit's pad cell is an 80 um octagon of TopMetal2 alone (5300 um^2), with the passivation
+       opened 2.1 um inside its edge, and its model in the kit is empty. TopMetal2's underside lies
+       11.23 um above the substrate in the kit's stack, in oxide of relative permittivity 4.1 under
+       0.4 um of nitride. The plate alone gives 17 fF. Kirchhoff's expression for a disc of the
+       same area over a plane adds the fringe and gives 28 fF, and an axisymmetric field solution
+       of the same disc in the kit's stack gave 27 fF with air above the opening and 32 fF under
+       mould compound (relative permittivity 4). The benches take 32 fF. A pad drawn with the
+       pad cell's optional metal rings down to Metal3 would be about 50 fF.
+   * - ESD pair
+     - 76 fF
+     - From the kit's ESD model cards. diodevss_2kv is 33 fF at 0 V, since C1 holds rfin at 0 V.
+       diodevdd_4kv is 61 fF at 0 V and 43 fF when reverse biased by a 1.2 V supply (44 fF at
+       1.08 V, 42.5 fF at 1.32 V). Each has a few ohm in series, so the whole capacitance is seen
+       at RF.
+   * - rfin's strap
+     - 7.5 fF
+     - From Magic's extraction of the top as drawn before the ESD cells. The strap also couples
+       4.7 fF to the core's xp, feedback and xt nets.
+
+Every bench that drives rfin from the 50 ohm source places the pad as a capacitor from rfin to
+vss, set by one parameter (``pad_capacitance``). The Verilog-A model stands for the macro alone,
+so a system simulation must place the pad beside it.
+
+The table gives the sp and noise benches (``signoff sim``) with the 32 fF pad, on Magic's
+extraction of the top with the two ESD cells added to its netlist, since the cells' own layout
+was not yet drawn. The highest S11 lies at 3.5 GHz at every corner but ff_cold, where it lies at
+9.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 10 10 12
+
+   * - Figure, pad and ESD pair at rfin
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Highest S11, 3.5 to 9.5 GHz (dB)
+     - at most -6 (stretch -10)
+     - -11.37
+     - -10.58
+     - -10.46
+     - -11.27
+     - -10.38
+   * - Highest NF, 3.5 to 9.5 GHz (dB)
+     - at most 5.5
+     - 3.20
+     - 3.78
+     - 3.04
+     - 2.63
+     - 3.58
+   * - Lowest S21, 3.5 to 9.5 GHz (dB)
+     - at least 10
+     - 13.38
+     - 12.09
+     - 10.76
+     - 14.14
+     - 13.73
+
+The input transformer was re-centred for this capacitance (design notes, S11 stretch with the
+input protection). The match at rfin alone then meets the stretch row, at a cost to a long bond
+wire. Worked from the same runs' input impedance, with the best single board capacitor for each
+wire, the highest S11 over the five corners is -9.4 dB with 0.3 nH, -7.2 dB with 0.6 nH and
+-5.1 dB with 1 nH (120 fF on the board). A wire-bonded part therefore needs a short wire or a
+matching network on the board until this is improved.
+
 Power
 -----
 
@@ -486,7 +572,7 @@ Trim
 
 The gain of a part moves with its process and passive corner. One supply-current reading at the
 tester, taken in a test mode, selects the DAC code that brings S21 at 6.5 GHz back to its typical
-value of 16.15 dB.
+value of 15.87 dB.
 
 The tester runs these steps at 1.2 V and 27 C:
 
@@ -510,58 +596,58 @@ error follows them, so the reading is about 3.9 mA at tt.
      - Reading below (mA)
      - Code
    * -
-     - 3.417
+     - 3.396
      - 15
-   * - 3.417
-     - 3.508
+   * - 3.396
+     - 3.489
      - 14
-   * - 3.508
-     - 3.599
+   * - 3.489
+     - 3.583
      - 13
-   * - 3.599
-     - 3.690
+   * - 3.583
+     - 3.676
      - 12
-   * - 3.690
-     - 3.781
+   * - 3.676
+     - 3.770
      - 11
-   * - 3.781
-     - 3.873
+   * - 3.770
+     - 3.863
      - 10
-   * - 3.873
-     - 3.964
+   * - 3.863
+     - 3.957
      - 9
-   * - 3.964
-     - 4.055
+   * - 3.957
+     - 4.050
      - 8
-   * - 4.055
-     - 4.146
+   * - 4.050
+     - 4.144
      - 7
-   * - 4.146
+   * - 4.144
      - 4.237
      - 6
    * - 4.237
-     - 4.328
+     - 4.330
      - 5
-   * - 4.328
-     - 4.419
+   * - 4.330
+     - 4.424
      - 4
-   * - 4.419
-     - 4.511
+   * - 4.424
+     - 4.517
      - 3
-   * - 4.511
-     - 4.602
+   * - 4.517
+     - 4.611
      - 2
-   * - 4.602
-     - 4.693
+   * - 4.611
+     - 4.704
      - 1
-   * - 4.693
+   * - 4.704
      -
      - 0
 
 The table is ``trim/table.csv``, built by ``python3 -m perwa.trim table`` from fifteen runs of
 the extracted macro (tt, ss, ff, sf and fs, each with typical, bcs and wcs
-passives) as a least-squares line of best code against reading. One code step is worth 91 uA of
-reading and about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
+passives) as a least-squares line of best code against reading. One code step is worth 93 uA of
+reading and about 0.17 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
 Such an error shifts the line's code by 0.11 step, about 0.02 dB, and near a row boundary it can
 select the next code, at a cost of one step. The DAC sets each stage current to Inom (24 +
 code)/32 in normal operation, so one code step is about 3 % of each stage current.
@@ -586,7 +672,7 @@ code)/32 in normal operation, so one code step is about 3 % of each stage curren
      - 0.21 at most
      - 0.38 at most
 
-The error is \|S21 at 6.5 GHz - 16.15 dB\| on the extracted macro. The
+The error is \|S21 at 6.5 GHz - 15.87 dB\| on the extracted macro. The
 specification allows 1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot
 correct it, and the errors over mismatch are the spread that remains.
 
@@ -627,10 +713,10 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Self-resonance
      - Sets
    * - L1, L2
-     - 0.26 and 0.66 nH, K = 0.5
-     - One tapped spiral, 3 turns, 4 um wide, 71 um inside
-     - 1.35 nH, 14.3 in series
-     - 55.3 GHz
+     - 0.58 and 0.5 nH, K = 0.5
+     - One tapped spiral, 3 turns, 4 um wide, 84 um inside
+     - 1.65 nH, 14.7 in series
+     - 47.1 GHz
      - The input match with C1 and the feedback, and the gate-voltage peak towards 9.5 GHz
    * - L3
      - 16 nH
@@ -653,12 +739,11 @@ capacitance than the geometry assumed, or a higher Q, only helps.
 Verilog-A model
 ---------------
 
-``model/perwa_lna.va`` describes the amplifier as a two-port between rfin, rfout and vss for
-system simulation. It carries a series R, L and C at the input that follow S11, a
-transconductance with two poles and a zero, an output resistance, an input-referred white noise
-voltage and a cubic term that sets IIP3. It has no supply, trim or test pins and no DC
-behaviour, it is unilateral, and it follows the amplifier from 3 to 10 GHz at the mid-scale
-code.
+``model/perwa_lna.va`` describes the amplifier as a two-port between rfin, rfout and vss for system
+simulation. It carries a series R, L and C at the input that follow S11 with the bond pad taken
+off, a transconductance with two poles and a zero, an output resistance, an input-referred white
+noise voltage and a cubic term that sets IIP3. It has no supply, trim or test pins and no DC
+behaviour, it is unilateral, and it follows the amplifier from 3 to 10 GHz at the mid-scale code.
 
 At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted macro
 and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz

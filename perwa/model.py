@@ -13,8 +13,8 @@ from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
                               GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
-from perwa.spice import (COILS, EXTRACTED, ROOT, SimulationError, kit_header, parse_figures, placed, simulate,
-                         top_includes)
+from perwa.spice import (COILS, EXTRACTED, PAD, PAD_CAPACITANCE, ROOT, SimulationError, kit_header, parse_figures,
+                         placed, simulate, top_includes)
 from perwa.waveform import read_columns
 
 SOURCE = os.path.join(ROOT, "model", "perwa_lna.va")
@@ -131,6 +131,16 @@ def input_impedance(parameters, frequency):
     return parameters["rin"] + 1j * omega * parameters["lin"] + 1 / (1j * omega * parameters["cin"])
 
 
+def behind_pad(impedance, frequency, pad=PAD_CAPACITANCE):
+    """The macro's own input impedance from one measured with the bond pad across it."""
+    return 1 / (1 / impedance - 2j * np.pi * frequency * pad)
+
+
+def with_pad(impedance, frequency, pad=PAD_CAPACITANCE):
+    """The input impedance at rfin with the bond pad across the macro."""
+    return 1 / (1 / impedance + 2j * np.pi * frequency * pad)
+
+
 def transfer(parameters, frequency):
     """Transconductance from rfin to the output current, two poles and a zero."""
     s = 1j * frequency
@@ -228,9 +238,10 @@ def two_tone_ip3(time, output, power_dbm):
 # Decks
 
 def ports(tone_power_dbm=None):
-    """50 ohm noiseless ports and the mixer's 100 fF; two tones in series at port 1 for a transient."""
+    """The bond pad, 50 ohm noiseless ports and the mixer's 100 fF; two tones in series at port 1 for a transient."""
     amplitude = tone_amplitude(tone_power_dbm) if tone_power_dbm is not None else 0
     return [
+        *PAD,
         f"Vport1 p1 tone dc 0 ac 1 sin(0 {amplitude:.6e} {TONES[0]:.6e})",
         f"Vtone tone 0 dc 0 sin(0 {amplitude:.6e} {TONES[1]:.6e})",
         "Rport1 p1 in 50 noisy=0",
@@ -405,21 +416,22 @@ def fit(folder, figures, transistors):
     fitted &= np.abs(frequency - COMPARE_FREQUENCY) > 1e-6 * COMPARE_FREQUENCY
     band = fitted & (frequency >= rf.BAND[0]) & (frequency <= rf.BAND[1])
 
+    # The model stands for the macro alone, so the bond pad, which both decks place at rfin, comes off first.
     s11, s21, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 1, 1]
-    parameters = fit_input(frequency[band], Z0 * (1 + s11[band]) / (1 - s11[band]))
+    parameters = fit_input(frequency[band], behind_pad(Z0 * (1 + s11[band]) / (1 - s11[band]), frequency[band]))
     output = (1 - s22) / (1 + s22) / Z0 - 2j * np.pi * frequency * MIXER_CAPACITANCE
     conductance = float(np.mean(output.real[band]))
     if conductance <= 0:
         raise ModelError("output conductance is not positive")
     parameters["rout"] = 1 / conductance
 
-    zin = input_impedance(parameters, frequency)
+    zin = with_pad(input_impedance(parameters, frequency), frequency)
     target = gain_target(frequency, s21, zin, parameters["rout"])
     gain, rms = fit_gain(frequency[fitted], target[fitted])
     parameters.update(gain)
 
     # Noise at rfin, sized so that the model's input-referred noise at the source follows the band
-    impedance = input_impedance(parameters, noise.frequency)
+    impedance = with_pad(input_impedance(parameters, noise.frequency), noise.frequency)
     source_share = np.abs(impedance / (impedance + Z0))
     parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * source_share) ** 2)))
 

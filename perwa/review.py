@@ -10,7 +10,7 @@ import numpy as np
 
 from perwa.crossings import configuration, corner_point, guarded, print_table
 from perwa.rf import BOLTZMANN, T0, Z0
-from perwa.spice import MACRO, SimulationError, holds_flat_macro, inner, kit_header, simulate, top_includes
+from perwa.spice import MACRO, PAD, SimulationError, holds_flat_macro, inner, kit_header, simulate, top_includes
 from perwa.trim import MID_CODE, pins
 from perwa.waveform import average, first_reach, read_waveform, settle_time
 
@@ -51,7 +51,8 @@ def bench(header, vdd, code, body):
     lines = ["Perwa review run", header, f".param vdd={vdd}", top_includes(),
              "Vdd vdd 0 {vdd}",
              *MACRO] + pins(code)
-    lines += ["Vport1 p1 0 dc 0 ac 1",
+    lines += [*PAD,
+              "Vport1 p1 0 dc 0 ac 1",
               "Rport1 p1 in 50 noisy=0",
               "Rport2 out 0 50 noisy=0",
               "Cmixer out 0 100f",

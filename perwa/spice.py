@@ -64,6 +64,10 @@ def top_includes():
 COILS = "Xcoils xp xt g1 d1 pk vdd coils"
 MACRO = ["Xdut in out vdd 0 trim3 trim2 trim1 trim0 test pd xp xt g1 d1 pk perwa_lna", COILS]
 
+# The integrator's bond pad at rfin, as every bench places it (datasheet, Input port)
+PAD_CAPACITANCE = 32e-15
+PAD = [f".param pad_capacitance={PAD_CAPACITANCE * 1e15:g}f", "Cpad in 0 {pad_capacitance}"]
+
 
 def simulate(text, folder, name="run", models=()):
     """Run one deck in its own folder and return the figures that it echoes as 'name = value'.

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from perwa.spice import (ROOT, SimulationError, MACRO, holds_flat_macro, inner, is_flat, kit_header,
+from perwa.spice import (ROOT, PAD, SimulationError, MACRO, holds_flat_macro, inner, is_flat, kit_header,
                          signoff_header, simulate, top_includes)
 
 TABLE = os.path.join(ROOT, "trim", "table.csv")
@@ -64,6 +64,7 @@ def deck(header, flat):
         "Vtest drive_test 0 {vdd*test_level}",
         "Rtest drive_test test 10k",
         "Rpd pd 0 10k",
+        *PAD,
         "Vport1 p1 0 dc 0 ac 1",
         "Rport1 p1 in 50",
         "Rport2 out 0 50",

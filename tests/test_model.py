@@ -49,6 +49,25 @@ def test_input_fit_follows_a_series_rlc():
         assert fitted[name] == pytest.approx(CARD[name], rel=1e-6)
 
 
+def test_input_fit_takes_the_pad_off_first():
+    frequency = fit_frequencies()
+    measured = model.with_pad(model.input_impedance(CARD, frequency), frequency)
+    fitted = model.fit_input(frequency, model.behind_pad(measured, frequency))
+    for name in ("rin", "lin", "cin"):
+        assert fitted[name] == pytest.approx(CARD[name], rel=1e-6)
+
+
+def test_pad_lies_across_the_input():
+    # 50 ohm beside 32 fF at 6.5 GHz, worked by hand
+    assert model.with_pad(50.0, 6.5e9, 32e-15) == pytest.approx(49.79 - 3.254j, abs=0.01)
+    assert model.behind_pad(49.79 - 3.254j, 6.5e9, 32e-15) == pytest.approx(50.0, abs=0.01)
+
+
+def test_both_decks_place_the_pad_at_rfin():
+    assert "Cpad in 0 {pad_capacitance}" in model.ports()
+    assert "Cpad in 0 {pad_capacitance}" in model.ports(model.TONE_POWER_DBM)
+
+
 def test_two_tone_run_of_a_known_cubic_gives_its_ip3():
     coefficient = 20.0
     amplitude = model.tone_amplitude(model.TONE_POWER_DBM)
@@ -144,19 +163,21 @@ def test_compiled_model_follows_its_equations(tmp_path):
     model.simulate(model.model_deck("", str(card)), str(tmp_path), "model", models=[str(compiled)])
     frequency, s, noise = model.network(str(tmp_path), "model")
 
-    # S21 and S11 between 50 ohm ports with the mixer's 100 fF
-    zin = model.input_impedance(CARD, frequency)
+    # S21 and S11 between 50 ohm ports with the bond pad and the mixer's 100 fF
+    zin = model.with_pad(model.input_impedance(CARD, frequency), frequency)
     load = 1 / CARD["rout"] + 1 / rf.Z0 + 2j * np.pi * frequency * model.MIXER_CAPACITANCE
     s21 = 2 * zin / (zin + rf.Z0) * model.transfer(CARD, frequency) / load
     assert np.max(np.abs(rf.db(s[:, 1, 0]) - rf.db(s21))) < 0.01
     assert np.allclose(s[:, 0, 0], (zin - rf.Z0) / (zin + rf.Z0), atol=1e-4)
 
     # Input-referred noise at the source
-    share = np.abs(model.input_impedance(CARD, noise.frequency) / (model.input_impedance(CARD, noise.frequency) + rf.Z0))
+    impedance = model.with_pad(model.input_impedance(CARD, noise.frequency), noise.frequency)
+    share = np.abs(impedance / (impedance + rf.Z0))
     assert np.allclose(noise.vectors["inoise_spectrum"], CARD["noise_density"] / share, rtol=1e-3)
 
     # Two tones at -30 dBm
-    share_at_tones = abs(model.input_impedance(CARD, 6e9) / (model.input_impedance(CARD, 6e9) + rf.Z0))
+    impedance = model.with_pad(model.input_impedance(CARD, 6e9), 6e9)
+    share_at_tones = abs(impedance / (impedance + rf.Z0))
     expected = linearity.available_dbm(CARD["input_ip3"], share_at_tones)
     assert model.two_tone_result(str(tmp_path), "model", model.TONE_POWER_DBM) == pytest.approx(expected, abs=0.1)
 

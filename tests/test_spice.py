@@ -124,3 +124,11 @@ def test_garbled_body_fails(tmp_path, damage, message):
 ])
 def test_inner_net_names(path, flat, name):
     assert spice.inner(path, flat) == name
+
+
+@pytest.mark.parametrize("bench", ["sp", "noise", "sp_package", "ring"])
+def test_every_bench_places_the_same_pad_at_rfin(bench):
+    with open(f"{spice.ROOT}/benches/{bench}.sp") as file:
+        lines = file.read().splitlines()
+    assert lines.count(spice.PAD[0]) == 1
+    assert lines.count(spice.PAD[1]) == 1

@@ -138,6 +138,12 @@ def test_deck_names_the_reference_as_its_netlist_does(flat, nodeset):
     assert [line for line in lines if line.startswith(".include")] == [f".include {spice.ROOT}/circuits/coils.spice"]
 
 
+def test_deck_places_the_pad_at_rfin():
+    lines = trim.deck("* header", True).splitlines()
+    assert lines.index("Cpad in 0 {pad_capacitance}") < lines.index("Rport1 p1 in 50")
+    assert f".param pad_capacitance={spice.PAD_CAPACITANCE * 1e15:g}f" in lines
+
+
 def test_simulation_error_fails():
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         spice.parse_figures("Error: unknown subckt\nreading_ma = 1.0\n", 0, "here")

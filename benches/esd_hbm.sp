@@ -75,7 +75,9 @@ foreach pairing 0 1
     alterparam pairing = $pairing
     alterparam polarity = $polarity
     reset
-    tran 0.2n 500n
+    * Steps of at most 1 ns hold the current's peak near 18 ns, and the solver takes its own short
+    * steps after the source's 10 ps edge. Against 0.2 ns the rows moved by less than 5 mV.
+    tran 1n 500n
     let rfin = v(rfin)
     let gate = v(g1)
     let drain = v(d1)

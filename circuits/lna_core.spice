@@ -4,8 +4,12 @@
 * peaking coil. The stage-1 load resistor sits across d1 and vdd beside the feed coil.
 .subckt lna_core rfin rfout vdd vss ib1 ib2 xp xt g1 d1 pk
 
-* input DC block, 1.9 pF: 24 ohm at 3.5 GHz
-XC1 rfin xp cap_cmim w=36u l=36u
+* input DC block, 5.4 pF: 8 ohm at 3.5 GHz. Behind the die-side capacitance at rfin, 1.9 pF
+* left the input too capacitive at the bottom of the band.
+XC1 rfin xp cap_cmim w=60u l=60u
+* about 100 fF, the die-side arm of the input's low-pass network with the bond wire and one board
+* capacitor, beside the pad and the ESD pair
+XCin rfin vss cap_cmim w=8u l=8u
 
 * stage 1
 * 24 fingers of 5 um: 5.6 mA and gm of 43 mS at tt, set for gain with 16 mW

@@ -12,7 +12,8 @@ set rf_size {w 2 l 3.364}
 set rl1_size {w 2 l 2.691}
 set rl2_size {w 14 l 3.12}
 set rg_size {w 0.5 l 7}
-set c1_side 36
+set cin_side 8
+set c1_side 60
 set cf_side 36
 set cc_side 26
 set co_side 45
@@ -54,12 +55,14 @@ load $block
 
 source layout/helpers.tcl
 
-# MIM with its outline's lower left corner at x on row_bottom; returns its centre and outline side
-proc mim {name side x} {
+# MIM with its outline's lower left corner at x on row_bottom, or at y; returns its centre and
+# outline side
+proc mim {name side x {y {}}} {
     global row_bottom
+    if {$y eq {}} {set y $row_bottom}
     set outline [expr {$side + 1.2}]
     set xc [expr {$x + $outline / 2}]
-    set yc [expr {$row_bottom + $outline / 2}]
+    set yc [expr {$y + $outline / 2}]
     device $name cap_cmim [list w $side l $side doports 0] $xc $yc
     list $xc $yc $outline
 }
@@ -208,10 +211,19 @@ proc stage {n x0 finger main mirror} {
     dict create left [expr {$x0 - 0.15}] right [expr {$xend + 0.15}] xr $xr yt $yt drain $drain
 }
 
-# Input DC block: top plate on rfin, bottom plate on xp
+# Input shunt at the left edge, centred on the rfin pin, its bottom plate dropped to the ground bus
+set rfin_y 24.6
 set x 1.0
+set y [expr {$rfin_y - ($cin_side + 1.2) / 2}]
+lassign [mim cin $cin_side $x $y] xcin ycin sidein
+rect m5 $x $bus_bottom {$x + $sidein} {$y + 1}
+stack 5 6 $x $bus_bottom {$x + $sidein} $bus_top
+pin rfin m6 0 {$rfin_y - 1} {$x + 1.6} {$rfin_y + 1}
+
+# Input DC block: top plate on rfin, joined to the shunt's, bottom plate on xp
+set x [expr {$x + $sidein + 2}]
 lassign [mim c1 $c1_side $x] xc1 yc1 side1
-pin rfin m6 0 {$yc1 - 1} {$x + 1.6} {$yc1 + 1}
+rect m6 $xcin {$rfin_y - 1} {$x + 1.6} {$rfin_y + 1}
 bottom_pin xp $xc1 $side1
 
 # Feedback capacitor: top plate on the feedback node, bottom plate on xt
@@ -281,8 +293,8 @@ rect m5 {$x - 1} {$yco - 2} {$x + 3.1} {$yco + 2}
 stack 5 6 {$x + 1.1} {$yco - 2} {$x + 3.1} {$yco + 2}
 pin rfout m6 {$x + 1.1} {$yco - 2} {$x + 3.1} {$yco + 2}
 
-# Ground bus joining both rows
-pin vss m6 {[dict get $s1 left]} $bus_bottom {[dict get $s2 right]} $bus_top
+# Ground bus from the input shunt under C1 and CF, joining both rows
+pin vss m6 {$xcin - $sidein / 2} $bus_bottom {[dict get $s2 right]} $bus_top
 
 write_gds lna_core {lna_core_rf lna_core_rl lna_core_rg} {lna_core_rg}
 quit -noprompt

@@ -5,13 +5,13 @@
 # right. The bias block is turned a quarter clockwise below it, so that its risers run along its
 # upper edge next to the core and its ports end on the left edge. The damped decoupling row lies
 # along the bottom, the undamped column right of the bias block.
-set width 235.4
-set height 203.2
+set width 270.6
+set height 221.8
 set core_x 40
 set core_y 151
 set bias_y 143.14
 set row_y 1
-set column_x 200.2
+set column_x 235.4
 
 # Left of the core, x 0 to 39 um and y 151 to 203.2 um, a site of 39 by 52.2 um across rfin's strap
 # holds the primary ESD pair, diodevdd_4kv above the strap and diodevss_2kv below it, each laid
@@ -34,8 +34,8 @@ set riser_ib2 {127.84 128.84}
 # the right edge and one on the upper edge, where the feed coils of both stages return, so all 22 mA
 # may pass between them: a 3 um TopMetal1 strap under the core (45 mA), four TopVia2 cuts at each
 # end of a 4.4 um TopMetal2 jumper over the core (70 mA), and 4.4 um of TopMetal1 up to the edge.
-set vdd_strap {125 146.6 235.4 149.6}
-set vss_strap {182 152.5 235.4 155.1}
+set vdd_strap {125 146.6 270.6 149.6}
+set vss_strap {217.2 152.5 270.6 155.1}
 
 drc off
 file mkdir build/layout build/lef
@@ -61,24 +61,24 @@ proc core {x y} {
 }
 lassign [core 0 23.6] x y
 rect m6 0 $y {$x + 2.6} {$y + 2}
-lassign [core 193.38 27.1] x y
+lassign [core 228.58 27.1] x y
 pin rfout m6 $x $y $width {$y + 4}
 
 # Coil pins up to the upper edge: xp and xt from their plates' tabs, d1 from the interstage
 # capacitor's top plate, pk from the stage-2 load's pad, g1 on TopMetal2 over the feedback strap
-foreach {name x y w} {xp 17.6 44.2 4 xt 56.8 44.2 4 d1 110 29 4 pk 135.5 15.5 4} {
+foreach {name x y w} {xp 40.8 68.2 4 xt 92 44.2 4 d1 145.2 29 4 pk 170.7 15.5 4} {
     lassign [core $x $y] x y
     rect m6 $x $y {$x + $w} $height
     pin $name m6 $x {$height - 1} {$x + $w} $height
 }
-lassign [core 80.55 11.95] x y
+lassign [core 115.75 11.95] x y
 rect m6 $x $y {$x + 2.2} {$y + 2.2}
 rect via6 $x $y {$x + 2.2} {$y + 2.2}
 rect m7 $x $y {$x + 2.2} $height
 pin g1 m7 $x {$height - 1} {$x + 2.2} $height
 
 # Bias currents: Metal2 from the core's pins down to a stack, Metal5 across the risers to their own
-foreach {net x riser} [list ib1 81.375 $riser_ib1 ib2 128.065 $riser_ib2] {
+foreach {net x riser} [list ib1 116.575 $riser_ib1 ib2 163.265 $riser_ib2] {
     lassign [core $x 0] x
     set xc [expr {$x + 0.275}]
     rect m2 $x {$core_y - 1.5} {$x + 0.55} {$core_y + 0.5}
@@ -86,12 +86,19 @@ foreach {net x riser} [list ib1 81.375 $riser_ib1 ib2 128.065 $riser_ib2] {
     lassign $riser low high
     rect m5 {$xc - 0.5} $low {$xc + 0.5} {$core_y - 0.5}
     rect via4 {$xc - 0.44} {$low + 0.06} {$xc + 0.44} {$high - 0.06}
+
+    # ib2's riser ends at x 190.96, short of its line, and is carried on along its own track
+    if {$net eq "ib2"} {
+        rect m4 190 $low {$xc + 0.5} $high
+    }
 }
 
 # Fast-settle line from the bias block's stage1_gate riser straight up onto the bottom plate of the
-# core's feedback capacitor, which is xt. Thin Metal5, 26 um long, left of every supply strap.
+# core's feedback capacitor, which is xt. Thin Metal5, 26 um long, left of every supply strap. The
+# riser ends at x 96.06 and is carried on along its own Metal4 track to the line.
 lassign $riser_settle low high
-lassign [core 50 6.3] x top
+lassign [core 85.2 6.3] x top
+rect m4 95 $low {$x + 0.3} $high
 rect m5 {$x - 0.3} $low {$x + 0.3} $top
 rect via4 {$x - 0.245} {$low + 0.05} {$x + 0.245} {$high - 0.05}
 
@@ -99,7 +106,7 @@ rect via4 {$x - 0.245} {$low + 0.05} {$x + 0.245} {$high - 0.05}
 # The bias block's vss riser stops at its last track. It is carried on along its own column, free of
 # other Metal4, to meet the drops from the core's ground bus.
 lassign $riser_vss low high
-rect m4 95 $low 186 $high
+rect m4 95 $low 221.2 $high
 lassign $vdd_strap x1 y1 x2 y2
 rect m6 $x1 $y1 $x2 $y2
 pin vdd m6 {$x2 - 1} $y1 $x2 $y2
@@ -108,7 +115,7 @@ rect m6 $x1 $y1 $x2 $y2
 pin vss m6 {$x2 - 1} $y1 $x2 $y2
 
 # Ground bus down to the bias block's vss riser, on the Metal5 of the bus under each row
-foreach x {126 172} {
+foreach x {161.2 207.2} {
     rect m5 $x [lindex $riser_vss 0] {$x + 4} {$core_y + 2.5}
     rect via4 {$x + 0.06} {[lindex $riser_vss 0] + 0.06} {$x + 3.94} {[lindex $riser_vss 1] - 0.06}
 }
@@ -120,7 +127,7 @@ foreach x {150 185} {
     rect m5 $x $low {$x + 4} [lindex $vdd_strap 3]
     rect via4 {$x + 0.06} {$low + 0.06} {$x + 3.94} {$high - 0.06}
 }
-lassign [core 89.75 17.5] x y
+lassign [core 124.95 17.5] x y
 rect m6 $x 144.6 {$x + 4.4} 150.8
 rect via6 $x 144.6 {$x + 4.4} 150.8
 rect m7 $x 144.6 {$x + 4.4} {$y + 7}
@@ -186,12 +193,12 @@ set esd_vss_wire {138 142.5}
 lassign $esd_vss_wire low high
 stack 2 6 {*}$vss_vss
 rect m6 $esd_x $low 28 [lindex $vss_vss 3]
-rect m7 5 $low 234.9 $high
+rect m7 5 $low {$width - 0.5} $high
 rect via6 5 $low 28 $high
 lassign $vss_strap x1 y1 x2 y2
-rect m7 230.4 $low 234.9 $y2
-rect m7 215 $y1 234.9 $y2
-rect via6 215 $y1 234.9 $y2
+rect m7 {$width - 5} $low {$width - 0.5} $y2
+rect m7 {$width - 20.4} $y1 {$width - 0.5} $y2
+rect via6 {$width - 20.4} $y1 {$width - 0.5} $y2
 
 # vdd from diodevdd_4kv's VDD spine down a TopMetal2 riser right of the site, across rfin's strap,
 # to the vdd strap, which runs on along the bias block's upper edge to meet it

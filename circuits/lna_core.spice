@@ -7,9 +7,9 @@
 * input DC block, 5.4 pF: 8 ohm at 3.5 GHz. Behind the die-side capacitance at rfin, 1.9 pF
 * left the input too capacitive at the bottom of the band.
 XC1 rfin xp cap_cmim w=60u l=60u
-* about 100 fF, the die-side arm of the input's low-pass network with the bond wire and one board
-* capacitor, beside the pad and the ESD pair
-XCin rfin vss cap_cmim w=8u l=8u
+* about 76 fF, the die-side arm of the input's low-pass network with the bond wire and one board
+* capacitor, beside the pad and the ESD pair. 8 um put the match at rfin alone above -10 dB.
+XCin rfin vss cap_cmim w=7u l=7u
 
 * stage 1
 * 24 fingers of 5 um: 5.6 mA and gm of 43 mS at tt, set for gain with 16 mW

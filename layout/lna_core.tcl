@@ -12,7 +12,7 @@ set rf_size {w 2 l 3.364}
 set rl1_size {w 2 l 2.691}
 set rl2_size {w 14 l 3.12}
 set rg_size {w 0.5 l 7}
-set cin_side 8
+set cin_side 7
 set c1_side 60
 set cf_side 36
 set cc_side 26
@@ -221,7 +221,8 @@ stack 5 6 $x $bus_bottom {$x + $sidein} $bus_top
 pin rfin m6 0 {$rfin_y - 1} {$x + 1.6} {$rfin_y + 1}
 
 # Input DC block: top plate on rfin, joined to the shunt's, bottom plate on xp
-set x [expr {$x + $sidein + 2}]
+# C1 stays 2 um right of a 9.2 um site for the shunt, so that a smaller shunt moves no pin.
+set x 12.2
 lassign [mim c1 $c1_side $x] xc1 yc1 side1
 rect m6 $xcin {$rfin_y - 1} {$x + 1.6} {$rfin_y + 1}
 bottom_pin xp $xc1 $side1

@@ -14,22 +14,23 @@
 .param quality=10 omega=40.84e9
 
 * input transformer, series aiding from xp through the tap xt to the gate
-* one tapped spiral of 3 turns, 4 um wide, 81 um inside, 113 um outside: 1.55 nH, L1 + L2 + 2M
-* rfin carries about 0.27 pF to vss on the die, the pad, the ESD pair, the input shunt and the
+* one tapped spiral of 3 turns, 4 um wide, 79 um inside, 111 um outside: 1.51 nH, L1 + L2 + 2M
+* rfin carries about 0.24 pF to vss on the die, the pad, the ESD pair, the input shunt and the
 * wiring. The primary and secondary are re-centred behind it, which keeps S11 within -10 dB both
 * at rfin alone and behind a 1 nH bond wire with a board capacitor.
 * 0.35 nH primary, with C1 it sets the input match at the bottom of the band
 L1 xp primary_loss 0.35n
 R1 primary_loss xt {omega*0.35n/quality}
-* 0.7 nH secondary peaks the gate voltage of M1 towards 9.5 GHz
-L2 xt secondary_loss 0.7n
-R2 secondary_loss g1 {omega*0.7n/quality}
+* 0.68 nH secondary peaks the gate voltage of M1 towards 9.5 GHz. From 0.72 nH the top of the
+* band turns inductive at the fast corners, and S11 there rises by 0.5 dB.
+L2 xt secondary_loss 0.68n
+R2 secondary_loss g1 {omega*0.68n/quality}
 * K = 0.5 deepens S11 by 1.5 dB over 0.3, at the same S21
 * K = 0.6 with a 2.5 nH secondary gave S11 above 0 dB near 5 GHz.
 K12 L1 L2 0.5
-* 12.5 fF under the metal, 0.6 fF underpass
-C1_start xp 0 {coil_capacitance*6.25f}
-C1_end g1 0 {coil_capacitance*6.25f}
+* 12.3 fF under the metal, 0.6 fF underpass
+C1_start xp 0 {coil_capacitance*6.15f}
+C1_end g1 0 {coil_capacitance*6.15f}
 C1_across xp g1 {coil_capacitance*0.6f}
 
 * stage-1 feed, carries the DC of M1 so that the load resistor takes no headroom

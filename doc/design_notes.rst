@@ -473,116 +473,77 @@ S11 stretch with the input protection
 -------------------------------------
 
 The kit's ESD pair at rfin adds about 76 fF to vss (diodevss_2kv 33 fF at 0 V, diodevdd_4kv 43 fF
-reverse biased at 1.2 V), and the benches now place the integrator's bond pad, 32 fF, at rfin as
-well (datasheet, Input port). With the earlier coils the highest S11 rose to -8.62 dB at ff_hot,
-at 3.5 GHz. C1 leaves the input about 30 ohm capacitive at the bottom of the band, and the shunt
-capacitance at rfin pulls the real part there from 47 to 40 ohm and adds to the reactance. We
-kept the capacitance, since it is the die-side arm of the bond wire's low-pass network, and
-re-centred the core behind it.
+reverse biased at 1.2 V), its cells and rfin's strap add about 46 fF of wiring, and the benches
+now place the integrator's bond pad, 32 fF, at rfin as well (datasheet, Input port). With the
+earlier coils and the 36 um C1 the highest S11 on the own extraction rose to -8.45 dB at ff_hot,
+at 3.5 GHz, where C1 left the input about 30 ohm capacitive. We kept that capacitance, since it is
+the die-side arm of the bond wire's low-pass network, and re-centred the core behind it.
 
-The runs below were made before the ESD cells were drawn, on Magic's extraction of the top with
-the two cells added to its subcircuit by hand, in a scratch copy outside the project. The first
-two rows are ``signoff sim`` of the sp and noise benches on that netlist. Attempts 2 and 3
-changed RF or C1 in a copy of the same netlist without redrawing the core, in decks that repeat
-the sp and noise benches at code 8.
+A second aim shaped the choice. A wire-bonded part puts about 1 nH in series with rfin, and the
+die-side capacitance, the wire and one capacitor on the board then form a pi section. With an
+ideal 50 ohm core that section needs about 200 fF at each end, while at rfin alone every femtofarad
+beyond about 150 fF costs match at 9.5 GHz.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 11 11 11 11 12
-
-   * - Case
-     - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-   * - No protection, no pad (CI's signoff run)
-     - S11, S21, NF
-     - -10.98, 13.78, 3.15
-     - -10.43, 12.43, 3.72
-     - -10.31, 11.07, 2.99
-     - -10.94, 14.59, 2.59
-     - -9.98, 14.16, 3.52
-   * - Protection and pad, earlier coils
-     - S11, S21, NF
-     - -9.50, 13.92, 3.26
-     - -9.06, 12.49, 3.84
-     - -9.08, 11.05, 3.10
-     - -9.50, 14.79, 2.69
-     - -8.62, 14.41, 3.65
-   * - Attempt 1, transformer (kept)
-     - S11, S21, NF
-     - -11.37, 13.38, 3.20
-     - -10.58, 12.09, 3.78
-     - -10.46, 10.76, 3.04
-     - -11.27, 14.14, 2.63
-     - -10.38, 13.73, 3.58
-   * - Attempt 2, RF shortened
-     - S11, S21, NF
-     - -12.02, 13.25, 3.33
-     - -11.26, 11.97, 3.92
-     - -11.11, 10.63, 3.17
-     - -11.23, 14.00, 2.75
-     - -10.85, 13.59, 3.72
-   * - Attempt 3, C1 enlarged
-     - S11, S21, NF
-     - -12.17, 13.89, 3.10
-     - -11.10, 12.49, 3.69
-     - -11.01, 11.07, 2.96
-     - -12.69, 14.74, 2.53
-     - -11.31, 14.35, 3.45
-
-S11 is the highest and S21 the lowest from 3.5 to 9.5 GHz, in dB, and NF the highest in dB.
-
-#. Attempt 1 swept L1, L2 and K over more than 200 combinations at the five corners. A larger
-   primary cancels more of C1's reactance at 3.5 GHz but turns the top of the band inductive, which
-   a shorter secondary holds back at some cost in gate peaking and so in S21 at 9.5 GHz. L1 of 0.58
-   nH and L2 of 0.5 nH with K kept at 0.5 gave -10.38 dB at ff_hot, and no combination that kept
-   S21 above 10.7 dB at ss_cold did better than -10.5 dB. The lowest S21 falls from 11.05 to 10.76
-   dB at ss_cold (10.56 dB with each coil's self-capacitance), and NF improves slightly. It was
-   kept. The spiral grows from 71 to 84 um inside for the 1.62 nH of L1 + L2 + 2M.
-#. Attempt 2 shortened RF from 3.364 to 3.0 um with L1 0.6, L2 0.47 nH and K 0.5. It deepened
-   S11 by a further 0.47 dB at ff_hot, but cost 0.13 dB of S21 at ss_cold and 0.14 dB of NF at
-   ss_hot, and it needs the core redrawn. It was dropped.
-#. Attempt 3 enlarged C1 from 36 to 48 um square (3.4 pF) with the earlier coils. It met the
-   stretch row by 1 dB at every corner with no loss of S21 and 0.15 dB less NF, the best of the
-   three. The core then grows by 12 um, and the top's layout places the core's xp, xt and rfin
-   pins at fixed points, while a taller C1 would put its top plate under the xp strap. It was
-   dropped until the top's layout can follow the core.
-
-The balance costs the bond-wire application. Worked from the same runs' input impedance with a
-series wire and the best single board capacitor, the worst S11 over the five corners was as
-follows.
+The attempts below were swept with scratch scripts outside the project. Each copied the sp and
+noise decks that ``signoff sim signoff/perwa.toml sp`` and ``noise`` wrote at the five corners on
+the own extraction, changed the coils, C1's size in the copied netlist, or the pad's parameter,
+and ran them. The 1 nH figures were worked from the same runs' S-parameters with a lossless wire
+and the best single board capacitor in steps of 20 fF.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
    * - Case
-     - 0.3 nH
-     - 0.6 nH
-     - 1 nH
-     - 1 nH board capacitor
-   * - Earlier coils
-     - -10.10
-     - -10.14
-     - -6.33
-     - 140 fF
-   * - Attempt 1
-     - -9.36
-     - -7.20
-     - -5.10
-     - 120 fF
-   * - Attempt 3
-     - -12.10
-     - -9.46
-     - -5.95
-     - 140 fF
+     - S11 at rfin alone
+     - S11 with 1 nH
+     - Lowest S21
+     - Highest NF
+   * - Earlier coils and C1, pad and protection
+     - -8.45
+     - not swept
+     - 11.03
+     - 3.87
+   * - Attempt 1, transformer alone (L1 0.58, L2 0.5 nH)
+     - -9.73
+     - -6.39
+     - 10.77
+     - 3.84
+   * - Attempt 2, C1 of 54 um (L1 0.26, L2 0.66 nH)
+     - -10.90
+     - -7.06
+     - 11.03
+     - 3.70
+   * - Attempt 3, C1 of 60 um, 100 fF more at rfin (L1 0.3, L2 0.75 nH)
+     - -10.45
+     - -10.95
+     - 11.02
+     - 3.79
 
-With 1 nH the worst case lies at 9.5 GHz at ff_hot in every case. Over a random search of 150
-transformer and RF settings, none reached -10 dB with 1 nH while holding 10.6 dB of S21, and
-none met -10 dB with no wire, 0.3 nH and 0.6 nH together. A larger die-side capacitance (pad
-taken as 90 fF) helped 1 nH by at most 1.7 dB and cost the match at rfin alone. The core's own
-reactance, capacitive at 3.5 GHz through C1 and inductive at 9.5 GHz through the transformer,
-is what limits both uses, so C1 is the next lever once the top can be redrawn.
+S11 is the highest from 3.5 to 9.5 GHz over the five corners, S21 the lowest, both in dB, and NF
+the highest in dB. The first row is CI's signoff run on the own extraction.
+
+#. Attempt 1 swept L1, L2 and K over more than 200 combinations. A larger primary cancels more of
+   C1's reactance at 3.5 GHz but turns the top of the band inductive, which a shorter secondary
+   holds back at some cost in S21. The best setting missed -10 dB at ff_hot and ss_cold on the own
+   extraction, although a scratch netlist with the ESD cells typed in, and without their 46 fF of
+   wiring, had given -10.38 dB.
+#. Attempt 2 enlarged C1 over 42 to 60 um with the coils swept again. From 48 um on the match at
+   rfin alone met -10 dB with margin, but the best single board capacitor left the 1 nH
+   application at -6.4 to -7.1 dB, because the core behind about 140 fF is too capacitive at the
+   bottom of the band and too inductive at the top for the wire.
+#. Attempt 3 added shunt capacitance at rfin, as the pad's parameter in the decks, over 40 to
+   120 fF with C1 of 36 to 60 um. Near 100 fF with C1 of 60 um both uses met -10 dB with about
+   0.5 dB to spare. It was kept. C1 became a 60 um MIM (5.4 pF), and an input shunt, XCin, was
+   drawn at the core's left edge. The core grew by 35.2 um in width and 18.6 um in height, and the
+   macro from 235.4 by 203.2 to 270.6 by 221.8 um.
+
+On the drawn and extracted core the shunt of 8 um (97 fF) gave more capacitance than the sweep had
+taken, since its strap and C1's larger plate add wiring. The best coils then left rfin alone at
+-9.86 dB with -11.9 dB behind 1 nH. A sweep of the pad's parameter showed that about 20 fF less
+balanced the two, so the shunt was drawn at 7 um (75 fF), with C1's place kept. The coils were
+swept once more on that extraction, and L1 of 0.35 nH and L2 of 0.7 nH with K of 0.5 gave -10.42
+dB at rfin alone and -10.64 dB behind 1 nH with 100 fF on the board, with 10.92 dB of S21 at
+ss_cold. The margin is thin on both sides. Neighbouring coils (L1 or L2 0.05 nH either way, or K
+0.05 lower) gave -9.9 to -10.4 dB at rfin alone, so the coils need the integrator's inductor to
+within about 5 percent. The input port's own run (a later step) records the wire sweep.

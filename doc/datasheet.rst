@@ -15,16 +15,16 @@ Block diagram
 
 ::
 
-                      coils (lumped, supplied by the integrator)
-              L1 ==K== L2        L3 (stage-1 feed)         LP (shunt peaking)
-              |    |    |         |                         |
-  rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
-                   |    |         |              |      |
-                   |  rhigh-Mb1  RL1 to vdd  rhigh-Mb2  +--Co-- rfout
-                   |    |         |              |
-                   +----|--CF--RF-+              |
-                        ib1                     ib2
-                         \                      /
+                        coils (lumped, supplied by the integrator)
+                L1 ==K== L2        L3 (stage-1 feed)         LP (shunt peaking)
+                |    |    |         |                         |
+  rfin -+-C1- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
+        |            |    |         |              |      |
+     XCin to vss,    |  rhigh-Mb1  RL1 to vdd  rhigh-Mb2  +--Co-- rfout
+     ESD diodes to   |    |         |              |
+     vdd and vss     +----|--CF--RF-+              |
+                          ib1                     ib2
+                           \                      /
      vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
                    power-down switches, fast-settle switch from ib1 to xt with its timer
                                   trim3..trim0, test, pd
@@ -32,7 +32,7 @@ Block diagram
 Pins
 ----
 
-The macro is one cell, perwa_lna, of 235.4 by 203.2 um (0.0478 mm^2). Every pin lies on the
+The macro is one cell, perwa_lna, of 270.6 by 221.8 um (0.0600 mm^2). Every pin lies on the
 outline as the LEF abstract, ``lef/perwa_lna.lef``, gives it, with the origin at the lower left
 corner. The LEF names rfin an analog input, rfout an analog output, the coil pins analog inouts,
 vdd and vss power and ground, and the logic pins signal inputs.
@@ -48,9 +48,9 @@ vdd and vss power and ground, and the logic pins signal inputs.
      - Description
    * - rfin
      - in
-     - left, y 174.6 to 176.6 um
+     - left, y 170.0 to 181.2 um
      - TopMetal1
-     - RF input from the pad, 50 ohm, AC-coupled inside the core
+     - RF input from the pad, 50 ohm, AC-coupled inside the core, with ESD diodes to vdd and vss
    * - rfout
      - out
      - right, y 178.1 to 182.1 um
@@ -58,22 +58,22 @@ vdd and vss power and ground, and the logic pins signal inputs.
      - RF output into the mixer, 50 ohm and 100 fF, AC-coupled inside the core
    * - xp, xt, g1
      - coil
-     - top, x 57.6, 96.8 and 120.6 um
+     - top, x 80.8, 132.0 and 155.8 um
      - TopMetal1, g1 TopMetal2
      - Input transformer: primary from xp to the tap xt, secondary from xt to the gate g1
    * - d1
      - coil
-     - top, x 150.0 um
+     - top, x 185.2 um
      - TopMetal1
      - Stage-1 drain, fed from vdd through L3
    * - pk
      - coil
-     - top, x 175.5 um
+     - top, x 210.7 um
      - TopMetal1
      - Foot of the shunt-peaking coil LP, whose other end is vdd
    * - vdd
      - supply
-     - right, y 146.6 to 149.6 um, and top, x 129.8 to 134.2 um
+     - right, y 146.6 to 149.6 um, and top, x 165.0 to 169.4 um
      - TopMetal1
      - 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current
    * - vss
@@ -437,18 +437,18 @@ rails, with 3.0 to 3.2 times the rating in the secondary pair (``make esd-unprot
 Input port
 ----------
 
-rfin reaches the integrator's bond pad, and the kit's ESD pair at rfin (diodevss_2kv to vss,
-diodevdd_4kv to vdd) protects it. The core is matched to 50 ohm behind the capacitance that the
-pad, the pair and rfin's strap put on rfin, about 116 fF to vss. That capacitance is kept on
-purpose. With a bond wire and a capacitor on the board it forms a low-pass pi network, so it must
-not be tuned out on the die.
+rfin reaches the integrator's bond pad. On the die it carries the kit's ESD pair, diodevss_2kv to
+vss and diodevdd_4kv to vdd, and an input shunt, XCin, a 75 fF MIM to vss. The core is matched
+to 50 ohm behind the whole die-side capacitance, about 0.24 pF. That capacitance is kept on
+purpose. With a bond wire and one capacitor on the board it forms a low-pass pi section, so it
+must not be tuned out on the die or on the board.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 12 66
 
    * - Part
-     - To vss
+     - To ground
      - How it was found
    * - Bond pad, the integrator's
      - 32 fF
@@ -466,59 +466,23 @@ not be tuned out on the die.
        diodevdd_4kv is 61 fF at 0 V and 43 fF when reverse biased by a 1.2 V supply (44 fF at
        1.08 V, 42.5 fF at 1.32 V). Each has a few ohm in series, so the whole capacitance is seen
        at RF.
-   * - rfin's strap
-     - 7.5 fF
-     - From Magic's extraction of the top as drawn before the ESD cells. The strap also couples
-       4.7 fF to the core's xp, feedback and xt nets.
+   * - Input shunt XCin
+     - 75 fF
+     - The kit's MIM model, 7 by 7 um, typical. The cap corners move it by 10 percent.
+   * - Wiring
+     - 60 fF
+     - Magic's extraction of the macro (``make extract``), 35.0 fF to vss and 24.9 fF to vdd. Most
+       of it is the ESD cells' combs and rings, the rest rfin's strap and the shunt's plate. rfin
+       also couples 6.4 fF to the core's xp, feedback and xt nets.
 
 Every bench that drives rfin from the 50 ohm source places the pad as a capacitor from rfin to
-vss, set by one parameter (``pad_capacitance``). The Verilog-A model stands for the macro alone,
-so a system simulation must place the pad beside it.
+vss, set by one parameter (``pad_capacitance``), so the results above include it. The Verilog-A
+model stands for the macro alone, so a system simulation must place the pad beside it.
 
-The table gives the sp and noise benches (``signoff sim``) with the 32 fF pad, on Magic's
-extraction of the top with the two ESD cells added to its netlist, since the cells' own layout
-was not yet drawn. The highest S11 lies at 3.5 GHz at every corner but ff_cold, where it lies at
-9.5 GHz.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 11 11 10 10 12
-
-   * - Figure, pad and ESD pair at rfin
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-   * - Highest S11, 3.5 to 9.5 GHz (dB)
-     - at most -6 (stretch -10)
-     - -11.37
-     - -10.58
-     - -10.46
-     - -11.27
-     - -10.38
-   * - Highest NF, 3.5 to 9.5 GHz (dB)
-     - at most 5.5
-     - 3.20
-     - 3.78
-     - 3.04
-     - 2.63
-     - 3.58
-   * - Lowest S21, 3.5 to 9.5 GHz (dB)
-     - at least 10
-     - 13.38
-     - 12.09
-     - 10.76
-     - 14.14
-     - 13.73
-
-The input transformer was re-centred for this capacitance (design notes, S11 stretch with the
-input protection). The match at rfin alone then meets the stretch row, at a cost to a long bond
-wire. Worked from the same runs' input impedance, with the best single board capacitor for each
-wire, the highest S11 over the five corners is -9.4 dB with 0.3 nH, -7.2 dB with 0.6 nH and
--5.1 dB with 1 nH (120 fF on the board). A wire-bonded part therefore needs a short wire or a
-matching network on the board until this is improved.
+The die-side capacitance was chosen for two uses at once, rfin fed directly from 50 ohm and rfin
+behind a bond wire of about 1 nH with a capacitor on the board (design notes, S11 stretch with the
+input protection). The wire range over which the band rows hold and the application circuit for
+a bond wire are not yet recorded in a project run, so this datasheet gives no figures for them.
 
 Power
 -----
@@ -819,10 +783,10 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Self-resonance
      - Sets
    * - L1, L2
-     - 0.58 and 0.5 nH, K = 0.5
-     - One tapped spiral, 3 turns, 4 um wide, 84 um inside
-     - 1.65 nH, 14.7 in series
-     - 47.1 GHz
+     - 0.35 and 0.68 nH, K = 0.5
+     - One tapped spiral, 3 turns, 4 um wide, 79 um inside
+     - 1.54 nH, 14.5 in series
+     - 49.7 GHz
      - The input match with C1 and the feedback, and the gate-voltage peak towards 9.5 GHz
    * - L3
      - 16 nH
@@ -964,21 +928,22 @@ not kept in the repository.
 Layout
 ------
 
-The macro, perwa_lna, is 235.4 by 203.2 um. It places the core along its upper edge, with the
+The macro, perwa_lna, is 270.6 by 221.8 um. It places the core along its upper edge, with the
 coil pins above it, rfin to the left and rfout to the right. The bias block is turned a quarter
 clockwise below the core, and its logic ports end on the left edge. The fast-settle line from
 the bias block to xt is 26 um of Metal5, left of every supply strap. The damped decoupling row
 lies along the lower edge and the three undamped capacitors stand in a column right of the bias
 block. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
-1.32 V and code 15. A site of 39 by 52.2 um left of the core, across rfin's strap, is kept
-empty for the input protection.
+1.32 V and code 15. A site 39 um wide left of the core, across rfin's strap, holds the input
+protection, diodevdd_4kv above the strap and diodevss_2kv below it.
 
 .. figure:: plots/perwa_lna_layout.png
 
    The drawn macro (``make layout-plot``).
 
-The core is 195.4 by 52.2 um. Each stage is one row of 29 fingers, with dummies at both ends and
-between the amplifier and its mirror diode. The four MIM capacitors take most of the area.
+The core is 230.6 by 70.8 um. Each stage is one row of 29 fingers, with dummies at both ends and
+between the amplifier and its mirror diode. The five MIM capacitors take most of the area, C1
+the largest, with the input shunt XCin at the core's left edge.
 
 .. figure:: plots/lna_core_layout.png
 

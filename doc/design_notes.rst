@@ -529,9 +529,10 @@ the highest in dB. The first row is CI's signoff run on the own extraction.
    extraction, although a scratch netlist with the ESD cells typed in, and without their 46 fF of
    wiring, had given -10.38 dB.
 #. Attempt 2 enlarged C1 over 42 to 60 um with the coils swept again. From 48 um on the match at
-   rfin alone met -10 dB with margin, but the best single board capacitor left the 1 nH
-   application at -6.4 to -7.1 dB, because the core behind about 140 fF is too capacitive at the
-   bottom of the band and too inductive at the top for the wire.
+   rfin alone met -10 dB with margin, but with the best single board capacitor no setting that did
+   so reached better than -8.2 dB behind 1 nH (C1 of 60 um, L1 0.2 and L2 0.55 nH). Behind about
+   140 fF the core is too capacitive at the bottom of the band and too inductive at the top for
+   the wire.
 #. Attempt 3 added shunt capacitance at rfin, as the pad's parameter in the decks, over 40 to
    120 fF with C1 of 36 to 60 um. Near 100 fF with C1 of 60 um both uses met -10 dB with about
    0.5 dB to spare. It was kept. C1 became a 60 um MIM (5.4 pF), and an input shunt, XCin, was
@@ -542,8 +543,9 @@ On the drawn and extracted core the shunt of 8 um (97 fF) gave more capacitance 
 taken, since its strap and C1's larger plate add wiring. The best coils then left rfin alone at
 -9.86 dB with -11.9 dB behind 1 nH. A sweep of the pad's parameter showed that about 20 fF less
 balanced the two, so the shunt was drawn at 7 um (75 fF), with C1's place kept. The coils were
-swept once more on that extraction, and L1 of 0.35 nH and L2 of 0.7 nH with K of 0.5 gave -10.42
-dB at rfin alone and -10.64 dB behind 1 nH with 100 fF on the board, with 10.92 dB of S21 at
-ss_cold. The margin is thin on both sides. Neighbouring coils (L1 or L2 0.05 nH either way, or K
-0.05 lower) gave -9.9 to -10.4 dB at rfin alone, so the coils need the integrator's inductor to
-within about 5 percent. The input port's own run (a later step) records the wire sweep.
+swept once more on that extraction. L1 of 0.35 nH and L2 of 0.7 nH with K of 0.5 gave the best
+match at rfin alone, -10.42 dB, but 0.72 nH there gave -9.86 dB, as the top of the band turns
+inductive at the fast corners. L2 was set to 0.68 nH, which gives -10.31 dB at rfin alone and
+-10.68 dB behind 1 nH with 100 fF on the board, with 10.89 dB of S21 at ss_cold, and holds -10 dB
+at rfin alone for 0.02 nH either way on either winding. The input port's own run, a later step,
+records the wire sweep.

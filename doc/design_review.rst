@@ -412,7 +412,8 @@ stands open below.
      - medium
      - A fault's build redraws only the patched block and the top and runs one extraction of the
        top (``make redraw-lna_core``, ``redraw-bias``, ``redraw-perwa_lna``, 9 to 14 s each).
-       All four zaps run in one HBM deck.
+       All four zaps run in one HBM deck, with steps of at most 1 ns, which took the deck from
+       74 to 27 s at ss_cold and moved its rows by less than 5 mV.
      - .ci/run prints its wall time.
 
 .. list-table::
@@ -426,8 +427,10 @@ stands open below.
      - A match that tunes the capacitance at rfin out leaves no die-side arm for the low-pass
        pi of a bond wire and a board capacitor. With an ideal 50 ohm die, 1 nH and the best board
        capacitor give only -7.6 dB at 9.5 GHz.
-     - rfin presents the core matched to 50 ohm behind a stated die-side capacitance. The sweep
-       of the bond wire and the 1 nH application at every corner come with the input port.
+     - rfin presents the core matched to 50 ohm behind a stated die-side capacitance of about
+       0.24 pF, chosen with an input shunt so that a 1 nH wire with one board capacitor can also
+       be matched (datasheet, Input port). The recorded sweep of the bond wire and the 1 nH
+       application at every corner come with the input port.
 
 Planted circuit fault and the model
 -----------------------------------

@@ -13,11 +13,11 @@ current. A power-down pin, pd, turns the macro off between ranging frames, and i
                       coils (lumped, outside the drawn core)
               L1 ==K== L2        L3 (stage-1 feed)         LP (shunt peaking)
               |    |    |         |                         |
-rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
-                   |    |         |              |      |
-                   |  rhigh-Mb1  RL1 to vdd  rhigh-Mb2  +--Co-- rfout (50 ohm + 100 fF)
-                   |    |         |              |
-                   +----|--CF--RF-+              |
+rfin -+-C1- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
+      |            |    |         |              |      |
+   XCin to vss,    |  rhigh-Mb1  RL1 to vdd  rhigh-Mb2  +--Co-- rfout (50 ohm + 100 fF)
+   ESD diodes to   |    |         |              |
+   vdd and vss     +----|--CF--RF-+              |
                         ib1                     ib2
                          \                      /
    vdd --- bias: beta multiplier (rppd), start-up leg, 4-bit DAC, test-mode sense legs,
@@ -27,7 +27,7 @@ rfin --C1-- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
 
 ## Pins
 
-The macro is 235.4 by 203.2 um, 0.0478 mm^2. Every pin lies on the outline as the LEF abstract,
+The macro is 270.6 by 221.8 um, 0.0600 mm^2. Every pin lies on the outline as the LEF abstract,
 `lef/perwa_lna.lef`, gives it, with the origin at the lower left corner. The LEF names rfin an
 analog input, rfout an analog output, the coil pins analog inouts, vdd and vss power and ground,
 and the logic pins signal inputs.
@@ -36,10 +36,10 @@ and the logic pins signal inputs.
 |---|---|---|---|---|
 | rfin | in | left, y 170.0 to 181.2 um | TopMetal1 | RF input from the pad, 50 ohm, AC-coupled in the core, with ESD diodes to vdd and vss |
 | rfout | out | right, y 178.1 to 182.1 um | TopMetal1 | RF output into the mixer, 50 ohm and 100 fF, AC-coupled in the core |
-| xp, xt, g1 | coil | top, x 57.6, 96.8 and 120.6 um | TopMetal1, g1 TopMetal2 | input transformer: primary from xp to the tap xt, secondary from xt to M1's gate g1 |
-| d1 | coil | top, x 150.0 um | TopMetal1 | stage-1 drain, fed from vdd through L3 |
-| pk | coil | top, x 175.5 um | TopMetal1 | foot of the shunt-peaking coil LP, whose other end is vdd |
-| vdd | supply | right, y 146.6 to 149.6 um, and top, x 129.8 to 134.2 um | TopMetal1 | 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current |
+| xp, xt, g1 | coil | top, x 80.8, 132.0 and 155.8 um | TopMetal1, g1 TopMetal2 | input transformer: primary from xp to the tap xt, secondary from xt to M1's gate g1 |
+| d1 | coil | top, x 185.2 um | TopMetal1 | stage-1 drain, fed from vdd through L3 |
+| pk | coil | top, x 210.7 um | TopMetal1 | foot of the shunt-peaking coil LP, whose other end is vdd |
+| vdd | supply | right, y 146.6 to 149.6 um, and top, x 165.0 to 169.4 um | TopMetal1 | 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current |
 | vss | supply | right, y 152.5 to 155.1 um | TopMetal1 | ground, which is also the RF ground |
 | trim3..trim0 | in | left, y 107.8 to 112.9 um | Metal4 | static trim code, CMOS levels, mid scale 1000 |
 | test | in | left, y 113.4 um | Metal4 | static, low in operation, high for the trim reading |
@@ -143,7 +143,7 @@ sized for 22 mA, the whole supply current at ff, bcs passives, 85 C, 1.32 V and 
 reaches the core's 2.6 um TopMetal1 ground bus from the right edge, and a 3 um TopMetal1 strap
 and a 4.4 um TopMetal2 jumper join the two vdd pins.
 
-The input protection fills the site of 39 by 52.2 um left of the core. The kit's diodevdd_4kv
+The input protection fills a site 39 um wide left of the core. The kit's diodevdd_4kv
 lies above rfin's strap and diodevss_2kv below it, each turned a quarter so that its PAD comb
 faces the strap, and rfin's TopMetal1 covers both PAD combs from a pin as tall as the two. The
 zap's current returns on wiring of its own, off the core's nets: from diodevss_2kv down a
@@ -161,9 +161,10 @@ block and the top again and write the own netlist, in 9 to 14 s.
 
 ![Macro layout](doc/plots/perwa_lna_layout.png)
 
-The core is 195.4 by 52.2 um (`layout/lna_core.tcl`). Each stage is one row of 29 fingers: a
-dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a dummy. The four
-MIM capacitors take most of the area, and the coils are supplied by the integrator.
+The core is 230.6 by 70.8 um (`layout/lna_core.tcl`). Each stage is one row of 29 fingers: a
+dummy, the 24 amplifier fingers, a dummy, the two mirror-diode fingers and a dummy. The five
+MIM capacitors take most of the area, C1 the largest, with the input shunt XCin at the core's
+left edge. The coils are supplied by the integrator.
 
 ![Core layout, whole and both stage rows](doc/plots/lna_core_layout.png)
 

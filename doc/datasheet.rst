@@ -757,7 +757,7 @@ Corners beyond CI
 
 ``make crossings`` runs the sp, start-up and wake-up benches at 63 crossings of the
 specification's ranges on the extracted macro (``doc/runs/crossings.txt``). One case misses. At
-ss_cold with code 0, S21 is 9.21 dB. No slow part is trimmed to code 0, since the table
+ss_cold with code 0, S21 is 9.00 dB. No slow part is trimmed to code 0, since the table
 gives the slow table points codes 6 to 13, and the case is listed as open. Against the same run
 on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower in every sp case and
 its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents, power-down currents and

@@ -222,7 +222,7 @@ both passive corners, sf and fs at both temperature ends, both supplies and both
 corners, ss cold at 1.32 V, every CI corner at codes 0, 15 and its own table code, the wake-up
 at ff, bcs, 85 C and 1.32 V and at ss, wcs, -40 C and 1.08 V, and the wake-up at codes 0 and 15
 at every CI corner, cold and hot). Its record is `doc/runs/crossings.txt`. One case misses:
-code 0 at ss_cold gives 9.21 dB of S21. No slow part is trimmed to code 0, since the
+code 0 at ss_cold gives 9.00 dB of S21. No slow part is trimmed to code 0, since the
 table gives the slow table points codes 6 to 13, and the case stands in `signoff/pending`.
 Against the same run on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower
 in every sp case and its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents,

@@ -14,7 +14,7 @@ NETLISTS := $(EXTRACTED)
 OWN := build/own
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all build layout extract redraw-lna_core redraw-bias redraw-perwa_lna trim-table model model-cards fault-b-model sim views twotone test pytest rules signoff layout-plot plots
+.PHONY: all build layout extract redraw-lna_core redraw-bias redraw-perwa_lna trim-table table-on-extraction model model-cards fault-b-model sim views twotone test pytest rules signoff layout-plot plots
 .PHONY: review review-trim review-stages review-headroom review-power review-startup review-coils crossings trim-mismatch-crossings
 .PHONY: esd-clamp esd-unprotected
 
@@ -71,8 +71,9 @@ redraw-perwa_lna:
 	$(own_extraction)
 
 # Trim table from fifteen process points on the extracted macro, on every core, since CI waits for it
+trim_table = PERWA_WORKERS=$(shell nproc) $(PYTHON) -m perwa.trim table $(NETLISTS)
 trim-table: extract
-	PERWA_WORKERS=$(shell nproc) $(PYTHON) -m perwa.trim table $(NETLISTS)
+	$(trim_table)
 
 # Verilog-A model, compiled for ngspice
 model build/model/perwa_lna.osdi: model/perwa_lna.va
@@ -107,7 +108,23 @@ signoff:
 	  echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \
 	done; exit $$status
 
-test: build pytest rules signoff
+# One configuration, its log printed whole when it ends
+signoff-%:
+	@mkdir -p build
+	@status=0; $(SIGNOFF) run signoff/$*.toml > build/$*.signoff.log 2>&1 || status=1; \
+	  cat build/$*.signoff.log; echo "signoff/$*.toml: $$(tail -n 1 build/$*.signoff.log)"; exit $$status
+
+# The layouts and extraction first, since every later step reads them. Then the trim table, the
+# model, pytest, the rule script and the blocks' configurations side by side, and last the macro's
+# two configurations. -k lets every check finish and print before make reports a failure.
+BLOCK_CONFIGS := signoff-bias signoff-lna_core
+test: layout extract
+	$(MAKE) -k -j 6 table-on-extraction model pytest rules $(BLOCK_CONFIGS)
+	$(MAKE) -k -j 2 $(filter-out $(BLOCK_CONFIGS),$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
+
+# The trim table on the netlist that test has just extracted
+table-on-extraction:
+	$(trim_table)
 
 # Pictures for the documents; plots needs matplotlib
 layout-plot: build/layout/lna_core.gds build/layout/bias.gds build/layout/perwa_lna.gds

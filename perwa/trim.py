@@ -78,11 +78,12 @@ def deck(header, flat):
         "let reading = -idd_average*1000",
         'echo "reading_ma = $&reading"',
     ]
-    lines.append("alterparam test_level=0")
+    # The drives change by alter, not alterparam, since a reset re-reads the whole netlist and
+    # took 60 percent of the run. Each ac analysis solves its own operating point.
+    lines.append("alter vtest dc=0")
     for code in CODES:
-        lines += [f"alterparam {name}={value}" for name, value in bits(code).items()]
+        lines += [f"alter v{name.replace('bit', 'trim')} dc={SUPPLY * value:g}" for name, value in bits(code).items()]
         lines += [
-            "reset",
             "save v(out)",
             "ac lin 1 6.5G 6.5G",
             "let gain = db(2*v(out))",

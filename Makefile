@@ -114,13 +114,14 @@ signoff-%:
 	@status=0; $(SIGNOFF) run signoff/$*.toml > build/$*.signoff.log 2>&1 || status=1; \
 	  cat build/$*.signoff.log; echo "signoff/$*.toml: $$(tail -n 1 build/$*.signoff.log)"; exit $$status
 
-# The layouts and extraction first, since every later step reads them. Then the trim table, the
-# model, pytest, the rule script and the blocks' configurations side by side, and last the macro's
-# two configurations. -k lets every check finish and print before make reports a failure.
-BLOCK_CONFIGS := signoff-bias signoff-lna_core
+# The layouts and extraction first, since every later step reads them, then the trim table and the
+# model, which the macro's configuration compares and runs. Every configuration, pytest and the rule
+# script then run side by side, the macro's first as the longest. -k lets every check finish and
+# print before make reports a failure.
 test: layout extract
-	$(MAKE) -k -j 6 table-on-extraction model pytest rules $(BLOCK_CONFIGS)
-	$(MAKE) -k -j 2 $(filter-out $(BLOCK_CONFIGS),$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
+	$(MAKE) -j 2 table-on-extraction model
+	$(MAKE) -k -j 6 signoff-perwa $(filter-out signoff-perwa,$(patsubst signoff/%.toml,signoff-%,$(CONFIGS))) \
+	  pytest rules
 
 # The trim table on the netlist that test has just extracted
 table-on-extraction:

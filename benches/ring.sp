@@ -39,6 +39,9 @@ Cmixer out 0 100f
 
 .control
 set num_threads=1
+* Trapezoidal integration keeps a mode's amplitude, where the configuration's gear at 1 ps steps
+* damped a 20 GHz mode to two thirds over 7 ns. Steps of 2 ps give 25 points a 20 GHz period.
+option method=trap
 set worst = 0
 foreach code 0 15 8
   if $code = 0
@@ -61,7 +64,7 @@ foreach code 0 15 8
   end
   reset
   save v(out)
-  tran 1p 8n 0 1p
+  tran 2p 8n 0 2p
 
   * Peak response in the first ns against the last ns. A mode that grows or rings on keeps the late peak up.
   meas tran early_high max v(out) from=0.2n to=1.2n

@@ -549,3 +549,19 @@ inductive at the fast corners. L2 was set to 0.68 nH, which gives -10.31 dB at r
 -10.68 dB behind 1 nH with 100 fF on the board, with 10.89 dB of S21 at ss_cold, and holds -10 dB
 at rfin alone for 0.02 nH either way on either winding. The input port's own run, a later step,
 records the wire sweep.
+
+CI over ten minutes
+-------------------
+
+With the protection, the HBM deck and the larger core, CI on a clean clone took 700 s on this
+machine (``bash .ci/run``), and the ring bench took more than half of the macro's simulation time.
+Three changes brought it down. The HBM deck limits its steps to 1 ns in place of 0.2 ns, which
+moved its rows by less than 5 mV. The trim deck changes the trim and test drives with ``alter`` in
+place of ``alterparam`` and a reset, which re-read the whole netlist for each of the sixteen codes,
+and gives the same figures in 40 percent of the time. The ring bench integrates by the
+trapezoidal rule at steps of 2 ps in place of the configuration's gear at 1 ps. Gear damps a
+20 GHz mode to two thirds over the 7 ns before the late window at 1 ps steps, and to a twentieth
+at 2 ps, while the trapezoidal rule keeps its amplitude, so the check became stricter as well as
+faster. The decay ratios rose from about 4e-6 to about 1e-5 at the same limit of 0.01, as the
+trapezoidal rule no longer damps the solver's own residue. make test also runs the
+configurations, pytest and the rule script side by side once the shared build is done.

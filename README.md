@@ -248,7 +248,7 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the layouts and the extracted macro, then the trim table and the model beside pytest, `make rules` and `signoff run` on the core's and the bias block's configurations, then `signoff run` on the others in `signoff/` |
+| `make test` | builds the layouts, the extracted macro, the trim table and the model, then runs `signoff run` on every configuration in `signoff/`, pytest and `make rules` side by side |
 | `make layout` | writes the GDS of the core, the bias block and the macro to `build/layout/`, and the macro's LEF to `build/lef/` |
 | `make extract` | writes the extracted core, bias block and macro to `build/extracted/` with `signoff extract`, the macro as one flat netlist |
 | `make model` | compiles the Verilog-A model to `build/model/perwa_lna.osdi` with OpenVAF |

@@ -127,9 +127,10 @@ Performance
 
 Every figure below was printed by ``signoff run signoff/perwa.toml`` in ``bash .ci/run`` on a
 clean clone, at the mid-scale code unless a row says otherwise. Each run simulates the macro as
-extracted by Magic, one flat netlist of the drawn top with the core, the bias block, the decoupling
-and the top's wiring, with lumped coils. The source column says what was
-simulated, and the model rows come from the Verilog-A model fitted at the same corner.
+extracted, one flat netlist of the drawn top with the core, the bias block, the decoupling, the
+ESD diodes and the top's wiring (``make extract``), with lumped coils and the integrator's 32 fF
+bond pad at rfin. The source column says what was simulated, and the model rows come from the
+Verilog-A model fitted at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -146,59 +147,59 @@ simulated, and the model rows come from the Verilog-A model fitted at the same c
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - extracted
      - at least 10
-     - 13.78
-     - 12.43
-     - 11.07
-     - 14.59
-     - 14.16
+     - 13.68
+     - 12.27
+     - 10.89
+     - 14.55
+     - 14.15
    * - The same with each coil's estimated self-capacitance (dB)
      - extracted
      - at least 10
-     - 13.60
-     - 12.24
-     - 10.86
-     - 14.41
-     - 14.00
+     - 13.49
+     - 12.08
+     - 10.69
+     - 14.35
+     - 13.96
    * - S21 at 6.5 GHz (dB)
      - extracted
      -
-     - 16.15
-     - 14.81
-     - 13.39
+     - 16.07
+     - 14.61
+     - 13.13
      - 16.91
-     - 16.42
+     - 16.44
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most 5.5
-     - 3.15
-     - 3.72
-     - 2.99
+     - 3.19
+     - 3.80
+     - 3.06
      - 2.59
      - 3.52
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most -6
-     - -10.98
-     - -10.43
+     - -11.90
+     - -10.53
      - -10.31
-     - -10.94
-     - -9.98
+     - -11.28
+     - -11.02
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - above 1
-     - 2.18
-     - 2.34
-     - 2.16
-     - 2.04
-     - 2.37
+     - 2.20
+     - 2.38
+     - 2.19
+     - 2.06
+     - 2.40
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - below 1
-     - 0.968
-     - 0.958
-     - 0.956
-     - 0.976
-     - 0.978
+     - 0.939
+     - 0.922
+     - 0.921
+     - 0.954
+     - 0.955
    * - Supply current after a 1 ms ramp at -40 C (mA)
      - extracted
      - at least 2
@@ -218,30 +219,30 @@ simulated, and the model rows come from the Verilog-A model fitted at the same c
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - extracted
      - below 0.01
-     - 3.6e-06
-     - 3.2e-06
-     - 1.1e-05
-     - 6.8e-06
+     - 6.6e-06
      - 6.7e-06
+     - 1.2e-05
+     - 9.5e-06
+     - 1.2e-05
    * - \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - model
      - at most 0.5
-     - 0.026
-     - 0.020
-     - 0.012
-     - 0.031
-     - 0.042
+     - 0.035
+     - 0.022
+     - 0.039
+     - 0.047
+     - 0.060
    * - IIP3 at 6 GHz, two tones (dBm)
      - model
      - stretch, at least -12
-     - -5.83
-     - -5.85
-     - -6.12
-     - -5.56
-     - -7.35
+     - -6.20
+     - -5.98
+     - -6.20
+     - -6.14
+     - -8.01
 
-The stretch row for S11 (at most -10 dB) is met at every corner but ff_hot, where the macro reads
--9.98 dB (design notes, S11 stretch at ff_hot). The start-up rows run each corner's process,
+The stretch row for S11 (at most -10 dB) is met at every corner, with rfin's die-side capacitance
+and the bond pad in place (Input port below). The start-up rows run each corner's process,
 passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the same supply currents. The
 power-down and wake-up figures are in their own section below.
 
@@ -264,8 +265,8 @@ path, so the bank adds no current in power-down in simulation.
 The package bench (``benches/sp_package.sp``) runs the sp bench with the wire in series with vdd
 and compares each figure at the mid-scale code with the same run on an ideal supply. The table
 gives CI's signoff run on the extracted macro. Without the bank (fault D in the same run), the
-highest S11 rises by 1.22 to 1.92 dB and the lowest S21 falls by 0.54 to 0.62 dB over the five
-corners.
+highest S11 rises by 1.65 to 3.27 dB and the lowest S21 falls by 0.40 to 0.67 dB over the five
+corners, and K falls to 0.25.
 
 .. list-table::
    :header-rows: 1
@@ -280,53 +281,53 @@ corners.
      - ff_hot
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - at least 10
-     - 13.74
-     - 12.40
-     - 11.04
-     - 14.55
+     - 13.65
+     - 12.25
+     - 10.87
+     - 14.51
      - 14.11
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - at most -6
-     - -10.96
-     - -10.45
-     - -10.37
-     - -10.86
-     - -9.91
+     - -11.65
+     - -10.34
+     - -10.25
+     - -11.40
+     - -11.13
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - above 1
-     - 2.18
-     - 2.34
-     - 2.16
-     - 2.05
-     - 2.37
+     - 2.12
+     - 2.30
+     - 2.12
+     - 1.98
+     - 2.31
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - below 1
-     - 0.968
-     - 0.958
-     - 0.956
-     - 0.976
-     - 0.977
+     - 0.939
+     - 0.921
+     - 0.920
+     - 0.953
+     - 0.954
    * - Change of the lowest S21 from an ideal supply (dB)
      - at most 0.5
-     - 0.04
      - 0.03
      - 0.03
+     - 0.02
      - 0.04
      - 0.05
    * - Change of the highest S11 from an ideal supply (dB)
      - at most 0.5
-     - 0.02
-     - 0.02
-     - 0.06
-     - 0.08
-     - 0.07
+     - 0.26
+     - 0.19
+     - 0.05
+     - 0.12
+     - 0.11
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - below 0.01
-     - 3.6e-06
-     - 3.2e-06
-     - 1.2e-05
-     - 4.7e-06
+     - 6.6e-06
      - 6.7e-06
+     - 1.3e-05
+     - 8.2e-06
+     - 1.2e-05
 
 ESD at rfin
 -----------
@@ -343,9 +344,8 @@ simulation with the kit's models, not on a measurement. The HBM bench (``benches
 zaps the unpowered macro through 100 pF charged to 2 kV, 1.5 kohm and 7.5 uH, which gives
 1.22 A at its peak. Against vss, vdd is joined to vss through a stand-in for the chip's clamp
 that holds at the supply and adds 1 ohm. Against vdd, vss floats. The figures below were printed
-by ``signoff sim signoff/perwa.toml esd_hbm --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic
--j 2`` on the top's schematic, since the extracted macro does not yet hold the ESD cells. The
-first two rows are the macro's own share beyond the rails and gate the sign-off.
+by CI's signoff run on the extracted macro, which holds the ESD cells. The first two rows are the
+macro's own share beyond the rails and gate the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -360,46 +360,46 @@ first two rows are the macro's own share beyond the rails and gate the sign-off.
      - ff_hot
    * - M1's gate above vdd or below vss (V)
      - at most 1.65
-     - 1.22
-     - 1.14
-     - 1.30
-     - 1.29
-     - 1.13
+     - 1.19
+     - 1.11
+     - 1.26
+     - 1.27
+     - 1.11
    * - rfin above vdd (V)
      - at most 8.6
      - 6.09
      - 6.06
-     - 6.12
-     - 6.12
+     - 6.13
+     - 6.13
      - 6.06
    * - rfin above vss, stated clamp (V)
      - below 11.28
-     - 8.47
-     - 8.32
-     - 8.38
+     - 8.46
+     - 8.31
+     - 8.37
      - 8.61
-     - 8.32
+     - 8.31
    * - M1's gate to vss, largest, stated clamp (V)
      -
-     - 1.92
-     - 1.87
-     - 1.97
-     - 1.92
-     - 1.72
+     - 2.55
+     - 2.54
+     - 2.55
+     - 2.43
+     - 2.36
    * - M1's gate to its drain, largest, stated clamp (V)
      -
-     - 3.15
-     - 2.98
-     - 3.13
-     - 3.29
-     - 2.94
+     - 3.23
+     - 3.04
+     - 3.19
+     - 3.39
+     - 3.02
    * - Secondary pair, current per um of junction edge, at most C1's current (mA/um)
      - 22.9
-     - 0.78
-     - 0.68
-     - 0.80
-     - 0.90
-     - 0.77
+     - 1.09
+     - 1.21
+     - 1.14
+     - 1.06
+     - 1.03
 
 The gate's limit is the thin oxide's rating, a gate voltage of at most 1.65 V (SG13G2 Process
 Specification, Secs. 2.1 and 2.2), since the excess alone lies across M1's gate oxide whatever
@@ -417,20 +417,20 @@ zap's peak current. Each is a limit less the macro's own share at its worst corn
 
    * - Requirement on the clamp
      - Basis
-   * - 5.16 V
-     - diodevss's breakdown, 11.28 V, less rfin's 6.12 V above vdd
-   * - The thin oxide's limit for one zap, less 1.30 V
-     - M1's gate, 1.30 V beyond a rail, sees the clamp's voltage as well from its source when
+   * - 5.15 V
+     - diodevss's breakdown, 11.28 V, less rfin's 6.13 V above vdd
+   * - The thin oxide's limit for one zap, less 1.27 V
+     - M1's gate, 1.27 V beyond a rail, sees the clamp's voltage as well from its source when
        rfin is zapped against vss, and from its drain when rfin is zapped negative against vdd
 
 The kit's documents give the thin oxide's rating for operation, 1.65 V, and no limit for a pulse.
 Against 1.65 V the clamp would have to hold 0.35 V, which no rail clamp does at an ampere, so the
 chip's ESD design must apply the pulse limit that it uses for its other thin-oxide circuits. The
 sum bounds the simulation: with the stated clamp, which holds about 2.4 V, the gate reached at
-most 1.97 V from vss and 3.29 V from its drain. With a second stand-in of 2 ohm the gate reached
-4.25 V from its drain and rfin 9.71 V above vss, while both rows kept their figures
+most 2.55 V from vss and 3.39 V from its drain. With a second stand-in of 2 ohm the gate reached
+4.44 V from its drain and rfin 9.73 V above vss, while both rows kept their figures
 (``make esd-clamp``, ``doc/runs/esd_clamp.txt``). The macro before its protection, commit b39221a
-in the same deck, let C1 charge to 2.46 to 2.55 kV and M1's gate reach 7.6 to 9.8 V beyond the
+in the same deck on its own extraction, let C1 charge to 2.46 to 2.55 kV and M1's gate reach 7.6 to 9.8 V beyond the
 rails, with 3.0 to 3.2 times the rating in the secondary pair (``make esd-unprotected``,
 ``doc/runs/esd_unprotected.txt``).
 
@@ -557,9 +557,9 @@ included, which its 23 kohm feed alone would settle in 1.2 to 1.5 us. A transmis
 the bias block therefore joins ib1 to that node, at the transformer's tap xt, while pd is high
 and for a fast-settle interval after it falls. A timer ends the interval: a mirror of the
 reference charges a 0.15 pF MIM, so the interval starts only once the reference runs, and a
-long inverter opens the switch at its threshold. With the switch and its wiring in place, the
-highest NF at ss_hot is 3.72 dB, against 3.65 dB before the power-down mode was
-added.
+long inverter opens the switch at its threshold. The switch and its wiring raised the highest
+NF at ss_hot from 3.65 to 3.72 dB when the power-down mode was added, before the input
+protection.
 
 The table gives the figures of CI's signoff run at each corner, at -40 and at 85 C, at the
 mid-scale code with test low. The supply current is the highest from 10 us to 1 ms after pd
@@ -581,36 +581,36 @@ from the same point until the switch opens.
    * - tt
      - 0.002
      - 0.321
-     - 0.38
-     - 0.38
+     - 0.39
+     - 0.39
      - 0.44
      - 0.41
    * - ss_hot
      - 0.000
      - 0.071
-     - 0.66
-     - 0.57
-     - 0.64
+     - 0.68
+     - 0.58
+     - 0.65
      - 0.58
    * - ss_cold
      - 0.000
      - 0.071
-     - 0.66
-     - 0.57
-     - 0.64
+     - 0.68
+     - 0.58
+     - 0.65
      - 0.58
    * - ff_cold
      - 0.009
      - 1.248
-     - 0.30
+     - 0.31
      - 0.29
      - 0.32
      - 0.32
    * - ff_hot
      - 0.006
      - 1.115
-     - 0.32
-     - 0.37
+     - 0.33
+     - 0.38
      - 0.37
      - 0.36
 
@@ -618,7 +618,7 @@ The limits are 2 uA and 1 us at every corner, cold and hot. A power-up from a 1 
 with pd high leaves at most 1.25 uA (ff_cold at 85 C), and raising test with pd
 high changes the current by at most 0.6 %, both project rows of the same run. ``make
 crossings`` adds the wake-up at codes 0 and 15 at every CI corner, at ff, bcs, 85 C and 1.32 V
-(the most leakage) and at ss, wcs, -40 C and 1.08 V. The slowest of those is 0.74 us and
+(the most leakage) and at ss, wcs, -40 C and 1.08 V. The slowest of those is 0.77 us and
 the highest current 1.26 uA (``doc/runs/crossings.txt``).
 
 The receiver's sequencer should drive pd as follows:
@@ -642,7 +642,7 @@ Trim
 
 The gain of a part moves with its process and passive corner. One supply-current reading at the
 tester, taken in a test mode, selects the DAC code that brings S21 at 6.5 GHz back to its typical
-value of 15.87 dB.
+value of 16.07 dB.
 
 The tester runs these steps at 1.2 V and 27 C:
 
@@ -666,59 +666,59 @@ error follows them, so the reading is about 3.9 mA at tt.
      - Reading below (mA)
      - Code
    * -
-     - 3.396
+     - 3.442
      - 15
-   * - 3.396
-     - 3.489
+   * - 3.442
+     - 3.526
      - 14
-   * - 3.489
-     - 3.583
+   * - 3.526
+     - 3.611
      - 13
-   * - 3.583
-     - 3.676
+   * - 3.611
+     - 3.695
      - 12
-   * - 3.676
-     - 3.770
+   * - 3.695
+     - 3.780
      - 11
-   * - 3.770
-     - 3.863
+   * - 3.780
+     - 3.865
      - 10
-   * - 3.863
-     - 3.957
+   * - 3.865
+     - 3.949
      - 9
-   * - 3.957
-     - 4.050
+   * - 3.949
+     - 4.034
      - 8
-   * - 4.050
-     - 4.144
+   * - 4.034
+     - 4.118
      - 7
-   * - 4.144
-     - 4.237
+   * - 4.118
+     - 4.203
      - 6
-   * - 4.237
-     - 4.330
+   * - 4.203
+     - 4.288
      - 5
-   * - 4.330
-     - 4.424
+   * - 4.288
+     - 4.372
      - 4
-   * - 4.424
-     - 4.517
+   * - 4.372
+     - 4.457
      - 3
-   * - 4.517
-     - 4.611
+   * - 4.457
+     - 4.541
      - 2
-   * - 4.611
-     - 4.704
+   * - 4.541
+     - 4.626
      - 1
-   * - 4.704
+   * - 4.626
      -
      - 0
 
 The table is ``trim/table.csv``, built by ``python3 -m perwa.trim table`` from fifteen runs of
 the extracted macro (tt, ss, ff, sf and fs, each with typical, bcs and wcs
-passives) as a least-squares line of best code against reading. One code step is worth 93 uA of
-reading and about 0.17 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
-Such an error shifts the line's code by 0.11 step, about 0.02 dB, and near a row boundary it can
+passives) as a least-squares line of best code against reading. One code step is worth 85 uA of
+reading and about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
+Such an error shifts the line's code by 0.12 step, about 0.02 dB, and near a row boundary it can
 select the next code, at a cost of one step. The DAC sets each stage current to Inom (24 +
 code)/32 in normal operation, so one code step is about 3 % of each stage current.
 
@@ -730,19 +730,19 @@ code)/32 in normal operation, so one code step is about 3 % of each stage curren
      - S21 error before trim (dB)
      - S21 error after trim (dB)
    * - The four process and passive corners of CI (signoff run)
-     - 0.95 at most
-     - 0.10 at most
+     - 1.06 at most
+     - 0.17 at most
    * - Ten mismatch samples at tt (signoff run)
      -
-     - 0.29 at most
+     - 0.25 at most
    * - The fifteen table points (signoff run, ``make review-trim``)
-     - 0.95 at most
-     - 0.23 at most
+     - 1.05 at most
+     - 0.17 at most
    * - Ten mismatch samples each at sf and fs (``make trim-mismatch-crossings``)
-     - 0.21 at most
-     - 0.38 at most
+     - 0.27 at most
+     - 0.41 at most
 
-The error is \|S21 at 6.5 GHz - 15.87 dB\| on the extracted macro. The
+The error is \|S21 at 6.5 GHz - 16.07 dB\| on the extracted macro. The
 specification allows 1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot
 correct it, and the errors over mismatch are the spread that remains.
 
@@ -803,7 +803,7 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Shunt peaking of stage 2, which holds S21 at the top of the band
 
 L3 comes within 1.3 GHz of its self-resonance at the top of the band. The row with each coil's
-estimated self-capacitance above covers it, at 10.86 dB of S21 at ss_cold. A coil with less
+estimated self-capacitance above covers it, at 10.69 dB of S21 at ss_cold. A coil with less
 capacitance than the geometry assumed, or a higher Q, only helps.
 
 Verilog-A model
@@ -830,9 +830,9 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=50.77 lin=0.4872n cin=1.106p gain=0.1173
-   + zero_frequency=2.693g pole_frequency=5.486g pole_quality=0.7441 rout=112
-   + noise_density=0.4255n input_ip3=0.1644)
+   .model perwa_card perwa_lna (rin=52.16 lin=0 cin=1.74p gain=0.1485
+   + zero_frequency=3.085g pole_frequency=5.439g pole_quality=0.6407 rout=108
+   + noise_density=0.4524n input_ip3=0.1631)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -849,74 +849,73 @@ Each parameter must be given, since all default to zero.
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 50.77
-     - 53.67
-     - 56.85
-     - 47.98
-     - 45.52
+     - 52.16
+     - 47.89
+     - 46.45
+     - 55.24
+     - 53.05
    * - lin (nH)
-     - 0.487
-     - 0.389
-     - 0.255
-     - 0.564
-     - 0.626
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.011
    * - cin (pF)
-     - 1.106
-     - 1.057
-     - 1.102
-     - 1.108
-     - 0.946
+     - 1.740
+     - 1.303
+     - 1.144
+     - 2.575
+     - 2.382
    * - gain (mS)
-     - 117.3
-     - 98.03
-     - 44.99
-     - 119.5
-     - 108.7
+     - 148.5
+     - 83.2
+     - 0.008178
+     - 175.1
+     - 173.2
    * - zero_frequency (GHz)
-     - 2.693
-     - 2.310
-     - 0.899
-     - 2.683
-     - 2.797
+     - 3.085
+     - 1.381
+     - 0.0001325
+     - 4.388
+     - 5.367
    * - pole_frequency (GHz)
-     - 5.486
-     - 5.263
-     - 4.528
-     - 5.582
-     - 5.861
+     - 5.439
+     - 4.687
+     - 4.292
+     - 6.034
+     - 6.579
    * - pole_quality
-     - 0.744
-     - 0.675
-     - 0.579
-     - 0.801
-     - 0.871
+     - 0.641
+     - 0.573
+     - 0.519
+     - 0.679
+     - 0.720
    * - rout (ohm)
-     - 112.0
-     - 113.9
-     - 127.8
-     - 113.0
-     - 98.2
+     - 108.0
+     - 110.1
+     - 123.9
+     - 108.8
+     - 94.9
    * - noise_density (nV/sqrt(Hz))
-     - 0.425
-     - 0.496
-     - 0.437
-     - 0.362
-     - 0.443
+     - 0.452
+     - 0.514
+     - 0.441
+     - 0.392
+     - 0.480
    * - input_ip3 (V peak at rfin)
-     - 0.164
-     - 0.170
-     - 0.171
-     - 0.164
-     - 0.131
+     - 0.163
+     - 0.165
+     - 0.162
+     - 0.166
+     - 0.132
 
-Against the transistors the model's S21 lies within 0.04 dB at 6.5 GHz and within 0.10 dB from
-3.5 to 9.5 GHz at every corner. Its NF at 6.5 GHz reads 0.11 to 0.26 dB above the transistors',
-since the noise voltage is sized for the band, and its highest S11 in the band lies within 0.63 dB
-of the transistors'. At ss_cold the gain fit puts the zero at 0.899 GHz with a gain of 44.99 mS,
-which together act as a differentiator in the band. ``make twotone`` ran two tones at 6 GHz on the
-extracted macro at the five corners (``doc/runs/twotone.txt``). The transistors' IIP3 lies
-between -7.92 and -5.99 dBm at -30 dBm a tone, and the model's lies 0.38 to 0.58 dB above it at
-every corner.
+Against the transistors the model's S21 lies within 0.06 dB at 6.5 GHz and within 0.09 dB from
+3.5 to 9.5 GHz at every corner, and its NF at 6.5 GHz within 0.05 dB. Its highest S11 in the band
+is 0.35 to 3.2 dB away from the transistors', since rfin's die-side capacitance, apart from the
+pad, stays inside the macro, where a series R, L and C cannot follow it. A system simulation that
+needs the input match should use the Touchstone views (Views below) for S11. At ss_cold the gain
+fit puts the zero at 0.13 MHz with a gain of 8.2 uS, which together act as a differentiator in
+the band. TWOTONE
 
 Views
 -----

@@ -382,7 +382,7 @@ stands open below.
      - The switch's drain junctions are named as the secondary pair in the bias block. The HBM
        bench bounds their current per um of drain edge by C1's current, and no pair is added.
        The planted fault leaves out the primary diode to vdd.
-     - The HBM bench's secondary-pair figures, 4 % of the stated rating at tt on the extracted
+     - The HBM bench's secondary-pair figures, 5 % of the stated rating at tt on the extracted
        macro (secondary_rating_share).
        Fault E, caught by esd_rfin_excess.
    * - 26
@@ -414,7 +414,8 @@ stands open below.
        top (``make redraw-lna_core``, ``redraw-bias``, ``redraw-perwa_lna``, 9 to 14 s each).
        All four zaps run in one HBM deck, with steps of at most 1 ns, which took the deck from
        74 to 27 s at ss_cold and moved its rows by less than 5 mV.
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time, 417 s on a clean clone with the ring bench by the
+       trapezoidal rule and the configurations side by side (design notes, CI over ten minutes).
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +439,7 @@ Planted circuit fault and the model
 The second planted circuit fault connects the input transformer's secondary the other way round,
 so that the mutual inductance subtracts from the two windings in place of adding to them. The
 model is refitted to the faulted transistors at each corner, so it follows them and model_s21
-stays met. The fault is caught by s21_band, whose lowest S21 falls to 9.45 dB at ss_cold in the
+stays met. The fault is caught by s21_band, whose lowest S21 falls to 7.96 dB at ss_cold in the
 faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
 without the fault and ``make fault-b-model`` with it, both on the extracted macro at code 8).
 
@@ -452,32 +453,28 @@ without the fault and ``make fault-b-model`` with it, both on the extracted macr
      - With
    * - S21 at 6.5 GHz (dB)
      - tt
-     - 16.18
-     - 14.91
+     - 16.11
+     - 14.21
    * - S21 at 6.5 GHz (dB)
      - ss_cold
-     - 13.40
-     - 12.11
+     - 13.17
+     - 11.25
    * - IIP3 at 6 GHz (dBm)
      - tt
-     - -5.83
-     - -4.75
+     - -6.20
+     - -4.02
    * - IIP3 at 6 GHz (dBm)
      - ff_hot
-     - -7.35
-     - -6.06
+     - -8.01
+     - -5.34
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - tt
-     - -10.78
-     - -6.69
-   * - Input series inductance lin (nH)
-     - tt
-     - 0.487
-     - 0
+     - -11.56
+     - -4.96
    * - Highest \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - all five
-     - 0.042
-     - 0.012
+     - 0.060
+     - 0.004
 
-With the fault the input looks capacitive across the whole band, so the fit sets the series
-inductance to zero.
+Behind rfin's die-side capacitance the input looks capacitive across the whole band with and
+without the fault, so the fit sets the input's series inductance to zero or nearly so in both.

@@ -58,38 +58,38 @@ coil and model details that an integrator and a test engineer need.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.92 | 12.48 | 11.03 | 14.80 | 14.42 |
-| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.71 | 12.26 | 10.80 | 14.59 | 14.23 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.28 | 3.87 | 3.12 | 2.70 | 3.67 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -9.31 | -8.88 | -8.91 | -9.31 | -8.45 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.19 | 2.36 | 2.18 | 2.05 | 2.39 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.978 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.68 | 12.27 | 10.89 | 14.55 | 14.15 |
+| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.49 | 12.08 | 10.69 | 14.35 | 13.96 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.19 | 3.80 | 3.06 | 2.59 | 3.52 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.90 | -10.53 | -10.31 | -11.28 | -11.02 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.20 | 2.38 | 2.19 | 2.06 | 2.40 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.939 | 0.922 | 0.921 | 0.954 | 0.955 |
 | Supply current with pd high, 10 us to 1 ms after pd rises, -40 and 85 C (uA) | extracted | at most 2 | 0.002 / 0.321 | 0.000 / 0.071 | 0.000 / 0.071 | 0.009 / 1.248 | 0.006 / 1.115 |
-| Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.38 / 0.38 | 0.66 / 0.57 | 0.66 / 0.57 | 0.30 / 0.29 | 0.32 / 0.37 |
-| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.016 | 0.025 | 0.042 | 0.015 | 0.023 |
-| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.92 | -5.81 | -6.10 | -5.77 | -7.48 |
-| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.20 | 1.14 | 1.28 | 1.26 | 1.12 |
-| rfin above vdd, 2 kV HBM at rfin (V) | extracted | at most 8.6 | 6.09 | 6.06 | 6.12 | 6.12 | 6.06 |
+| Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.39 / 0.39 | 0.68 / 0.58 | 0.68 / 0.58 | 0.31 / 0.29 | 0.33 / 0.38 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.035 | 0.022 | 0.039 | 0.047 | 0.060 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -6.20 | -5.98 | -6.20 | -6.14 | -8.01 |
+| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.19 | 1.11 | 1.26 | 1.27 | 1.11 |
+| rfin above vdd, 2 kV HBM at rfin (V) | extracted | at most 8.6 | 6.09 | 6.06 | 6.13 | 6.13 | 6.06 |
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
 | Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.35 mW |
 | Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.09 mA or more |
 | The same on the extracted bias block in its own configuration (bias_startup) | extracted | at least 2 mA | 7.09 mA or more |
-| Lowest S21 in the macro's own configuration, every corner (macro_s21_band) | extracted | at least 10 dB | 11.03 dB |
+| Lowest S21 in the macro's own configuration, every corner (macro_s21_band) | extracted | at least 10 dB | 10.89 dB |
 | Supply current after a 1 ms ramp with pd high, every corner at -40 and 85 C (project row) | extracted | at most 2 uA | 1.25 uA or less |
-| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.12 dB or less |
-| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.31 dB |
-| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.24 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 0.93 and 1.00 dB |
+| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.17 dB or less |
+| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.25 dB |
+| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.17 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 1.00 and 1.06 dB |
 
-The stretch row for S11, at most -10 dB, is missed at every corner since the input protection
-was drawn, between -8.45 dB (ff_hot) and -9.31 dB (tt), and stands open in `signoff/pending`.
-The match has not yet been re-centred behind rfin's die-side capacitance. The HBM rows are the
+Every figure includes the integrator's 32 fF bond pad at rfin. The stretch row for S11, at most
+-10 dB, is met at every corner behind rfin's die-side capacitance of about 0.24 pF, which the
+datasheet states (Input port). The HBM rows are the
 macro's own excess beyond the rails in a 2 kV zap at rfin (design notes, Limits of the HBM rows). The macro's own
 configuration, `signoff run signoff/perwa_lna.toml`, passes DRC, LVS, extraction and the LEF check
 on the drawn top. The core's configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS
-and extraction on the core, and its lowest S21 with the bias block as a schematic is 11.05 dB at
+and extraction on the core, and its lowest S21 with the bias block as a schematic is 10.98 dB at
 ss_cold (core_s21_band). The bias block's, `signoff run signoff/bias.toml`, passes the same on the
 bias block, and its start-up rows hold on the extracted block with the core as a schematic. Five
 planted circuit faults, the feedback resistor ten times its value, the input transformer's

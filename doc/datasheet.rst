@@ -915,7 +915,10 @@ is 0.35 to 3.2 dB away from the transistors', since rfin's die-side capacitance,
 pad, stays inside the macro, where a series R, L and C cannot follow it. A system simulation that
 needs the input match should use the Touchstone views (Views below) for S11. At ss_cold the gain
 fit puts the zero at 0.13 MHz with a gain of 8.2 uS, which together act as a differentiator in
-the band. TWOTONE
+the band. ``make twotone`` ran two tones at 6 GHz on the
+extracted macro at the five corners (``doc/runs/twotone.txt``). The transistors' IIP3 lies
+between -7.95 and -6.09 dBm at -30 dBm a tone, and the model's lies within 0.24 dB of it at every
+corner.
 
 Views
 -----

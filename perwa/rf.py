@@ -148,8 +148,8 @@ def check_drive(table, driven, idle):
                       f"expected {driven} driven and {idle} at zero")
 
 
-def s_parameters(port1, port2):
-    """S-matrix per frequency from the runs with port 1 and port 2 driven."""
+def s_parameters(port1, port2, input_vector="v(in)"):
+    """S-matrix per frequency from the runs with port 1 and port 2 driven, port 1 at input_vector."""
     if not np.array_equal(port1.frequency, port2.frequency):
         raise RfError(f"{port1.path} and {port2.path}: frequency lists differ")
     check_drive(port1, "v(p1)", "v(p2)")
@@ -159,9 +159,9 @@ def s_parameters(port1, port2):
     drive1 = port1.vectors["v(p1)"]
     drive2 = port2.vectors["v(p2)"]
     s = np.empty((port1.frequency.size, 2, 2), dtype=complex)
-    s[:, 0, 0] = (2 * port1.vectors["v(in)"] - drive1) / drive1
+    s[:, 0, 0] = (2 * port1.vectors[input_vector] - drive1) / drive1
     s[:, 1, 0] = 2 * port1.vectors["v(out)"] / drive1
-    s[:, 0, 1] = 2 * port2.vectors["v(in)"] / drive2
+    s[:, 0, 1] = 2 * port2.vectors[input_vector] / drive2
     s[:, 1, 1] = (2 * port2.vectors["v(out)"] - drive2) / drive2
     return s
 

@@ -108,6 +108,26 @@ def parse_figures(log, returncode, where):
 
 # Netlists
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def deck_parameter(path, name):
+    """Value of a .param in a deck as ngspice takes it, from the last line that sets it."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: file not found")
+    values = []
+    with open(path) as file:
+        for line in file:
+            if line.lower().startswith(".param"):
+                values += re.findall(rf"\b{name}\s*=\s*(\S+)", line, flags=re.IGNORECASE)
+    if not values:
+        raise SimulationError(f"{path}: no .param {name}")
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", values[-1].lower())
+    if not match:
+        raise SimulationError(f"{path}: {name}={values[-1]} is not a number with a scale letter")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
 def subcircuits(paths):
     """Ports and body lines of each subcircuit in the netlist files, by lower-case name.
 

@@ -132,3 +132,33 @@ def test_every_bench_places_the_same_pad_at_rfin(bench):
         lines = file.read().splitlines()
     assert lines.count(spice.PAD[0]) == 1
     assert lines.count(spice.PAD[1]) == 1
+
+
+# Parameters of a deck
+
+@pytest.mark.parametrize("lines, expected", [
+    (".param pad_capacitance=32f\n", 32e-15),
+    (".param vdd=1.2 pad_capacitance = 1.5e-13\n", 1.5e-13),
+    (".param pad_capacitance=32f\n.param vdd=1.2\n.PARAM pad_capacitance=0.05p\n", 50e-15),
+])
+def test_deck_parameter_takes_the_last_value(tmp_path, lines, expected):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n" + lines)
+    assert spice.deck_parameter(str(deck), "pad_capacitance") == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("Cpad in 0 {pad_capacitance}\n", "no .param pad_capacitance"),
+    (".param pad_capacitance={2*16f}\n", "not a number"),
+    (".param pad_capacitance=32x\n", "not a number"),
+])
+def test_deck_parameter_refuses_what_it_cannot_read(tmp_path, lines, message):
+    deck = tmp_path / "run.sp"
+    deck.write_text(lines)
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.deck_parameter(str(deck), "pad_capacitance")
+
+
+def test_deck_parameter_of_a_missing_deck(tmp_path):
+    with pytest.raises(spice.SimulationError, match="file not found"):
+        spice.deck_parameter(str(tmp_path / "run.sp"), "pad_capacitance")

@@ -5,7 +5,7 @@ import sys
 import tomllib
 
 from perwa import rf
-from perwa.spice import ROOT
+from perwa.spice import ROOT, deck_parameter
 
 CODE = 8
 LIMITS = os.path.join(ROOT, "signoff", "perwa.limits.toml")
@@ -22,6 +22,10 @@ def view_path(out, corner, code=CODE):
     return os.path.join(out, f"perwa_{corner}_code{code}.s2p")
 
 
+def reflection_path(out, corner, code=CODE):
+    return os.path.join(out, f"perwa_{corner}_code{code}_rfin.s1p")
+
+
 def touchstone(frequency, s, comments):
     """Text of a 2-port Touchstone file in RI format."""
     lines = [f"! {comment}" for comment in comments]
@@ -32,6 +36,15 @@ def touchstone(frequency, s, comments):
         values = (matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1])
         numbers = [point] + [part for value in values for part in (value.real, value.imag)]
         lines.append(" ".join(f"{number:.10e}" for number in numbers))
+    return "\n".join(lines) + "\n"
+
+
+def reflection_touchstone(frequency, s11, comments):
+    """Text of a 1-port Touchstone file in RI format."""
+    lines = [f"! {comment}" for comment in comments]
+    lines.append(f"# Hz S RI R {rf.Z0:g}")
+    for point, value in zip(frequency, s11):
+        lines.append(" ".join(f"{number:.10e}" for number in (point, value.real, value.imag)))
     return "\n".join(lines) + "\n"
 
 
@@ -89,6 +102,15 @@ def run_comments(runs, corner, code=CODE):
     ]
 
 
+def reflection_comments(runs, corner, code=CODE):
+    """Header of one corner's view of rfin, which names the bench's pad that its reflection includes."""
+    pad = deck_parameter(os.path.join(corner_folder(runs, corner), "run.sp"), "pad_capacitance")
+    comments = run_comments(runs, corner, code)
+    comments[0] = (f"Perwa LNA macro, reflection at rfin with the bond pad of {pad * 1e15:g} fF from rfin "
+                   f"to vss, at corner {corner}, trim code {code} ({code:04b})")
+    return comments
+
+
 def main(arguments=None, out=VIEWS):
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) > 1:
@@ -101,24 +123,28 @@ def main(arguments=None, out=VIEWS):
 
         # Stale views go first, so that a failed run leaves none.
         for corner in names:
-            if os.path.exists(view_path(out, corner)):
-                os.remove(view_path(out, corner))
+            for path in (view_path(out, corner), reflection_path(out, corner)):
+                if os.path.exists(path):
+                    os.remove(path)
 
         # Every corner is read before any view is written.
         views = {}
         for corner in names:
             frequency, s = rf.code_run(corner_folder(runs, corner), CODE)
-            views[corner] = (frequency, s, run_comments(runs, corner))
+            views[corner] = (frequency, s, run_comments(runs, corner), reflection_comments(runs, corner))
 
-        for corner, (frequency, s, comments) in views.items():
+        for corner, (frequency, s, comments, reflection) in views.items():
             write_text(view_path(out, corner), touchstone(frequency, s, comments))
+            write_text(reflection_path(out, corner), reflection_touchstone(frequency, s[:, 0, 0], reflection))
     except (ValueError, OSError, KeyError) as error:
         print(f"perwa.views: {error}", file=sys.stderr)
         return 1
 
-    for corner, (frequency, s, _) in views.items():
+    for corner, (frequency, s, _, _) in views.items():
         gain = rf.db(s[rf.point_index(frequency, rf.S21_FREQUENCY), 1, 0])
+        match = rf.band_max(frequency, rf.db(s[:, 0, 0]), *rf.BAND)
         print(f"{shown(view_path(out, corner))}: {frequency.size} points, S21 at 6.5 GHz {gain:.3f} dB")
+        print(f"{shown(reflection_path(out, corner))}: highest S11 from 3.5 to 9.5 GHz {match:.3f} dB")
     return 0
 
 

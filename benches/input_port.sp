@@ -28,7 +28,8 @@ Lwire pin wire 1n
 Rwire wire in 0.3
 
 * One capacitor at the package pin, which stands for the package pin's, the board pad's and any
-* added capacitance together
+* added capacitance together. 100 fF gave the best worst-corner S11 behind 1 nH of those from 60 to
+* 160 fF (design notes, Input port behind a bond wire).
 Cboard pin 0 {board_capacitance}
 
 * Ports, 50 ohm, and the mixer input at rfout. Both terminations are noiseless, and perwa.port

@@ -481,8 +481,92 @@ model stands for the macro alone, so a system simulation must place the pad besi
 
 The die-side capacitance was chosen for two uses at once, rfin fed directly from 50 ohm and rfin
 behind a bond wire of about 1 nH with a capacitor on the board (design notes, S11 stretch with the
-input protection). The wire range over which the band rows hold and the application circuit for
-a bond wire are not yet recorded in a project run, so this datasheet gives no figures for them.
+input protection). ``make input-port`` records both on the extracted macro at the mid-scale code,
+with the pad, at the five corners (``doc/runs/input_port.txt``). Its bench
+(``benches/input_port.sp``) places port 1 at the package pin and a wire from there to the pad, an
+inductance in series with 0.3 ohm per nH, the skin-effect loss of a 25 um gold wire at 6.5 GHz.
+In the application case one capacitor sits from the package pin to ground. It stands for the
+package pin's, the board pad's and any added capacitance together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Between package pin and rfin, worst of the five corners
+     - Lowest S21 (dB)
+     - Highest S11 (dB)
+     - Highest NF (dB)
+   * - No wire, rfin driven directly
+     - 10.89
+     - -10.31
+     - 3.80
+   * - 0.3 nH
+     - 11.10
+     - -12.31
+     - 3.64
+   * - 0.6 nH
+     - 11.03
+     - -13.27
+     - 3.49
+   * - 1 nH
+     - 10.53
+     - -9.07
+     - 3.46
+   * - 1.5 nH
+     - 9.45
+     - -5.06
+     - 4.54
+   * - 1 nH with 100 fF at the package pin
+     - 10.84
+     - -10.65
+     - 3.43
+
+The band rows, S21 of at least 10 dB and S11 of at most -6 dB, hold at every corner for a wire of
+up to 1 nH. At 1.5 nH S11 is above -6 dB at every corner and S21 falls to 9.45 dB at ss_cold.
+Without a board capacitor, S11 stays at or below -10 dB up to 0.6 nH, and a wire of 1 nH reaches
+-9.07 dB at ff_hot. The run sweeps these five wires only, so each limit lies between the last wire
+that holds and the first that fails.
+
+For a bond wire of about 1 nH, the package pin should carry 100 fF to ground in all. The
+application then meets S11 of at most -10 dB and S21 of at least 10 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 10 10 10
+
+   * - 1 nH and 100 fF at the package pin
+     - Aim
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Lowest S21, 3.5 to 9.5 GHz (dB)
+     - at least 10
+     - 13.70
+     - 12.30
+     - 10.84
+     - 14.51
+     - 14.11
+   * - Highest S11, 3.5 to 9.5 GHz (dB)
+     - at most -10
+     - -12.50
+     - -13.26
+     - -12.42
+     - -11.01
+     - -10.65
+   * - Highest NF, 3.5 to 9.5 GHz (dB)
+     -
+     - 2.89
+     - 3.43
+     - 2.74
+     - 2.35
+     - 3.22
+
+Between 60 and 140 fF in steps of 20 fF, S11 stayed at or below -10 dB at every corner, and 160 fF
+gave -9.85 dB at ff_hot (design notes, Input port behind a bond wire). For another package, the
+one-port views of rfin (Views below) let the integrator work out the match with the package's own
+model.
 
 Power
 -----
@@ -921,8 +1005,9 @@ Views
 -----
 
 ``make views`` writes a Touchstone file of the macro at each of the five corners and code 8
-into ``build/views/``, from the sp bench on the extracted macro. They are build products and are
-not kept in the repository.
+into ``build/views/``, from the sp bench on the extracted macro. From the same runs it writes a
+one-port file of rfin's reflection at each corner, which includes the bench's 32 fF pad
+(``perwa_CORNER_code8_rfin.s1p``). They are build products and are not kept in the repository.
 
 Layout
 ------

@@ -565,3 +565,60 @@ at 2 ps, while the trapezoidal rule keeps its amplitude, so the check became str
 faster. The decay ratios rose from about 4e-6 to about 1e-5 at the same limit of 0.01, as the
 trapezoidal rule no longer damps the solver's own residue. make test also runs the
 configurations, pytest and the rule script side by side once the shared build is done.
+
+Input port behind a bond wire
+-----------------------------
+
+The input-port bench (``benches/input_port.sp``) runs on the extracted macro at the mid-scale code
+with port 1 at the package pin, a bond wire of 0.3 ohm per nH to the pad, and one capacitor from
+the package pin to ground for the 1 nH application. Its case of no wire gives the same figures as
+the sp and noise benches at every corner, to the second decimal (README, Results). The board
+capacitor was chosen from the bench run at the five corners with ``--at board_capacitance`` from 60
+to 160 fF in steps of 20 fF. The table gives the worst of the five corners with 1 nH of wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Board capacitor (fF)
+     - Highest S11 (dB)
+     - Lowest S21 (dB)
+     - Highest NF (dB)
+   * - 60
+     - -10.29
+     - 10.74
+     - 3.39
+   * - 80
+     - -10.55
+     - 10.79
+     - 3.41
+   * - 100
+     - -10.65
+     - 10.84
+     - 3.43
+   * - 120
+     - -10.53
+     - 10.87
+     - 3.46
+   * - 140
+     - -10.23
+     - 10.89
+     - 3.48
+   * - 160
+     - -9.85
+     - 10.89
+     - 3.51
+
+The worst S11 lies at ff_hot for every value, and 100 fF gives the lowest, so the bench takes
+100 fF. A larger capacitor helps the slow corners, where S11 at ss_cold falls from -11.11 to
+-13.52 dB over the sweep, while both fast corners are best at 100 fF.
+
+Without a board capacitor, 1 nH misses -10 dB at four corners, by up to 0.93 dB at ff_hot, and
+1.5 nH misses the -6 dB row at every corner and 10 dB of S21 at ss_cold (9.45 dB). The bench
+tries no board network for a wire that long.
+
+Three ngspice habits shaped the deck. A ``save`` line of the port nodes made ngspice refuse the
+noise analysis, since nothing was saved for it, so the deck saves everything. The control
+language's ``if`` cannot compare strings, so the application, the sixth case, is found by a
+count. A resistor of 0 ohm is set to 1e-12 ohm, which moved the voltage of a 50 ohm divider by
+0.05 percent in a test deck, so the wire of 0 nH keeps 1 uohm.

@@ -85,7 +85,9 @@ coil and model details that an integrator and a test engineer need.
 
 Every figure includes the integrator's 32 fF bond pad at rfin. The stretch row for S11, at most
 -10 dB, is met at every corner behind rfin's die-side capacitance of about 0.24 pF, which the
-datasheet states (Input port). The HBM rows are the
+datasheet states (Input port). Behind a bond wire from the package pin, the S21 and S11 rows hold
+at every corner up to 1 nH, and 1 nH with 100 fF at the package pin gives at most -10.65 dB of S11
+and at least 10.84 dB of S21 (`make input-port`, `doc/runs/input_port.txt`). The HBM rows are the
 macro's own excess beyond the rails in a 2 kV zap at rfin (design notes, Limits of the HBM rows). The macro's own
 configuration, `signoff run signoff/perwa_lna.toml`, passes DRC, LVS, extraction and the LEF check
 on the drawn top. The core's configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS
@@ -254,7 +256,8 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 | `make model` | compiles the Verilog-A model to `build/model/perwa_lna.osdi` with OpenVAF |
 | `make rules` | measures LU.b and the wide-metal spacing on the three GDS files |
 | `make sim` | the sp and noise benches at tt on the extracted macro, with their figures |
-| `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, written to `build/views/` |
+| `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, and one-port files (.s1p) of rfin's reflection with the pad, written to `build/views/` |
+| `make input-port` | the input port behind a bond wire of 0 to 1.5 nH, and 1 nH with 100 fF at the package pin, at the five corners |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
 | `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at the five corners beside the model's |

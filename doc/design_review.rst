@@ -362,8 +362,7 @@ Review of the input protection
 
 The input-protection part of the plan was reviewed by hand calculation against the circuits, the
 kit's ESD models and the sign-off manual, without simulation. The review numbered its five
-findings 24 to 28, and they are numbered 25 to 29 here. Finding 28 belongs to the input port and
-stands open below.
+findings 24 to 28, and they are numbered 25 to 29 here.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +405,17 @@ stands open below.
        stated clamp (design notes, Limits of the HBM rows).
      - esd_rfin_excess at every corner. Fault E takes rfin about 19.7 V above vdd. The run on the
        unprotected macro completes (``doc/runs/esd_unprotected.txt``).
+   * - 28
+     - A match that tunes the capacitance at rfin out leaves no die-side arm for the low-pass
+       pi of a bond wire and a board capacitor. With an ideal 50 ohm die, 1 nH and the best board
+       capacitor give only -7.6 dB at 9.5 GHz.
+     - high
+     - rfin presents the core matched to 50 ohm behind a stated die-side capacitance of about
+       0.24 pF, with an input shunt of 75 fF and a larger C1, chosen so that rfin alone and a 1 nH
+       wire with 100 fF at the package pin both hold -10 dB (datasheet, Input port).
+     - ``make input-port`` at 0, 0.3, 0.6, 1 and 1.5 nH and the 1 nH application at every corner
+       (``doc/runs/input_port.txt``), -10.65 dB at worst in the application. s11_band_stretch at
+       rfin alone in CI.
    * - 29
      - A fault's build redrew all three blocks, and the step adds a KLayout device extraction,
        the HBM runs and more package runs to a CI run of 6 min 21 s.
@@ -416,22 +426,6 @@ stands open below.
        74 to 27 s at ss_cold and moved its rows by less than 5 mV.
      - .ci/run prints its wall time, 417 s on a clean clone with the ring bench by the
        trapezoidal rule and the configurations side by side (design notes, CI over ten minutes).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 46 50
-
-   * - #
-     - Finding
-     - Fix to be built
-   * - 28
-     - A match that tunes the capacitance at rfin out leaves no die-side arm for the low-pass
-       pi of a bond wire and a board capacitor. With an ideal 50 ohm die, 1 nH and the best board
-       capacitor give only -7.6 dB at 9.5 GHz.
-     - rfin presents the core matched to 50 ohm behind a stated die-side capacitance of about
-       0.24 pF, chosen with an input shunt so that a 1 nH wire with one board capacitor can also
-       be matched (datasheet, Input port). The recorded sweep of the bond wire and the 1 nH
-       application at every corner come with the input port.
 
 Planted circuit fault and the model
 -----------------------------------

@@ -2,8 +2,11 @@ Perwa impulse ringing, codes 0, 8 and 15
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
 .param pad_capacitance=32f
 
-* Supply bond wire, ideal unless a run sets it. 1 uohm, since ngspice warns of a zero resistor.
-.param bond_inductance=0 bond_resistance=1u
+* Supply connection, ideal unless a run sets its inductance. Its resistance follows the inductance
+* at 0.1 ohm a nanohenry as in the package bench, and keeps 1 uohm, since ngspice warns of a zero
+* resistor.
+.param bond_inductance=0
+.param bond_resistance={1u + bond_inductance*0.1/1n}
 .include circuits/coils.spice
 .include circuits/perwa_lna.spice
 

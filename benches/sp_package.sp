@@ -1,12 +1,17 @@
-Perwa S-parameters with the supply bond wire, codes 0, 8 and 15, and the ideal supply at code 8
+Perwa S-parameters with a flip-chip bump and with a bond wire on vdd, codes 0, 8 and 15, and the ideal supply at code 8
 .param vdd=1.2 bit3=1 bit2=0 bit1=0 bit0=0
 .param pad_capacitance=32f
-.param bond_inductance=2n bond_resistance=0.2
+
+* The supply connection's resistance follows its inductance at 0.1 ohm a nanohenry: 0.2 ohm for the
+* 2 nH bond wire and 30 mohm for the 0.3 nH bump. 1 uohm stays for the ideal supply, since ngspice
+* warns of a zero resistor.
+.param bond_inductance=2n
+.param bond_resistance={1u + bond_inductance*0.1/1n}
 .include circuits/coils.spice
 .include circuits/bias.spice
 .include circuits/perwa_lna.spice
 
-* Supply through the bond wire to the die's vdd. vss is the RF ground, as in the sp bench.
+* Supply through the bump or bond wire to the die's vdd. vss is the RF ground, as in the sp bench.
 Vdd supply 0 {vdd}
 Rbond supply wire {bond_resistance}
 Lbond wire vdd {bond_inductance}
@@ -44,40 +49,46 @@ set wr_singlescale
 set wr_vecnames
 save v(p1) v(p2) v(in) v(out)
 
-* package at codes 0, 15 and 8
-foreach code 0 15 8
-  if $code = 0
-    alterparam bit3=0
-    alterparam bit2=0
-    alterparam bit1=0
-    alterparam bit0=0
+* bump and bond wire, each at codes 0, 15 and 8
+foreach inductance 0.3n 2n
+  alterparam bond_inductance=$inductance
+  set supply = bump
+  if $inductance = 2n
+    set supply = wire
   end
-  if $code = 15
-    alterparam bit3=1
-    alterparam bit2=1
-    alterparam bit1=1
-    alterparam bit0=1
+  foreach code 0 15 8
+    if $code = 0
+      alterparam bit3=0
+      alterparam bit2=0
+      alterparam bit1=0
+      alterparam bit0=0
+    end
+    if $code = 15
+      alterparam bit3=1
+      alterparam bit2=1
+      alterparam bit1=1
+      alterparam bit0=1
+    end
+    if $code = 8
+      alterparam bit3=1
+      alterparam bit2=0
+      alterparam bit1=0
+      alterparam bit0=0
+    end
+    reset
+    alter vport1 ac=1
+    alter vport2 ac=0
+    ac lin 200 0.1G 20G
+    wrdata sp_{$supply}_code{$code}_port1.txt v(p1) v(p2) v(in) v(out)
+    alter vport1 ac=0
+    alter vport2 ac=1
+    ac lin 200 0.1G 20G
+    wrdata sp_{$supply}_code{$code}_port2.txt v(p1) v(p2) v(in) v(out)
   end
-  if $code = 8
-    alterparam bit3=1
-    alterparam bit2=0
-    alterparam bit1=0
-    alterparam bit0=0
-  end
-  reset
-  alter vport1 ac=1
-  alter vport2 ac=0
-  ac lin 200 0.1G 20G
-  wrdata sp_code{$code}_port1.txt v(p1) v(p2) v(in) v(out)
-  alter vport1 ac=0
-  alter vport2 ac=1
-  ac lin 200 0.1G 20G
-  wrdata sp_code{$code}_port2.txt v(p1) v(p2) v(in) v(out)
 end
 
-* Ideal supply at code 8. The wire keeps 1 uohm, since ngspice warns of a zero resistor.
+* Ideal supply at code 8
 alterparam bond_inductance=0
-alterparam bond_resistance=1u
 reset
 alter vport1 ac=1
 alter vport2 ac=0

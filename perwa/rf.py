@@ -232,24 +232,46 @@ def code_figures(directory, code, run="sp"):
     return run_figures(*code_run(directory, code, run))
 
 
-def package_figures(directory):
-    """The sp figures with the supply bond wire, and their change from the ideal supply at code 8."""
-    runs = {code: code_run(directory, code) for code in CODES}
-    ideal_run = code_run(directory, 8, run="sp_ideal")
-    if np.array_equal(runs[8][1], ideal_run[1]):
-        raise RfError("the ideal-supply run at code 8 equals the package run, so the bond wire never changed")
+# Supply connections of the package bench: a 0.3 nH flip-chip bump and a 2 nH bond wire
+SUPPLIES = ("bump", "wire")
 
-    package = {code: run_figures(*run) for code, run in runs.items()}
+# The worse of the supplies for each figure that the package rows judge
+WORSE = {"s21_min_db": min, "s11_max_db": max, "k_min": min, "delta_max": max,
+         "s21_change_db": max, "s11_change_db": max}
+
+
+def package_figures(directory):
+    """The sp figures with each supply connection on vdd and their change from the ideal supply at
+    code 8, the worse of the two first and then each supply's own."""
+    ideal_run = code_run(directory, 8, run="sp_ideal")
     ideal = run_figures(*ideal_run)
-    middle = package[8]
-    return {
-        "s21_min_db": middle["s21_min_db"],
-        "s11_max_db": middle["s11_max_db"],
-        "k_min": min(figures["k_min"] for figures in package.values()),
-        "delta_max": max(figures["delta_max"] for figures in package.values()),
-        "s21_change_db": abs(middle["s21_min_db"] - ideal["s21_min_db"]),
-        "s11_change_db": abs(middle["s11_max_db"] - ideal["s11_max_db"]),
-    }
+
+    each = {}
+    middles = {}
+    for supply in SUPPLIES:
+        runs = {code: code_run(directory, code, run=f"sp_{supply}") for code in CODES}
+        if np.array_equal(runs[8][1], ideal_run[1]):
+            raise RfError(f"the ideal-supply run at code 8 equals the {supply} run, "
+                          "so the supply connection never changed")
+        middles[supply] = runs[8][1]
+
+        package = {code: run_figures(*run) for code, run in runs.items()}
+        middle = package[8]
+        each[supply] = {
+            "s21_min_db": middle["s21_min_db"],
+            "s11_max_db": middle["s11_max_db"],
+            "k_min": min(figures["k_min"] for figures in package.values()),
+            "delta_max": max(figures["delta_max"] for figures in package.values()),
+            "s21_change_db": abs(middle["s21_min_db"] - ideal["s21_min_db"]),
+            "s11_change_db": abs(middle["s11_max_db"] - ideal["s11_max_db"]),
+        }
+    if np.array_equal(*middles.values()):
+        raise RfError("the bump and bond wire runs at code 8 are equal, so the inductance never changed")
+
+    figures = {name: worse(each[supply][name] for supply in SUPPLIES) for name, worse in WORSE.items()}
+    for supply in SUPPLIES:
+        figures.update({f"{name}_{supply}": value for name, value in each[supply].items()})
+    return figures
 
 
 def noise_figures(directory):

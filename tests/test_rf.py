@@ -366,9 +366,14 @@ def write_sp_run(directory, run, code, s21_min_db, s11_max_db, loop=0.2):
         Path(rf.sp_file(directory, code, port, run)).write_text("\n".join(lines) + "\n")
 
 
-def write_package(directory, package=(11.0, -9.0), ideal=(11.4, -9.7), loops=(0.2, 0.2, 0.2)):
-    for code, loop in zip(rf.CODES, loops):
-        write_sp_run(directory, "sp", code, *(package if code == 8 else (13.0, -11.0)), loop=loop)
+def write_package(directory, bump=(11.0, -9.0), wire=(11.2, -9.3), ideal=(11.4, -9.7),
+                  bump_loops=(0.2, 0.2, 0.2), wire_loops=(0.2, 0.2, 0.2)):
+    """Codes 0, 8 and 15 of both supply connections, with their S21 and S11 at code 8, and the
+    ideal supply at code 8."""
+    for supply, middle, loops in (("bump", bump, bump_loops), ("wire", wire, wire_loops)):
+        for code, loop in zip(rf.CODES, loops):
+            write_sp_run(directory, f"sp_{supply}", code, *(middle if code == 8 else (13.0, -11.0)),
+                         loop=loop)
     write_sp_run(directory, "sp_ideal", 8, *ideal)
 
 
@@ -379,29 +384,51 @@ def package_k(loop):
 def test_package_figures_known_answer(tmp_path):
     write_package(tmp_path)
     figures = rf.package_figures(tmp_path)
-    assert figures["s21_min_db"] == pytest.approx(11.0, abs=1e-6)
-    assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-6)
+    expected = {"s21_min_db": 11.0, "s11_max_db": -9.0, "s21_change_db": 0.4, "s11_change_db": 0.7,
+                "s21_min_db_bump": 11.0, "s11_max_db_bump": -9.0, "s21_change_db_bump": 0.4,
+                "s11_change_db_bump": 0.7, "s21_min_db_wire": 11.2, "s11_max_db_wire": -9.3,
+                "s21_change_db_wire": 0.2, "s11_change_db_wire": 0.4}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    for supply in ("", "_bump", "_wire"):
+        assert figures[f"k_min{supply}"] == pytest.approx(package_k(0.2), rel=1e-6)
+        assert figures[f"delta_max{supply}"] == pytest.approx(0.2, rel=1e-6)
+
+
+# Each figure takes its own worse supply: the bump changes more from the ideal supply, while the
+# wire has the lower S21 and the higher S11.
+@pytest.mark.parametrize("bump_first", [True, False])
+def test_package_takes_the_worse_supply_of_each_figure(tmp_path, bump_first):
+    changed, lower = (11.8, -10.4), (11.2, -9.5)
+    bump, wire = (changed, lower) if bump_first else (lower, changed)
+    write_package(tmp_path, bump=bump, wire=wire)
+    figures = rf.package_figures(tmp_path)
+    assert figures["s21_min_db"] == pytest.approx(11.2, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(-9.5, abs=1e-6)
     assert figures["s21_change_db"] == pytest.approx(0.4, abs=1e-6)
     assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-6)
-    assert figures["k_min"] == pytest.approx(package_k(0.2), rel=1e-6)
-    assert figures["delta_max"] == pytest.approx(0.2, rel=1e-6)
+    changed_supply = "bump" if bump_first else "wire"
+    assert figures[f"s11_change_db_{changed_supply}"] == pytest.approx(0.7, abs=1e-6)
+    assert figures[f"s21_min_db_{changed_supply}"] == pytest.approx(11.8, abs=1e-6)
 
 
 @pytest.mark.parametrize("package, ideal", [((11.0, -9.0), (11.4, -9.7)), ((11.4, -9.7), (11.0, -9.0))])
 def test_package_changes_in_both_directions(tmp_path, package, ideal):
-    write_package(tmp_path, package, ideal)
+    write_package(tmp_path, bump=package, wire=(ideal[0] + 0.1, ideal[1] - 0.1), ideal=ideal)
     figures = rf.package_figures(tmp_path)
-    assert figures["s21_min_db"] == pytest.approx(package[0], abs=1e-6)
     assert figures["s21_change_db"] == pytest.approx(0.4, abs=1e-6)
     assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-6)
 
 
 @pytest.mark.parametrize("loops", [(0.4, 0.1, 0.2), (0.1, 0.2, 0.4), (0.2, 0.4, 0.1)])
-def test_package_stability_takes_the_worst_code(tmp_path, loops):
-    write_package(tmp_path, loops=loops)
+@pytest.mark.parametrize("supply", ["bump", "wire"])
+def test_package_stability_takes_the_worst_code_and_supply(tmp_path, loops, supply):
+    write_package(tmp_path, **{f"{supply}_loops": loops})
     figures = rf.package_figures(tmp_path)
     assert figures["k_min"] == pytest.approx(package_k(0.4), rel=1e-6)
     assert figures["delta_max"] == pytest.approx(0.4, rel=1e-6)
+    other = "wire" if supply == "bump" else "bump"
+    assert figures[f"k_min_{other}"] == pytest.approx(package_k(0.2), rel=1e-6)
 
 
 def test_cli_package_figures(tmp_path):
@@ -409,12 +436,15 @@ def test_cli_package_figures(tmp_path):
     result = run_cli("package", str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
-    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max",
-                             "s21_change_db", "s11_change_db"]
+    judged = ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_change_db", "s11_change_db"]
+    assert list(figures) == judged + [f"{name}_{supply}" for supply in ("bump", "wire") for name in judged]
     assert figures["s11_change_db"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["s11_change_db_wire"] == pytest.approx(0.4, abs=1e-4)
 
 
-@pytest.mark.parametrize("name", ["sp_ideal_code8_port2.txt", "sp_code0_port1.txt", "sp_code8_port2.txt"])
+@pytest.mark.parametrize("name", ["sp_ideal_code8_port2.txt", "sp_bump_code0_port1.txt",
+                                  "sp_bump_code8_port2.txt", "sp_wire_code15_port1.txt",
+                                  "sp_wire_code8_port2.txt"])
 def test_package_missing_run_file(tmp_path, name):
     write_package(tmp_path)
     (tmp_path / name).unlink()
@@ -426,19 +456,30 @@ def test_package_missing_run_file(tmp_path, name):
     assert result.stdout == ""
 
 
-def test_package_garbled_ideal_run(tmp_path):
+@pytest.mark.parametrize("name", ["sp_ideal_code8_port1.txt", "sp_wire_code8_port1.txt"])
+def test_package_garbled_run(tmp_path, name):
     write_package(tmp_path)
-    path = tmp_path / "sp_ideal_code8_port1.txt"
+    path = tmp_path / name
     lines = path.read_text().splitlines(keepends=True)
     lines[60] = lines[60].replace("e", "x", 1)
     path.write_text("".join(lines))
     result = run_cli("package", str(tmp_path))
     assert result.returncode != 0
-    assert "sp_ideal_code8_port1.txt:61: not a number" in result.stderr
+    assert f"{name}:61: not a number" in result.stderr
 
 
-def test_package_ideal_run_equal_to_the_package_run_fails(tmp_path):
-    write_package(tmp_path, package=(11.0, -9.0), ideal=(11.0, -9.0))
+@pytest.mark.parametrize("supply", ["bump", "wire"])
+def test_package_ideal_run_equal_to_a_supply_run_fails(tmp_path, supply):
+    write_package(tmp_path, **{supply: (11.4, -9.7)})
     result = run_cli("package", str(tmp_path))
     assert result.returncode != 0
-    assert "bond wire never changed" in result.stderr
+    assert f"equals the {supply} run, so the supply connection never changed" in result.stderr
+    assert result.stdout == ""
+
+
+def test_package_bump_equal_to_the_wire_fails(tmp_path):
+    write_package(tmp_path, bump=(11.0, -9.0), wire=(11.0, -9.0))
+    result = run_cli("package", str(tmp_path))
+    assert result.returncode != 0
+    assert "bump and bond wire runs at code 8 are equal" in result.stderr
+    assert result.stdout == ""

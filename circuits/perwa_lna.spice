@@ -17,21 +17,25 @@ Xesd_vss vdd rfin vss diodevss_2kv
 Xesd_vdd vdd rfin vss diodevdd_4kv
 
 * Supply decoupling
-* L3 and LP return the stage currents to vdd, so a bond wire on vdd sits in the RF path. With 2 nH
-* and no decoupling S11 rose by 1.4 to 1.7 dB. 15 pF of MIM holds every band figure within 0.15 dB,
-* and MIM does not leak in power-down as thin-oxide MOS would. With 2 nH the bank resonates near
-* 1 GHz, so two thirds of it sit behind 10 ohm, close to the tank's 12 ohm, for a Q of about 3.
-* 4.9 pF straight across the supply, 1.63 pF a unit
-XCdecouple1 vdd vss cap_cmim w=33u l=33u
-XCdecouple2 vdd vss cap_cmim w=33u l=33u
-XCdecouple3 vdd vss cap_cmim w=33u l=33u
-* 9.8 pF behind the damping resistor
-XCdamped1 vdd damping cap_cmim w=33u l=33u
-XCdamped2 vdd damping cap_cmim w=33u l=33u
-XCdamped3 vdd damping cap_cmim w=33u l=33u
-XCdamped4 vdd damping cap_cmim w=33u l=33u
-XCdamped5 vdd damping cap_cmim w=33u l=33u
-XCdamped6 vdd damping cap_cmim w=33u l=33u
-* 10 ohm, 33 um wide so that it spans the bank's bottom plates
-XRdamping damping vss vss rppd w=33u l=1u b=0
+* L3 and LP return the stage currents to vdd, so the supply connection sits in the RF path. With a
+* 2 nH bond wire and no decoupling S11 rose by 1.4 to 1.7 dB. MIM does not leak in power-down as
+* thin-oxide MOS would. The whole bank sits behind 2 ohm: it resonates below the band with a 0.3 nH
+* bump (2.4 GHz, Q about 2.4) and with a 2 nH bond wire (0.93 GHz, Q about 5). Capacitance straight
+* across the supply resonated with the bump in the band, and 5 ohm left the bank too resistive in
+* the band, which moved the highest S11 by 0.62 dB at ff_cold.
+* 14.7 pF in nine 1.63 pF units, so that the bank is 2.3 to 3.7 ohm across the band
+XCdecouple1 vdd damping cap_cmim w=33u l=33u
+XCdecouple2 vdd damping cap_cmim w=33u l=33u
+XCdecouple3 vdd damping cap_cmim w=33u l=33u
+XCdecouple4 vdd damping cap_cmim w=33u l=33u
+XCdecouple5 vdd damping cap_cmim w=33u l=33u
+XCdecouple6 vdd damping cap_cmim w=33u l=33u
+XCdecouple7 vdd damping cap_cmim w=33u l=33u
+XCdecouple8 vdd damping cap_cmim w=33u l=33u
+XCdecouple9 vdd damping cap_cmim w=33u l=33u
+* 2 ohm from four 8 ohm resistors, each 33 um wide so that it spans a capacitor's edge
+XRdamping1 damping vss vss rppd w=33u l=0.75u b=0
+XRdamping2 damping vss vss rppd w=33u l=0.75u b=0
+XRdamping3 damping vss vss rppd w=33u l=0.75u b=0
+XRdamping4 damping vss vss rppd w=33u l=0.75u b=0
 .ends perwa_lna

@@ -3,8 +3,8 @@
 # Floor plan, in um from the lower left corner of the outline
 # The core lies along the top, its coil pins on the upper edge, rfin to the left and rfout to the
 # right. The bias block is turned a quarter clockwise below it, so that its risers run along its
-# upper edge next to the core and its ports end on the left edge. The damped decoupling row lies
-# along the bottom, the undamped column right of the bias block.
+# upper edge next to the core and its ports end on the left edge. The decoupling lies in a row
+# along the bottom and a column right of the bias block, with its damping resistors between them.
 set width 270.6
 set height 221.8
 set core_x 40
@@ -235,10 +235,12 @@ foreach {name y} {pd 115.04 test 113.44 trim3 112.64 trim2 111.04 trim1 109.44 t
 }
 
 # Begin supply decoupling
-# Nine 33 um MIM capacitors with their top plates on vdd. The three of the column right of the bias
-# block have their bottom plates on vss. The six of the bottom row share the damping node, which
-# reaches vss through the 10 ohm rppd laid between the row and the column, its ends under the
-# bottom plates of both. Plates are joined by 4 um fingers of TopMetal1 and of Metal5.
+# Nine 33 um MIM capacitors with their top plates on vdd and their bottom plates on the damping node,
+# six in a row along the lower edge and three in a column right of the bias block. Plates are joined
+# by fingers of TopMetal1 and of Metal5. Four 8 ohm rppd resistors take the damping node to vss,
+# three turned a quarter along the column's left edge and one along the upper edge of the row's
+# second capacitor, each next to the bottom plate that it serves. Their vss ends meet a TopMetal1 bar
+# in the free area left of the column, which reaches the vss strap on TopMetal2 over the vdd strap.
 set side 33
 set pitch 36
 set half [expr {($side + 1.2) / 2}]
@@ -249,49 +251,86 @@ proc decap {name xc yc} {
     device $name cap_cmim [list w $side l $side doports 0] $xc $yc
 }
 
-# Damped row, joined left to right
+# Row, joined left to right. The Metal5 fingers are 20 um wide, since the damping node's current
+# runs along the row to its resistors.
 set yc [expr {$row_y + $half}]
 for {set k 0} {$k < 6} {incr k} {
     set xc [expr {$column_x + $half - $k * $pitch}]
-    decap damped[expr {$k + 1}] $xc $yc
+    decap decouple[expr {$k + 1}] $xc $yc
     if {$k > 0} {
         rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
-        rect m5 {$xc + $half - 1} {$yc - 8} {$xc + $pitch - $half + 1} {$yc - 4}
+        rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
     }
 }
 
-# Undamped column, joined bottom to top
+# Column, joined bottom to top
 set xc [expr {$column_x + $half}]
 set column_y [expr {$row_y + 2 * $half + 3.8}]
 for {set k 0} {$k < 3} {incr k} {
     set yc [expr {$column_y + $half + $k * $pitch}]
-    decap decouple[expr {$k + 1}] $xc $yc
+    decap decouple[expr {$k + 7}] $xc $yc
     if {$k > 0} {
         rect m6 {$xc + 5} {$yc - $pitch + $plate - 1} {$xc + 9} {$yc - $plate + 1}
         rect m5 {$xc - 12} {$yc - $pitch + $half - 1} {$xc - 2} {$yc - $half + 1}
     }
 }
 
-# Column to the vdd strap and to the ground strap
+# Column to the vdd strap, and row to column on TopMetal1 and on Metal5
 rect m6 {$xc + 5} {$yc + $plate - 1} {$xc + 9} {[lindex $vdd_strap 1] + 1}
-rect m5 {$xc - 7} {$yc + $half - 1} {$xc + 3} [lindex $vss_strap 3]
-rect via5 {$xc - 6.67} {[lindex $vss_strap 1] + 0.33} {$xc + 2.67} {[lindex $vss_strap 3] - 0.33}
-
-# Row to the column on TopMetal1, across the resistor
 rect m6 {$xc + 5} {$row_y + 2 * $half - 1} {$xc + 9} {$column_y + 1}
+rect m5 {$xc - 12} {$row_y + 2 * $half - 1} {$xc - 2} {$column_y + 1}
 
-# Damping resistor, 33 um wide across x and 1 um long, its pads 0.74 um either side of its middle
-set yr [expr {$row_y + 2 * $half + 2}]
-device rdamping rppd {w 33 l 1 guard 0 bar 0 doports 0} $xc $yr
-foreach {pad m5_low m5_high} [list [expr {$yr - 0.74}] [expr {$row_y + 2 * $half - 0.3}] \
-        [expr {$yr - 0.59}] [expr {$yr + 0.74}] [expr {$yr + 0.59}] [expr {$column_y + 0.3}]] {
+# vss bar on TopMetal1, 1.7 um below the vdd strap, with a foot along the row's second capacitor
+set bar_x1 220.5
+set bar_x2 [expr {$column_x - 2.9}]
+set foot_y1 36.5
+set foot_y2 41.5
+set bar_y2 [expr {[lindex $vdd_strap 1] - 1.7}]
+set foot_x1 [expr {$column_x + $half - $pitch - 16.7}]
+rect m6 $bar_x1 $foot_y1 $bar_x2 $bar_y2
+rect m6 $foot_x1 $foot_y1 $bar_x2 $foot_y2
+
+# Bar to the vss strap on TopMetal2, across the vdd strap and the input protection's vss wire
+lassign $vss_strap x1 y1 x2 y2
+rect m7 $bar_x1 {[lindex $esd_vss_wire 0]} $bar_x2 $y2
+rect via6 {$bar_x1 + 0.5} {[lindex $esd_vss_wire 0] + 0.5} {$bar_x2 - 0.5} {$bar_y2 - 0.5}
+rect via6 {$bar_x1 + 0.5} $y1 {$bar_x2 - 0.5} $y2
+
+# Damping resistors, 33 um wide and 0.75 um long, their pads 0.615 um either side of the middle.
+# Each pad is carried up to Metal5: the damping pad onto its capacitor's bottom plate, the vss pad
+# onto a strip with TopVia1 cuts into the bar.
+proc pad_stack {args} {
+    lassign [coords $args] x1 y1 x2 y2
     foreach via {via2 via3 via4} {
-        rect $via {$xc - 16.37} {$pad - 0.1} {$xc + 16.37} {$pad + 0.1}
+        rect $via {$x1 + 0.05} {$y1 + 0.05} {$x2 - 0.05} {$y2 - 0.05}
     }
-    rect m3 {$xc - 16.5} {$pad - 0.15} {$xc + 16.5} {$pad + 0.15}
-    rect m4 {$xc - 16.5} {$pad - 0.15} {$xc + 16.5} {$pad + 0.15}
-    rect m5 {$xc - 16.5} $m5_low {$xc + 16.5} $m5_high
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
 }
+set pad 0.615
+set reach 16.5
+
+# Along the column's left edge, one a capacitor
+set xr [expr {$column_x - 1.2}]
+for {set k 0} {$k < 3} {incr k} {
+    set yr [expr {$column_y + $half + $k * $pitch}]
+    device rdamping[expr {$k + 1}] rppd {w 33 l 0.75 guard 0 bar 0 doports 0} $xr $yr 90
+    pad_stack {$xr + $pad - 0.15} {$yr - $reach} {$xr + $pad + 0.15} {$yr + $reach}
+    pad_stack {$xr - $pad - 0.15} {$yr - $reach} {$xr - $pad + 0.15} {$yr + $reach}
+    rect m5 {$xr + $pad - 0.15} {$yr - $reach} {$column_x + 0.5} {$yr + $reach}
+    rect m5 {$bar_x1 + 5} {$yr - $reach} {$xr - $pad + 0.15} {$yr + $reach}
+    rect via5 {$bar_x1 + 5.33} {$yr - $reach + 0.33} {$bar_x2 - 0.33} {$yr + $reach - 0.33}
+}
+
+# Along the upper edge of the row's second capacitor
+set xr [expr {$column_x + $half - $pitch}]
+set yr [expr {$row_y + 2 * $half + 1.3}]
+device rdamping4 rppd {w 33 l 0.75 guard 0 bar 0 doports 0} $xr $yr
+pad_stack {$xr - $reach} {$yr - $pad - 0.15} {$xr + $reach} {$yr - $pad + 0.15}
+pad_stack {$xr - $reach} {$yr + $pad - 0.15} {$xr + $reach} {$yr + $pad + 0.15}
+rect m5 {$xr - $reach} {$row_y + 2 * $half - 0.3} {$xr + $reach} {$yr - $pad + 0.15}
+rect m5 {$xr - $reach} {$yr + $pad - 0.15} {$xr + $reach} $foot_y2
+rect via5 {$foot_x1 + 0.33} {$yr + $pad + 0.33} {$bar_x2 - 0.33} {$foot_y2 - 0.33}
 # End supply decoupling
 
 # Outline, which Magic keeps in internal units

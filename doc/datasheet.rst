@@ -255,15 +255,18 @@ Supply and package
 ------------------
 
 vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
-it, through the paddle or several down-bonds. The vdd pin may see up to 2 nH and 0.2 ohm of bond
-wire. L3 and LP return the stage currents to vdd, so that wire lies in the RF path of both
-stages. The top therefore carries 14.7 pF of MIM decoupling between vdd and vss, nine capacitors
-of 33 by 33 um. Three sit directly across the supply, and six sit behind a 10 ohm rppd resistor,
-which damps the bank's resonance with the wire near 1 GHz. The kit's MIM model has no leakage
-path, so the bank adds no current in power-down in simulation.
+it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
+about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
+vdd, so that connection lies in the RF path of both stages. The top therefore carries 14.7 pF of
+MIM decoupling between vdd and vss, nine capacitors of 33 by 33 um, all behind 2 ohm of rppd
+(four 8 ohm resistors in parallel). The bank resonates below the band with either connection,
+near 2.4 GHz with the bump and near 0.93 GHz with the wire, and the resistance damps both. The
+kit's MIM model has no leakage path, so the bank adds no current in power-down in simulation.
 
-The package bench (``benches/sp_package.sp``) runs the sp bench with the wire in series with vdd
-and compares each figure at the mid-scale code with the same run on an ideal supply. The table
+The package bench (``benches/sp_package.sp``) runs the sp bench with the bump and then the wire in
+series with vdd, each with 0.1 ohm of resistance a nanohenry, and compares each figure at the
+mid-scale code with the same run on an ideal supply. Each package row judges the worse of the
+two connections. The table
 gives CI's signoff run on the extracted macro. Without the bank (fault D in the same run), the
 highest S11 rises by 1.65 to 3.27 dB and the lowest S21 falls by 0.40 to 0.67 dB over the five
 corners, and K falls to 0.25.
@@ -930,9 +933,9 @@ Layout
 The macro, perwa_lna, is 270.6 by 221.8 um. It places the core along its upper edge, with the
 coil pins above it, rfin to the left and rfout to the right. The bias block is turned a quarter
 clockwise below the core, and its logic ports end on the left edge. The fast-settle line from
-the bias block to xt is 26 um of Metal5, left of every supply strap. The damped decoupling row
-lies along the lower edge and the three undamped capacitors stand in a column right of the bias
-block. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
+the bias block to xt is 26 um of Metal5, left of every supply strap. The decoupling lies in a row
+along the lower edge and a column right of the bias block, with its damping resistors between
+them. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
 1.32 V and code 15. A site 39 um wide left of the core, across rfin's strap, holds the input
 protection, diodevdd_4kv above the strap and diodevss_2kv below it.
 

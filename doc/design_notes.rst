@@ -348,14 +348,67 @@ stages. In ``signoff sim`` runs of the package bench on the extracted core and b
 the top had any decoupling, 2 nH and 0.2 ohm on vdd raised the highest S11 in the band by 1.4 to
 1.7 dB over the five corners against the same run on an ideal supply.
 
-The top now carries 14.7 pF of MIM capacitance between vdd and vss. A third of it sits directly
-across the supply and two thirds behind a 10 ohm rppd resistor, close to the 11.7 ohm
-characteristic impedance of the wire with the whole bank, since the bank and the wire resonate
-below the band. Worked by hand from these lumped values, the supply impedance peaks at 35 ohm near
-0.97 GHz, against 680 ohm with the same capacitance undamped. In CI's signoff run on the extracted
-macro, the wire changes the lowest S21 by at most 0.05 dB and the highest S11 by at most 0.08 dB.
-Fault D removes the bank, and in the same run's faults check the highest S11 then rises by 1.22 to
-1.92 dB, which fails the S11 change row at every corner.
+The top then carried 14.7 pF of MIM capacitance between vdd and vss, a third of it directly
+across the supply and two thirds behind a 10 ohm rppd resistor, which held the bond wire's rows.
+An integrator may instead connect vdd by a flip-chip bump of about 0.3 nH. The undamped third and
+the bump resonate at 4.1 GHz, in the band. With 0.3 nH and 30 mohm on vdd, the package bench on
+that extracted macro gave a change of the highest S11 of 0.64 dB at tt and 0.50 dB at ss_hot.
+
+Both connections resonate with the whole bank below the band, the bump at 2.4 GHz and the wire at
+0.93 GHz, so the whole bank is now damped. The resistance sets a trade. In the band the bank looks
+like its resistance, and a larger one lets more of the connection into the RF path, while a smaller
+one damps the resonance less. All nine capacitors behind 5 ohm, the first value worked by hand,
+changed the highest S11 at ff_cold by 0.62 dB with the bump and 0.55 dB with the wire, in package
+bench runs on the extracted macro with the resistor's width scaled in the netlist. S11 falls there,
+and the row judges a fall as well as a rise.
+
+We chose the split and the resistance from a three-port description of the extracted macro (rfin,
+rfout and vdd, with the bank taken out of the netlist and added back as lumped values), one
+ngspice run a corner in a scratch folder that is not kept in the repository. The table gives the
+worst change of the highest S11 over the five corners and both connections, and the peak of the
+supply impedance at the die worked from the lumped values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Bank
+     - S11 change (dB)
+     - Peak with the bump
+     - Peak with the wire
+   * - 4.9 pF across, 9.8 pF behind 10 ohm (before)
+     - 0.63
+     - 12 ohm at 3.4 GHz
+     - 35 ohm at 0.97 GHz
+   * - All behind 5 ohm
+     - 0.65
+     - 6.4 ohm at 3.0 GHz
+     - 28 ohm at 0.93 GHz
+   * - All behind 2 ohm (built)
+     - 0.30
+     - 11 ohm at 2.4 GHz
+     - 62 ohm at 0.93 GHz
+   * - All behind 1.5 ohm
+     - 0.26
+     - 14 ohm at 2.4 GHz
+     - 80 ohm at 0.93 GHz
+   * - 8.2 pF across, 6.6 pF behind 1.5 ohm
+     - 0.11
+     - 62 ohm at 2.4 GHz
+     - 270 ohm at 0.93 GHz
+
+Capacitance straight across the supply lowers the change further but leaves a resonance of
+higher Q. The bank is built as nine capacitors behind four 8 ohm rppd resistors in parallel, 2 ohm,
+for a Q of about 2.4 with the bump and 5 with the wire. In ``signoff sim`` runs of the package
+bench on the extracted macro, the highest S11 changes by at most 0.30 dB (tt, bump) and the
+lowest S21 by at most 0.08 dB over the five corners and both connections. The ring bench's ratio
+at ff_cold is 8.2e-06 with the bump and 9.0e-06 with the wire. Fault D removes the bank, and the
+highest S11 then changes by 1.84 dB at ff_cold, the corner where the three-port description put
+the smallest change without the bank.
+
+Magic extracts no resistance. By hand, the Metal5 that carries the row's current to the resistors
+adds up to about 0.5 ohm for the farthest capacitor, which these figures leave out. The row's
+Metal5 fingers are 20 um wide for that reason.
 
 Commands on hierarchical names
 ------------------------------

@@ -292,12 +292,13 @@ sign-off command's manual. The review numbered its five findings 19 to 23, and t
        into the input loop, so that the S21 and K rows failed on a sound design and the
        decoupling fault proved nothing.
      - high
-     - The package bench puts 2 nH and 0.2 ohm in the vdd loop only. vss is the RF ground, and
-       both ports and the 100 fF sit on vss. Each change of the lowest S21 and the highest S11
-       from the same run with an ideal supply is bounded at 0.5 dB. The top's decoupling bank
-       holds the changes below that (design notes, Bond wire in the supply loop).
+     - The package bench puts the supply connection in the vdd loop only, a 0.3 nH bump and a
+       2 nH, 0.2 ohm bond wire in turn. vss is the RF ground, and both ports and the 100 fF sit
+       on vss. Each change of the lowest S21 and the highest S11 from the same run with an ideal
+       supply is bounded at 0.5 dB. The top's decoupling bank holds the changes below that
+       (design notes, Bond wire in the supply loop).
      - The package rows at every corner: S21, S11, K, \|delta\|, both changes and the ringing
-       with the wire (in CI's signoff run the changes are at most 0.05 dB of S21 and 0.08 dB of
+       with either connection (in CI's signoff run the changes are at most 0.05 dB of S21 and 0.08 dB of
        S11, K is 2.05 or more and the ringing share 1.2e-5 or less). Fault D removes the bank from the top's schematic and
        its layout script and is caught by package_s11_change (1.22 to 1.92 dB over the five corners in the faults
        check of CI's signoff run).

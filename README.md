@@ -105,13 +105,15 @@ benches on the extracted macro.
 ## Supply and package
 
 vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
-it, through the paddle or several down-bonds. The vdd pin may see up to 2 nH and 0.2 ohm of bond
-wire. L3 and LP return the stage currents to vdd, so that wire sits in the RF path, and the top
-therefore carries 14.7 pF of MIM decoupling between vdd and vss, a third of it across the supply
-and two thirds behind a 10 ohm rppd resistor that damps the bank's resonance with the wire near
-1 GHz. The kit's MIM model has no leakage path, and the bank adds no current in power-down in
-simulation. The package bench (`benches/sp_package.sp`) runs the sp bench with the wire in series
-with vdd and compares each figure with the same run on an ideal supply. The table gives CI's
+it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
+about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
+vdd, so that connection sits in the RF path, and the top therefore carries 14.7 pF of MIM
+decoupling between vdd and vss, all of it behind 2 ohm of rppd, which damps the bank's resonance
+with the bump near 2.4 GHz and with the wire near 0.93 GHz. The kit's MIM model has no leakage
+path, and the bank adds no current in power-down in simulation. The package bench
+(`benches/sp_package.sp`) runs the sp bench with the bump and then the wire in series with vdd,
+each with 0.1 ohm a nanohenry, and compares each figure with the same run on an ideal supply.
+Each package row judges the worse of the two connections. The table gives CI's
 signoff run on the extracted macro. Without the bank (fault D in the same run), the highest S11
 rises by 1.22 to 1.92 dB and the lowest S21 falls by 0.54 to 0.62 dB over the five corners.
 
@@ -136,9 +138,10 @@ The top (`layout/perwa_lna.tcl`) places the core along its upper edge, with the 
 it, rfin to the left and rfout to the right. The bias block is turned a quarter clockwise below
 the core, so that its supply, ib1, ib2 and fast-settle risers run along its upper edge next to
 the core and its logic ports end on the left edge. The fast-settle line to xt is 0.6 um of
-Metal5, 26 um long and left of every supply strap. The damped decoupling row of six MIM
-capacitors lies along the lower edge and the three undamped capacitors stand in a column right
-of the bias block, with the damping resistor laid between the row and the column. The straps are
+Metal5, 26 um long and left of every supply strap. Six of the decoupling's MIM capacitors lie in
+a row along the lower edge and three in a column right of the bias block. Four damping resistors
+stand along the column's left edge and the row's upper edge, and a TopMetal1 bar joins their vss
+ends and reaches the vss strap on TopMetal2. The straps are
 sized for 22 mA, the whole supply current at ff, bcs passives, 85 C, 1.32 V and code 15. vss
 reaches the core's 2.6 um TopMetal1 ground bus from the right edge, and a 3 um TopMetal1 strap
 and a 4.4 um TopMetal2 jumper join the two vdd pins.

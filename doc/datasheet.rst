@@ -268,14 +268,14 @@ series with vdd, each with 0.1 ohm of resistance a nanohenry, and compares each 
 mid-scale code with the same run on an ideal supply. Each package row judges the worse of the
 two connections. The table
 gives CI's signoff run on the extracted macro. Without the bank (fault D in the same run), the
-highest S11 rises by 1.65 to 3.27 dB and the lowest S21 falls by 0.40 to 0.67 dB over the five
+highest S11 changes by 1.84 to 3.27 dB and the lowest S21 by 0.61 to 0.87 dB over the five
 corners, and K falls to 0.25.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 14 11 11 10 10 10
 
-   * - Figure, with 2 nH and 0.2 ohm on vdd
+   * - Figure, the worse of the bump and the wire on vdd
      - Limit
      - tt
      - ss_hot
@@ -284,53 +284,53 @@ corners, and K falls to 0.25.
      - ff_hot
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - at least 10
-     - 13.65
-     - 12.25
-     - 10.87
-     - 14.51
-     - 14.11
+     - 13.61
+     - 12.20
+     - 10.82
+     - 14.47
+     - 14.07
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - at most -6
-     - -11.65
-     - -10.34
-     - -10.25
-     - -11.40
-     - -11.13
+     - -11.60
+     - -10.31
+     - -10.20
+     - -11.52
+     - -11.07
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - above 1
-     - 2.12
+     - 2.13
      - 2.30
-     - 2.12
-     - 1.98
-     - 2.31
+     - 2.13
+     - 1.99
+     - 2.32
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - below 1
      - 0.939
+     - 0.922
      - 0.921
-     - 0.920
-     - 0.953
      - 0.954
+     - 0.955
    * - Change of the lowest S21 from an ideal supply (dB)
      - at most 0.5
-     - 0.03
-     - 0.03
-     - 0.02
-     - 0.04
-     - 0.05
+     - 0.08
+     - 0.07
+     - 0.06
+     - 0.07
+     - 0.08
    * - Change of the highest S11 from an ideal supply (dB)
      - at most 0.5
-     - 0.26
-     - 0.19
-     - 0.05
-     - 0.12
+     - 0.30
+     - 0.22
      - 0.11
+     - 0.25
+     - 0.23
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - below 0.01
-     - 6.6e-06
+     - 7.2e-06
      - 6.7e-06
      - 1.3e-05
-     - 8.2e-06
-     - 1.2e-05
+     - 9.0e-06
+     - 1.3e-05
 
 ESD at rfin
 -----------
@@ -364,7 +364,7 @@ macro's own share beyond the rails and gate the sign-off.
    * - M1's gate above vdd or below vss (V)
      - at most 1.65
      - 1.19
-     - 1.11
+     - 1.12
      - 1.26
      - 1.27
      - 1.11

@@ -425,7 +425,7 @@ findings 24 to 28, and they are numbered 25 to 29 here.
        top (``make redraw-lna_core``, ``redraw-bias``, ``redraw-perwa_lna``, 9 to 14 s each).
        All four zaps run in one HBM deck, with steps of at most 1 ns, which took the deck from
        74 to 27 s at ss_cold and moved its rows by less than 5 mV.
-     - .ci/run prints its wall time, 417 s on a clean clone with the ring bench by the
+     - .ci/run prints its wall time, 462 s on a clean clone with the ring bench by the
        trapezoidal rule and the configurations side by side (design notes, CI over ten minutes).
 
 Planted circuit fault and the model

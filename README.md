@@ -68,7 +68,7 @@ coil and model details that an integrator and a test engineer need.
 | Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.39 / 0.39 | 0.68 / 0.58 | 0.68 / 0.58 | 0.31 / 0.29 | 0.33 / 0.38 |
 | \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.035 | 0.022 | 0.039 | 0.047 | 0.060 |
 | IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -6.20 | -5.98 | -6.20 | -6.14 | -8.01 |
-| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.19 | 1.11 | 1.26 | 1.27 | 1.11 |
+| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.19 | 1.12 | 1.26 | 1.27 | 1.11 |
 | rfin above vdd, 2 kV HBM at rfin (V) | extracted | at most 8.6 | 6.09 | 6.06 | 6.13 | 6.13 | 6.06 |
 
 | Figure | Source | Limit | Result |

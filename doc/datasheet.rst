@@ -110,7 +110,11 @@ Operating conditions
    * - Supply
      - 1.08 to 1.32 V
    * - Supply wiring
-     - Up to 2 nH and 0.2 ohm in series with vdd. vss is the RF ground
+     - 0.3 nH (a flip-chip bump) to 2 nH and 0.2 ohm (a bond wire) in series with vdd. vss is
+       the RF ground
+   * - Input wiring
+     - Up to 0.6 nH from the package pin to rfin, or 1 nH with 100 fF at the package pin
+       (Input port)
    * - Temperature
      - -40 to 85 C
    * - Source and load

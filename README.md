@@ -117,17 +117,17 @@ path, and the bank adds no current in power-down in simulation. The package benc
 each with 0.1 ohm a nanohenry, and compares each figure with the same run on an ideal supply.
 Each package row judges the worse of the two connections. The table gives CI's
 signoff run on the extracted macro. Without the bank (fault D in the same run), the highest S11
-rises by 1.22 to 1.92 dB and the lowest S21 falls by 0.54 to 0.62 dB over the five corners.
+changes by 1.84 to 3.27 dB and the lowest S21 by 0.61 to 0.87 dB over the five corners.
 
-| Figure, with 2 nH and 0.2 ohm on vdd | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| Figure, the worse of the bump and the wire on vdd | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.74 | 12.40 | 11.04 | 14.55 | 14.11 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -10.96 | -10.45 | -10.37 | -10.86 | -9.91 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.18 | 2.34 | 2.16 | 2.05 | 2.37 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.968 | 0.958 | 0.956 | 0.976 | 0.977 |
-| Change of the lowest S21 from an ideal supply (dB) | at most 0.5 | 0.04 | 0.03 | 0.03 | 0.04 | 0.05 |
-| Change of the highest S11 from an ideal supply (dB) | at most 0.5 | 0.02 | 0.02 | 0.06 | 0.08 | 0.07 |
-| Output 7 to 8 ns after a 40 ps pulse, share of the first peak | below 0.01 | 3.6e-06 | 3.2e-06 | 1.2e-05 | 4.7e-06 | 6.7e-06 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.61 | 12.20 | 10.82 | 14.47 | 14.07 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.60 | -10.31 | -10.20 | -11.52 | -11.07 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.13 | 2.30 | 2.13 | 1.99 | 2.32 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.939 | 0.922 | 0.921 | 0.954 | 0.955 |
+| Change of the lowest S21 from an ideal supply (dB) | at most 0.5 | 0.08 | 0.07 | 0.06 | 0.07 | 0.08 |
+| Change of the highest S11 from an ideal supply (dB) | at most 0.5 | 0.30 | 0.22 | 0.11 | 0.25 | 0.23 |
+| Output 7 to 8 ns after a 40 ps pulse, share of the first peak | below 0.01 | 7.2e-06 | 6.7e-06 | 1.3e-05 | 9.0e-06 | 1.3e-05 |
 
 ## Layout
 

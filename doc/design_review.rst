@@ -298,10 +298,11 @@ sign-off command's manual. The review numbered its five findings 19 to 23, and t
        supply is bounded at 0.5 dB. The top's decoupling bank holds the changes below that
        (design notes, Bond wire in the supply loop).
      - The package rows at every corner: S21, S11, K, \|delta\|, both changes and the ringing
-       with either connection (in CI's signoff run the changes are at most 0.05 dB of S21 and 0.08 dB of
-       S11, K is 2.05 or more and the ringing share 1.2e-5 or less). Fault D removes the bank from the top's schematic and
-       its layout script and is caught by package_s11_change (1.22 to 1.92 dB over the five corners in the faults
-       check of CI's signoff run).
+       with either connection (in CI's signoff run the changes are at most 0.08 dB of S21 and
+       0.30 dB of S11, K is 1.99 or more and the ringing share 1.3e-5 or less). Fault D removes
+       the bank from the top's schematic and its layout script and is caught by
+       package_s11_change (1.84 to 3.27 dB over the five corners in the faults check of CI's
+       signoff run).
    * - 24
      - The trim, trim_points and model commands wrote their own decks with hierarchical names,
        and the model's stage sweeps copied the top's instance lines to force ib1 and ib2. With

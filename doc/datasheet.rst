@@ -921,8 +921,8 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=52.16 lin=0 cin=1.74p gain=0.1485
-   + zero_frequency=3.085g pole_frequency=5.439g pole_quality=0.6407 rout=108
+   .model perwa_card perwa_lna (rin=52.16 lin=0n cin=1.74p gain=0.1486
+   + zero_frequency=3.089g pole_frequency=5.44g pole_quality=0.6409 rout=108
    + noise_density=0.4524n input_ip3=0.1631)
    Nlna rfin rfout 0 perwa_card
 
@@ -956,31 +956,31 @@ Each parameter must be given, since all default to zero.
      - 1.303
      - 1.144
      - 2.575
-     - 2.382
+     - 2.381
    * - gain (mS)
-     - 148.5
-     - 83.2
-     - 0.008178
-     - 175.1
+     - 148.6
+     - 83.38
+     - 0.007885
+     - 175.2
      - 173.2
    * - zero_frequency (GHz)
-     - 3.085
-     - 1.381
-     - 0.0001325
-     - 4.388
-     - 5.367
+     - 3.089
+     - 1.386
+     - 0.0001278
+     - 4.393
+     - 5.37
    * - pole_frequency (GHz)
-     - 5.439
-     - 4.687
+     - 5.440
+     - 4.688
      - 4.292
-     - 6.034
+     - 6.035
      - 6.579
    * - pole_quality
      - 0.641
      - 0.573
      - 0.519
-     - 0.679
-     - 0.720
+     - 0.680
+     - 0.721
    * - rout (ohm)
      - 108.0
      - 110.1
@@ -1005,7 +1005,7 @@ Against the transistors the model's S21 lies within 0.06 dB at 6.5 GHz and withi
 is 0.35 to 3.2 dB away from the transistors', since rfin's die-side capacitance, apart from the
 pad, stays inside the macro, where a series R, L and C cannot follow it. A system simulation that
 needs the input match should use the Touchstone views (Views below) for S11. At ss_cold the gain
-fit puts the zero at 0.13 MHz with a gain of 8.2 uS, which together act as a differentiator in
+fit puts the zero at 0.13 MHz with a gain of 7.9 uS, which together act as a differentiator in
 the band. ``make twotone`` ran two tones at 6 GHz on the
 extracted macro at the five corners (``doc/runs/twotone.txt``). The transistors' IIP3 lies
 between -7.95 and -6.09 dBm at -30 dBm a tone, and the model's lies within 0.24 dB of it at every

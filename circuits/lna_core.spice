@@ -18,8 +18,9 @@ XM1 d1 g1 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
 XMb1 ib1 ib1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * 23 kohm gate feed, 460 times the source resistance, so its noise is negligible
 XRg1 ib1 g1 vss rhigh w=0.5u l=7u b=0
-* 470 ohm feedback sets the 50 ohm input together with the transformer
-XRF d1 feedback vss rppd w=2u l=3.364u b=0
+* 500 ohm feedback sets the 50 ohm input together with the transformer. With the flattened
+* stage-2 load 470 ohm gave 0.07 dB more NF, and S11 rose to -10.27 dB at ff_hot.
+XRF d1 feedback vss rppd w=2u l=3.6u b=0
 * 1.9 pF, 24 ohm at 3.5 GHz against 470 ohm
 XCF feedback xt cap_cmim w=36u l=36u
 * 383 ohm load, carries almost no DC because L3 feeds the drain
@@ -35,9 +36,10 @@ XM2 d2 g2 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
 XMb2 ib2 ib2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * same 23 kohm gate feed as stage 1
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
-* 63 ohm in series with LP, which carries the load; 115 ohm gave 0.6 dB less S21
+* about 20 ohm in series with LP, a branch that loads the bottom of the band more than the top
+* and so flattens the gain. 63 ohm left 1.6 dB more ripple.
 * 14 um wide for the 9.6 mA of M2 at ff, 85 C, 1.32 V, code 15, within 1.2 mA/um and 0.3 mA a contact
-XRL2 d2 pk vss rppd w=14u l=3.12u b=0
+XRL2 d2 pk vss rppd w=14u l=0.8u b=0
 
 * output DC block, 3 pF: 15 ohm at 3.5 GHz
 XCo d2 rfout cap_cmim w=45u l=45u

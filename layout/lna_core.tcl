@@ -8,9 +8,9 @@ set m2_finger 4.0
 set m2_fingers 24
 set mb2_fingers 2
 set gate_length 0.13
-set rf_size {w 2 l 3.364}
+set rf_size {w 2 l 3.6}
 set rl1_size {w 2 l 2.691}
-set rl2_size {w 14 l 3.12}
+set rl2_size {w 14 l 0.8}
 set rg_size {w 0.5 l 7}
 set cin_side 7
 set c1_side 60

@@ -66,7 +66,7 @@ pin rfout m6 $x $y $width {$y + 4}
 
 # Coil pins up to the upper edge: xp and xt from their plates' tabs, d1 from the interstage
 # capacitor's top plate, pk from the stage-2 load's pad, g1 on TopMetal2 over the feedback strap
-foreach {name x y w} {xp 40.8 68.2 4 xt 92 44.2 4 d1 145.2 29 4 pk 170.7 15.5 4} {
+foreach {name x y w} {xp 40.8 68.2 4 xt 92 44.2 4 d1 145.2 29 4 pk 170.7 13.18 4} {
     lassign [core $x $y] x y
     rect m6 $x $y {$x + $w} $height
     pin $name m6 $x {$height - 1} {$x + $w} $height

@@ -14,6 +14,12 @@ TOLERANCE = 1e-6
 BAND = (3.5e9, 9.5e9)
 STABILITY_BAND = (0.1e9, 20e9)
 S21_FREQUENCY = 6.5e9
+PICOSECOND = 1e-12
+
+# Largest turn of S21 between the two neighbours of a point whose group delay is taken
+DELAY_TURN_MAX = np.pi / 2
+# Evenness of the AC steps that the central difference assumes, as a share of one step
+STEP_TOLERANCE = 1e-4
 CODES = (0, 8, 15)
 
 SP_VECTORS = ("v(p1)", "v(p2)", "v(in)", "v(out)")
@@ -140,6 +146,58 @@ def db(values):
         return 20 * np.log10(np.abs(values))
 
 
+def ripple_db(frequency, s21, low, high):
+    """Highest minus lowest |S21| from low to high, in dB."""
+    gain = db(s21)
+    return band_max(frequency, gain, low, high) - band_min(frequency, gain, low, high)
+
+
+def group_delay(frequency, s21, low, high):
+    """Frequencies from low to high and the group delay of S21 at each, in seconds."""
+    band = np.flatnonzero(in_band(frequency, low, high))
+    first, last = band[0], band[-1]
+    if first == 0 or last == frequency.size - 1:
+        raise RfError(f"no AC point outside {low:g} to {high:g} Hz, which the band ends' group delay needs")
+    steps = np.diff(frequency[first - 1:last + 2])
+    if np.max(np.abs(steps - steps[0])) > STEP_TOLERANCE * steps[0]:
+        raise RfError(f"AC points from {low:g} to {high:g} Hz are not evenly spaced")
+    if np.any(s21[first - 1:last + 2] == 0):
+        raise RfError("S21 is zero in band, so its phase is undefined")
+
+    # Group delay is taken at each AC point as the central difference of S21's phase over its two
+    # neighbours. The phase change is the angle of their ratio, which needs no unwrapping as long as
+    # S21 turns by less than 90 degrees over the two steps (1.25 ns of delay at 100 MHz steps).
+    turn = np.angle(s21[first + 1:last + 2] / s21[first - 1:last])
+    if np.max(np.abs(turn)) > DELAY_TURN_MAX:
+        worst = frequency[first + int(np.argmax(np.abs(turn)))]
+        raise RfError(f"S21 turns by more than 90 degrees over two AC steps at {worst:g} Hz, "
+                      "too coarse a sweep for its group delay")
+    span = 2 * np.pi * (frequency[first + 1:last + 2] - frequency[first - 1:last])
+    return frequency[band], -turn / span
+
+
+def band_delay(frequency, s21, low, high):
+    """Group delay from low to high, weighted by |S21|^2, in seconds."""
+    points, delay = group_delay(frequency, s21, low, high)
+    power = np.abs(s21[in_band(frequency, low, high)]) ** 2
+    return trapezoid(delay * power, points) / trapezoid(power, points)
+
+
+def trapezoid(values, points):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def delay_figures(frequency, s21):
+    """Gain ripple, and group delay at 6.5 GHz, its variation and the band delay in ps."""
+    points, delay = group_delay(frequency, s21, *BAND)
+    return {
+        "s21_ripple_db": ripple_db(frequency, s21, *BAND),
+        "group_delay_6g5_ps": float(delay[point_index(points, S21_FREQUENCY)]) / PICOSECOND,
+        "group_delay_variation_ps": float(np.max(delay) - np.min(delay)) / PICOSECOND,
+        "band_delay_ps": band_delay(frequency, s21, *BAND) / PICOSECOND,
+    }
+
+
 def check_drive(table, driven, idle):
     drive = np.abs(table.vectors[driven])
     rest = np.abs(table.vectors[idle])
@@ -214,6 +272,10 @@ def sp_figures(directory):
         delta_values.append(band_max(frequency, delta, *STABILITY_BAND))
     figures["k_min"] = min(k_values)
     figures["delta_max"] = max(delta_values)
+
+    # Ripple and delay at the middle code
+    frequency, s = results[8]
+    figures.update(delay_figures(frequency, s[:, 1, 0]))
     return figures
 
 

@@ -19,6 +19,10 @@ SERIES = 50 / 3
 SHUNT = 200 / 3
 LOAD_CAPACITANCE = 100e-15
 
+# Delay and series resistor of tests/cases/rf_delay_line.sp
+LINE_DELAY_PS = 150.0
+LINE_SERIES = 10.0
+
 
 def run_deck(name, directory):
     ngspice = shutil.which("ngspice")
@@ -118,7 +122,8 @@ def test_cli_sp_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
     assert list(figures) == ["s21_min_db", "s21_6g5_db", "s11_max_db", "s22_max_db",
-                             "s12_max_db", "k_min", "delta_max"]
+                             "s12_max_db", "k_min", "delta_max", "s21_ripple_db",
+                             "group_delay_6g5_ps", "group_delay_variation_ps", "band_delay_ps"]
     expected = rf.db(pad_s21(6.5e9, LOAD_CAPACITANCE))
     assert abs(figures["s21_6g5_db"] - expected) < 0.01
     assert abs(figures["s21_min_db"] - rf.db(pad_s21(9.5e9, LOAD_CAPACITANCE))) < 0.01
@@ -482,4 +487,185 @@ def test_package_bump_equal_to_the_wire_fails(tmp_path):
     result = run_cli("package", str(tmp_path))
     assert result.returncode != 0
     assert "bump and bond wire runs at code 8 are equal" in result.stderr
+    assert result.stdout == ""
+
+
+# Gain ripple, group delay and band delay
+
+FREQUENCY = np.arange(1, 201) * 0.1e9
+OMEGA = 2 * np.pi * FREQUENCY
+DELAY_BAND = rf.in_band(FREQUENCY, *rf.BAND)
+
+
+def pure_delay(delay):
+    return np.exp(-1j * OMEGA * delay)
+
+
+def one_pole(frequency):
+    return 1 / (1 + 1j * FREQUENCY / frequency)
+
+
+def one_pole_delay(frequency):
+    time = 1 / (2 * np.pi * frequency)
+    return time / (1 + (OMEGA * time) ** 2)
+
+
+def second_order(frequency, quality):
+    omega0 = 2 * np.pi * frequency
+    return omega0 ** 2 / (omega0 ** 2 - OMEGA ** 2 + 1j * OMEGA * omega0 / quality)
+
+
+def second_order_delay(frequency, quality):
+    omega0 = 2 * np.pi * frequency
+    return (omega0 / quality) * (omega0 ** 2 + OMEGA ** 2) / (
+        (omega0 ** 2 - OMEGA ** 2) ** 2 + (OMEGA * omega0 / quality) ** 2)
+
+
+def tilted(low_db, high_db):
+    """|S21| in dB linear from low_db at 3.5 GHz to high_db at 9.5 GHz, and far off outside the band."""
+    gain = low_db + (high_db - low_db) * (FREQUENCY - 3.5e9) / 6e9
+    gain = np.where(DELAY_BAND, gain, np.where(FREQUENCY < 3.5e9, -40.0, 30.0))
+    return 10 ** (gain / 20) * pure_delay(100e-12)
+
+
+def test_delay_line_deck_is_a_pure_delay(tmp_path):
+    run_deck("rf_delay_line.sp", tmp_path)
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["group_delay_6g5_ps"] == pytest.approx(LINE_DELAY_PS, abs=0.01)
+    assert figures["band_delay_ps"] == pytest.approx(LINE_DELAY_PS, abs=0.01)
+    assert figures["group_delay_variation_ps"] < 0.01
+    assert figures["s21_ripple_db"] < 1e-3
+    assert figures["s21_6g5_db"] == pytest.approx(20 * np.log10(2 * rf.Z0 / (2 * rf.Z0 + LINE_SERIES)), abs=1e-3)
+
+
+# The pad's load capacitor is a pole at 25 ohm and 100 fF, 2.5 ps: the central difference over
+# 100 MHz steps reads it within 0.1 %.
+def test_loaded_pad_deck_has_one_pole_delay(tmp_path):
+    run_deck("rf_pad_load.sp", tmp_path)
+    frequency, s = rf.code_run(tmp_path, 8)
+    points, delay = rf.group_delay(frequency, s[:, 1, 0], *rf.BAND)
+
+    time = 25 * LOAD_CAPACITANCE
+    denominator = 2 / pad_s21(6.5e9, LOAD_CAPACITANCE)
+    assert denominator.imag / (2 * np.pi * 6.5e9 * denominator.real) == pytest.approx(time, rel=1e-9)
+    expected = time / (1 + (2 * np.pi * points * time) ** 2)
+    assert np.max(np.abs(delay - expected)) < 0.003e-12
+
+    figures = rf.delay_figures(frequency, s[:, 1, 0])
+    assert figures["group_delay_6g5_ps"] == pytest.approx(2.474, abs=0.003)
+    assert figures["s21_ripple_db"] == pytest.approx(
+        rf.db(pad_s21(3.5e9, LOAD_CAPACITANCE)) - rf.db(pad_s21(9.5e9, LOAD_CAPACITANCE)), abs=1e-3)
+
+
+@pytest.mark.parametrize("delay", [50e-12, 150e-12, 900e-12])
+def test_pure_delay(delay):
+    figures = rf.delay_figures(FREQUENCY, 3.0 * pure_delay(delay))
+    assert figures["group_delay_6g5_ps"] == pytest.approx(delay / 1e-12, abs=1e-6)
+    assert figures["band_delay_ps"] == pytest.approx(delay / 1e-12, abs=1e-6)
+    assert figures["group_delay_variation_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["s21_ripple_db"] == pytest.approx(0, abs=1e-9)
+
+
+# A second-order section at 12 GHz with Q of 0.6, a pole at 5 GHz and 50 ps of line: their group
+# delays add, 21.75, 11.83 and 50 ps at 6.5 GHz by hand, and the central difference is held within
+# 0.01 ps of the sum.
+def test_two_sections_give_their_analytic_delay():
+    s21 = second_order(12e9, 0.6) * one_pole(5e9) * pure_delay(50e-12)
+    expected = second_order_delay(12e9, 0.6) + one_pole_delay(5e9) + 50e-12
+    points, delay = rf.group_delay(FREQUENCY, s21, *rf.BAND)
+    assert np.array_equal(points, FREQUENCY[DELAY_BAND])
+    assert np.max(np.abs(delay - expected[DELAY_BAND])) < 0.01e-12
+
+    figures = rf.delay_figures(FREQUENCY, s21)
+    middle = rf.point_index(FREQUENCY, 6.5e9)
+    assert figures["group_delay_6g5_ps"] == pytest.approx(expected[middle] / 1e-12, abs=0.01)
+    assert expected[middle] / 1e-12 == pytest.approx(83.59, abs=0.01)
+    band = expected[DELAY_BAND]
+    assert figures["group_delay_variation_ps"] == pytest.approx((band.max() - band.min()) / 1e-12, abs=0.01)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(15.0, 12.0), (12.0, 15.0)])
+def test_tilt_gives_its_ripple(low_db, high_db):
+    figures = rf.delay_figures(FREQUENCY, tilted(low_db, high_db))
+    assert figures["s21_ripple_db"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["group_delay_variation_ps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_ripple_of_a_dip_inside_the_band():
+    s21 = tilted(14.0, 14.0)
+    s21[rf.point_index(FREQUENCY, 7.2e9)] *= 10 ** (-2.5 / 20)
+    assert rf.ripple_db(FREQUENCY, s21, *rf.BAND) == pytest.approx(2.5, abs=1e-9)
+
+
+# The group delay rises from 70 ps at 3.5 GHz to 130 ps at 9.5 GHz. With |S21|^2 rising or falling
+# as the distance from 2.5 or 10.5 GHz, the band delay is 107.5 or 92.5 ps, and 100 ps when flat.
+DELAY_SLOPE = 10e-12 / 1e9
+
+
+def rising_delay(power):
+    phase = -2 * np.pi * (100e-12 * (FREQUENCY - 6.5e9) + DELAY_SLOPE * (FREQUENCY - 6.5e9) ** 2 / 2)
+    return np.sqrt(power) * np.exp(1j * phase)
+
+
+@pytest.mark.parametrize("power, expected", [
+    (FREQUENCY - 2.5e9, 107.5),
+    (10.5e9 - FREQUENCY, 92.5),
+    (np.ones_like(FREQUENCY), 100.0),
+])
+def test_band_delay_follows_the_weight(power, expected):
+    s21 = rising_delay(np.abs(power))
+    points, delay = rf.group_delay(FREQUENCY, s21, *rf.BAND)
+    assert delay[0] == pytest.approx(70e-12, abs=1e-17)
+    assert delay[-1] == pytest.approx(130e-12, abs=1e-17)
+    assert rf.band_delay(FREQUENCY, s21, *rf.BAND) / 1e-12 == pytest.approx(expected, abs=0.01)
+
+
+def test_delay_needs_points_beyond_the_band():
+    frequency = FREQUENCY[DELAY_BAND]
+    with pytest.raises(rf.RfError, match="no AC point outside"):
+        rf.group_delay(frequency, pure_delay(100e-12)[DELAY_BAND], *rf.BAND)
+
+
+def test_delay_needs_even_steps():
+    kept = FREQUENCY != 5.0e9
+    with pytest.raises(rf.RfError, match="not evenly spaced"):
+        rf.group_delay(FREQUENCY[kept], pure_delay(100e-12)[kept], *rf.BAND)
+
+
+def test_delay_refuses_too_coarse_a_sweep():
+    with pytest.raises(rf.RfError, match="more than 90 degrees"):
+        rf.group_delay(FREQUENCY, pure_delay(1.5e-9), *rf.BAND)
+
+
+def test_delay_refuses_zero_gain():
+    s21 = pure_delay(100e-12)
+    s21[rf.point_index(FREQUENCY, 8.0e9)] = 0
+    with pytest.raises(rf.RfError, match="S21 is zero"):
+        rf.group_delay(FREQUENCY, s21, *rf.BAND)
+
+
+def test_cli_refuses_a_missing_point_inside_the_band(tmp_path):
+    run_deck("rf_delay_line.sp", tmp_path)
+    for code in rf.CODES:
+        for port in (1, 2):
+            drop_line(tmp_path / f"sp_code{code}_port{port}.txt", "5.00000000e+09")
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "not evenly spaced" in result.stderr
+    assert result.stdout == ""
+
+
+def test_cli_refuses_a_garbled_phase(tmp_path):
+    run_deck("rf_delay_line.sp", tmp_path)
+    path = tmp_path / "sp_code8_port1.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[65].split()
+    fields[-1] = fields[-1].replace("e", "q", 1)
+    lines[65] = " " + " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+    result = run_cli("sp", str(tmp_path))
+    assert result.returncode != 0
+    assert "sp_code8_port1.txt:66: not a number" in result.stderr
     assert result.stdout == ""

@@ -172,6 +172,22 @@ Verilog-A model fitted at the same corner.
      - 13.13
      - 16.91
      - 16.44
+   * - Gain ripple, highest minus lowest S21, 3.5 to 9.5 GHz (dB)
+     - extracted
+     -
+     - 3.59
+     - 3.87
+     - 4.03
+     - 3.29
+     - 2.97
+   * - Group delay variation, highest minus lowest, 3.5 to 9.5 GHz (ps)
+     - extracted
+     -
+     - 21.90
+     - 24.09
+     - 28.11
+     - 20.57
+     - 16.76
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most 5.5
@@ -245,15 +261,88 @@ Verilog-A model fitted at the same corner.
      - -6.14
      - -8.01
 
-The stretch row for S11 (at most -10 dB) is met at every corner, with rfin's die-side capacitance
-and the bond pad in place (Input port below). The start-up rows run each corner's process,
-passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the same supply currents. The
-power-down and wake-up figures are in their own section below.
+The gain ripple and group delay variation rows come from the recorded run ``make ranging-delay``
+(Ranging delay below). The stretch row for S11 (at most -10 dB) is met at every corner, with
+rfin's die-side capacitance and the bond pad in place (Input port below). The start-up rows run
+each corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the
+same supply currents. The power-down and wake-up figures are in their own section below.
 
 .. figure:: plots/s21_s11_nf.png
 
    S21, S11 and NF at the five corners, from ``signoff sim`` runs of the sp and noise benches
    on the extracted macro (``make plots``).
+
+Ranging delay
+-------------
+
+The ranging receiver calibrates the delay of its front end once, so every later change of the
+LNA's delay is a range error, 0.3 mm for each picosecond. The receiver sees the whole band at
+once, and the delay of its pulse is that of S21 across the band, weighted by the power that each
+frequency carries. The sp bench's post therefore prints two delays at the mid-scale code. The
+group delay, -d(phase of S21)/d(omega), is taken at each 100 MHz point of the bench's sweep as the
+phase change between its two neighbours, and is given at 6.5 GHz. The band delay is the group
+delay from 3.5 to 9.5 GHz weighted by \|S21\|^2.
+
+``make ranging-delay`` records both on the extracted macro with the 32 fF pad at rfin, at the five
+corners, over ten mismatch samples at tt and from -40 to 85 C (``doc/runs/ranging_delay.txt``).
+Each mismatch sample is one run with the kit's mismatch sections at tt and its own seed, 1 to 10,
+as ``signoff sim --samples 10`` draws them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Group delay at 6.5 GHz (ps)
+     - Band delay (ps)
+   * - tt
+     - 64.10
+     - 68.65
+   * - ss_hot
+     - 62.86
+     - 68.18
+   * - ss_cold
+     - 62.23
+     - 68.57
+   * - ff_cold
+     - 65.37
+     - 69.33
+   * - ff_hot
+     - 66.03
+     - 69.11
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change of delay
+     - Group delay at 6.5 GHz (ps)
+     - Band delay (ps)
+   * - Over the five corners, highest minus lowest
+     - 3.80
+     - 1.15
+   * - Over ten mismatch samples at tt, highest minus lowest
+     - 0.57
+     - 0.21
+   * - From -40 to 85 C, tt, typical passives, 1.2 V
+     - +0.70
+     - -0.32
+   * - From -40 to 85 C, ss, wcs passives, 1.08 V
+     - +0.63
+     - -0.39
+   * - From -40 to 85 C, ff, bcs passives, 1.32 V
+     - +0.72
+     - -0.23
+   * - From -40 to 85 C, ff, bcs passives, 1.08 V
+     - +0.70
+     - -0.39
+
+The ss point stands for both ss corners, which share their process, passives and supply. The
+process and mismatch terms are fixed in each part, so the calibration removes them. The change
+with temperature stays, at most 0.39 ps of band delay (0.12 mm) over the four points. The group
+delay at 6.5 GHz rises with temperature while the band delay falls, so the delay at one frequency
+does not stand for the pulse's. The run holds the supply and the trim code of each point, so a change of supply
+or code after calibration is not covered.
 
 Supply and package
 ------------------

@@ -675,3 +675,13 @@ noise analysis, since nothing was saved for it, so the deck saves everything. Th
 language's ``if`` cannot compare strings, so the application, the sixth case, is found by a
 count. A resistor of 0 ohm is set to 1e-12 ohm, which moved the voltage of a 50 ohm divider by
 0.05 percent in a test deck, so the wire of 0 nH keeps 1 uohm.
+
+Mismatch samples without a diode section
+----------------------------------------
+
+The ranging-delay record first refused every mismatch sample. It asked each sample's deck for the
+kit's mismatch section in every model library, but the kit's diode library has none, so the
+samples run with the diodes' typical section beside the mismatch sections of the transistors,
+resistors, capacitors and bipolars. The record now asks for the transistors' mismatch section in
+each sample and for no mismatch section in the runs without samples, and names the sections that
+the samples ran with.

@@ -261,6 +261,7 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 | `make sim` | the sp and noise benches at tt on the extracted macro, with their figures |
 | `make views` | Touchstone files (.s2p) of the macro at the five corners and code 8, and one-port files (.s1p) of rfin's reflection with the pad, written to `build/views/` |
 | `make input-port` | the input port behind a bond wire of 0 to 1.5 nH, and 1 nH with 100 fF at the package pin, at the five corners |
+| `make ranging-delay` | the group delay at 6.5 GHz and the band delay at the five corners, over ten mismatch samples at tt and from -40 to 85 C |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
 | `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at the five corners beside the model's |

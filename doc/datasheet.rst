@@ -278,7 +278,7 @@ Ranging delay
 The ranging receiver calibrates the delay of its front end once, so every later change of the
 LNA's delay is a range error, 0.3 mm for each picosecond. The receiver sees the whole band at
 once, and the delay of its pulse is that of S21 across the band, weighted by the power that each
-frequency carries. The sp bench's post therefore prints two delays at the mid-scale code. The
+frequency carries. Two delays are therefore measured on the sp bench at the mid-scale code. The
 group delay, -d(phase of S21)/d(omega), is taken at each 100 MHz point of the bench's sweep as the
 phase change between its two neighbours, and is given at 6.5 GHz. The band delay is the group
 delay from 3.5 to 9.5 GHz weighted by \|S21\|^2.

@@ -21,7 +21,7 @@ XRg1 ib1 g1 vss rhigh w=0.5u l=7u b=0
 * 500 ohm feedback sets the 50 ohm input together with the transformer. With the flattened
 * stage-2 load 470 ohm gave 0.07 dB more NF, and S11 rose to -10.27 dB at ff_hot.
 XRF d1 feedback vss rppd w=2u l=3.6u b=0
-* 1.9 pF, 24 ohm at 3.5 GHz against 470 ohm
+* 1.9 pF, 24 ohm at 3.5 GHz against 500 ohm
 XCF feedback xt cap_cmim w=36u l=36u
 * 383 ohm load, carries almost no DC because L3 feeds the drain
 XRL1 vdd d1 vss rppd w=2u l=2.691u b=0

@@ -19,11 +19,13 @@ Xesd_vdd vdd rfin vss diodevdd_4kv
 * Supply decoupling
 * L3 and LP return the stage currents to vdd, so the supply connection sits in the RF path. With a
 * 2 nH bond wire and no decoupling S11 rose by 1.4 to 1.7 dB. MIM does not leak in power-down as
-* thin-oxide MOS would. The whole bank sits behind 2 ohm: it resonates below the band with a 0.3 nH
-* bump (2.4 GHz, Q about 2.4) and with a 2 nH bond wire (0.93 GHz, Q about 5). Capacitance straight
+* thin-oxide MOS would. The whole bank sits behind 1.5 ohm: it resonates below the band with a 0.3 nH
+* bump (1.75 GHz, Q about 2.2) and with a 2 nH bond wire (0.68 GHz, Q about 5). Capacitance straight
 * across the supply resonated with the bump in the band, and 5 ohm left the bank too resistive in
 * the band, which moved the highest S11 by 0.62 dB at ff_cold.
-* 14.7 pF in nine 1.63 pF units, so that the bank is 2.3 to 3.7 ohm across the band
+* The flattened stage-2 load returns more signal current through LP to vdd. Nine units behind 2 ohm
+* then let the supply connection move the highest S11 by 0.75 dB at ss_hot.
+* 27.7 pF in seventeen 1.63 pF units, so that the bank is 1.6 to 2.2 ohm across the band
 XCdecouple1 vdd damping cap_cmim w=33u l=33u
 XCdecouple2 vdd damping cap_cmim w=33u l=33u
 XCdecouple3 vdd damping cap_cmim w=33u l=33u
@@ -33,9 +35,17 @@ XCdecouple6 vdd damping cap_cmim w=33u l=33u
 XCdecouple7 vdd damping cap_cmim w=33u l=33u
 XCdecouple8 vdd damping cap_cmim w=33u l=33u
 XCdecouple9 vdd damping cap_cmim w=33u l=33u
-* 2 ohm from four 8 ohm resistors, each 33 um wide so that it spans a capacitor's edge
-XRdamping1 damping vss vss rppd w=33u l=0.75u b=0
-XRdamping2 damping vss vss rppd w=33u l=0.75u b=0
-XRdamping3 damping vss vss rppd w=33u l=0.75u b=0
-XRdamping4 damping vss vss rppd w=33u l=0.75u b=0
+XCdecouple10 vdd damping cap_cmim w=33u l=33u
+XCdecouple11 vdd damping cap_cmim w=33u l=33u
+XCdecouple12 vdd damping cap_cmim w=33u l=33u
+XCdecouple13 vdd damping cap_cmim w=33u l=33u
+XCdecouple14 vdd damping cap_cmim w=33u l=33u
+XCdecouple15 vdd damping cap_cmim w=33u l=33u
+XCdecouple16 vdd damping cap_cmim w=33u l=33u
+XCdecouple17 vdd damping cap_cmim w=33u l=33u
+* 1.5 ohm from four 6 ohm resistors, each 33 um wide so that it spans a capacitor's edge
+XRdamping1 damping vss vss rppd w=33u l=0.5u b=0
+XRdamping2 damping vss vss rppd w=33u l=0.5u b=0
+XRdamping3 damping vss vss rppd w=33u l=0.5u b=0
+XRdamping4 damping vss vss rppd w=33u l=0.5u b=0
 .ends perwa_lna

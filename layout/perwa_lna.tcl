@@ -3,7 +3,7 @@
 # Floor plan, in um from the lower left corner of the outline
 # The core lies along the top, its coil pins on the upper edge, rfin to the left and rfout to the
 # right. The bias block is turned a quarter clockwise below it, so that its risers run along its
-# upper edge next to the core and its ports end on the left edge. The decoupling lies in a row
+# upper edge next to the core and its ports end on the left edge. The decoupling lies in two rows
 # along the bottom and a column right of the bias block, with its damping resistors between them.
 set width 270.6
 set height 221.8
@@ -235,12 +235,13 @@ foreach {name y} {pd 115.04 test 113.44 trim3 112.64 trim2 111.04 trim1 109.44 t
 }
 
 # Begin supply decoupling
-# Nine 33 um MIM capacitors with their top plates on vdd and their bottom plates on the damping node,
-# six in a row along the lower edge and three in a column right of the bias block. Plates are joined
-# by fingers of TopMetal1 and of Metal5. Four 8 ohm rppd resistors take the damping node to vss,
-# three turned a quarter along the column's left edge and one along the upper edge of the row's
-# second capacitor, each next to the bottom plate that it serves. Their vss ends meet a TopMetal1 bar
-# in the free area left of the column, which reaches the vss strap on TopMetal2 over the vdd strap.
+# Seventeen 33 um MIM capacitors with their top plates on vdd and their bottom plates on the damping
+# node, seven in each of two rows along the lower edge and three in a column right of the bias block.
+# Plates are joined by fingers of TopMetal1 and of Metal5. Four 6 ohm rppd resistors take the damping
+# node to vss, three turned a quarter along the column's left edge and one along the upper edge of
+# the upper row's second capacitor, each next to the bottom plate that it serves. Their vss ends meet
+# a TopMetal1 bar in the free area left of the column, which reaches the vss strap on TopMetal2 over
+# the vdd strap. The lower row is drawn last, below the rest lifted by one pitch.
 set side 33
 set pitch 36
 set half [expr {($side + 1.2) / 2}]
@@ -254,9 +255,9 @@ proc decap {name xc yc} {
 # Row, joined left to right. The Metal5 fingers are 20 um wide, since the damping node's current
 # runs along the row to its resistors.
 set yc [expr {$row_y + $half}]
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < 7} {incr k} {
     set xc [expr {$column_x + $half - $k * $pitch}]
-    decap decouple[expr {$k + 1}] $xc $yc
+    decap decouple[expr {$k < 6 ? $k + 1 : 10}] $xc $yc
     if {$k > 0} {
         rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
         rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
@@ -296,7 +297,7 @@ rect m7 $bar_x1 {[lindex $esd_vss_wire 0]} $bar_x2 $y2
 rect via6 {$bar_x1 + 0.5} {[lindex $esd_vss_wire 0] + 0.5} {$bar_x2 - 0.5} {$bar_y2 - 0.5}
 rect via6 {$bar_x1 + 0.5} $y1 {$bar_x2 - 0.5} $y2
 
-# Damping resistors, 33 um wide and 0.75 um long, their pads 0.615 um either side of the middle.
+# Damping resistors, 33 um wide and 0.5 um long, their pads 0.24 um beyond either end.
 # Each pad is carried up to Metal5: the damping pad onto its capacitor's bottom plate, the vss pad
 # onto a strip with TopVia1 cuts into the bar.
 proc pad_stack {args} {
@@ -307,14 +308,15 @@ proc pad_stack {args} {
     rect m3 $x1 $y1 $x2 $y2
     rect m4 $x1 $y1 $x2 $y2
 }
-set pad 0.615
+set damping_length 0.5
+set pad [expr {$damping_length / 2 + 0.24}]
 set reach 16.5
 
 # Along the column's left edge, one a capacitor
 set xr [expr {$column_x - 1.2}]
 for {set k 0} {$k < 3} {incr k} {
     set yr [expr {$column_y + $half + $k * $pitch}]
-    device rdamping[expr {$k + 1}] rppd {w 33 l 0.75 guard 0 bar 0 doports 0} $xr $yr 90
+    device rdamping[expr {$k + 1}] rppd [list w 33 l $damping_length guard 0 bar 0 doports 0] $xr $yr 90
     pad_stack {$xr + $pad - 0.15} {$yr - $reach} {$xr + $pad + 0.15} {$yr + $reach}
     pad_stack {$xr - $pad - 0.15} {$yr - $reach} {$xr - $pad + 0.15} {$yr + $reach}
     rect m5 {$xr + $pad - 0.15} {$yr - $reach} {$column_x + 0.5} {$yr + $reach}
@@ -325,12 +327,30 @@ for {set k 0} {$k < 3} {incr k} {
 # Along the upper edge of the row's second capacitor
 set xr [expr {$column_x + $half - $pitch}]
 set yr [expr {$row_y + 2 * $half + 1.3}]
-device rdamping4 rppd {w 33 l 0.75 guard 0 bar 0 doports 0} $xr $yr
+device rdamping4 rppd [list w 33 l $damping_length guard 0 bar 0 doports 0] $xr $yr
 pad_stack {$xr - $reach} {$yr - $pad - 0.15} {$xr + $reach} {$yr - $pad + 0.15}
 pad_stack {$xr - $reach} {$yr + $pad - 0.15} {$xr + $reach} {$yr + $pad + 0.15}
 rect m5 {$xr - $reach} {$row_y + 2 * $half - 0.3} {$xr + $reach} {$yr - $pad + 0.15}
 rect m5 {$xr - $reach} {$yr + $pad - 0.15} {$xr + $reach} $foot_y2
 rect via5 {$foot_x1 + 0.33} {$yr + $pad + 0.33} {$bar_x2 - 0.33} {$foot_y2 - 0.33}
+# Second row along the lower edge, seven capacitors under the first row's seven. The drawing so far
+# is lifted by one pitch to make room, and each capacitor's plates are joined to those above it.
+area 0 0 $width $height
+select area
+move n ${pitch}um
+select clear
+set height [expr {$height + $pitch}]
+for {set k 0} {$k < 7} {incr k} {
+    set xc [expr {$column_x + $half - $k * $pitch}]
+    set yc [expr {$row_y + $half}]
+    decap decouple[expr {$k + 11}] $xc $yc
+    if {$k > 0} {
+        rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
+        rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
+    }
+    rect m6 {$xc + 5} {$yc + $plate - 1} {$xc + 9} {$yc + $pitch - $plate + 1}
+    rect m5 {$xc - 12} {$yc + $half - 1} {$xc - 2} {$yc + $pitch - $half + 1}
+}
 # End supply decoupling
 
 # Outline, which Magic keeps in internal units

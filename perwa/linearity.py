@@ -12,7 +12,15 @@ from perwa.waveform import read_columns
 Z0 = rf.Z0
 
 # Two tones 100 MHz apart about 6 GHz
-TONES = (5.95e9, 6.05e9)
+TONE_SPACING = 100e6
+TONE_CENTRE = 6e9
+
+
+def tone_pair(centre):
+    return (centre - TONE_SPACING / 2, centre + TONE_SPACING / 2)
+
+
+TONES = tone_pair(TONE_CENTRE)
 
 # Gate and drain sweep of each stage about its bias point
 GATE_SPAN = 0.04
@@ -28,8 +36,8 @@ STAGE_NODES = {1: ("g1", "d1"), 2: ("xcore_g2", "xcore_d2")}
 DRAIN_FEEDS = {1: "d1", 2: "pk"}
 
 # Small-signal runs of the cascade, on a 50 MHz grid that holds the tones, the products, their
-# difference and their sums
-CASCADE_SWEEP = (241, 0.1e9, 12.1e9)
+# difference and their sums for tone pairs about any point of the model's fit, 3 to 10 GHz
+CASCADE_SWEEP = (401, 0.1e9, 20.1e9)
 CASCADE_NODES = {"gate1": "v(g1)", "drain1": "v(d1)", "gate2": "v(xcore_g2)", "drain2": "v(xcore_d2)", "out": "v(out)"}
 CASCADE_VECTORS = ("v(p1)", *CASCADE_NODES.values())
 
@@ -159,27 +167,59 @@ def stage_sweep(folder, stage):
     return stage_coefficients(rows[:, 1], rows[:, 2], -(rows[:, 3] + rows[:, 4]))
 
 
-def cascade_response(folder):
-    """The response function of cascade_ratio, from the three small-signal runs in folder."""
-    tables = {source: rf.read_table(os.path.join(folder, f"cascade_{name}.txt"), CASCADE_VECTORS, complex_values=True)
-              for source, name in (("input", "input"), (1, "stage1"), (2, "stage2"))}
-    expected = np.linspace(CASCADE_SWEEP[1], CASCADE_SWEEP[2], CASCADE_SWEEP[0])
+def cascade_frequencies():
+    count, start, stop = CASCADE_SWEEP
+    return np.linspace(start, stop, count)
+
+
+def cascade_tables(folder, sources=("input", 1, 2)):
+    """The small-signal runs of the cascade in folder, each on the whole grid, the input run at unit drive."""
+    names = {"input": "input", 1: "stage1", 2: "stage2"}
+    tables = {source: rf.read_table(os.path.join(folder, f"cascade_{names[source]}.txt"), CASCADE_VECTORS,
+                                    complex_values=True) for source in sources}
+    expected = cascade_frequencies()
     for table in tables.values():
         if table.frequency.size != expected.size or not np.allclose(table.frequency, expected, rtol=1e-9):
             raise LinearityError(f"{table.path}: frequencies differ from the cascade sweep of {CASCADE_SWEEP[0]} points")
-    drive = tables["input"].vectors["v(p1)"]
-    if np.any(np.abs(drive - 1) > 1e-6):
+    if "input" in tables and np.any(np.abs(tables["input"].vectors["v(p1)"] - 1) > 1e-6):
         raise LinearityError(f"{tables['input'].path}: port 1 is not driven with unit amplitude")
+    return tables
+
+
+def input_response(folder, node, frequency):
+    """Response of node to the source's EMF at each of frequency, from the cascade's input run."""
+    table = cascade_tables(folder, ("input",))["input"]
+    try:
+        points = [rf.point_index(table.frequency, value) for value in np.atleast_1d(frequency)]
+    except rf.RfError as error:
+        raise LinearityError(f"{table.path}: {error}") from None
+    return table.vectors[CASCADE_NODES[node]][points]
+
+
+def responses(tables, tones):
+    """The response function of cascade_ratio for two tones, from the cascade's runs."""
+    expected = cascade_frequencies()
 
     def response(source, node, order):
-        frequency = order[0] * TONES[0] + order[1] * TONES[1]
+        frequency = order[0] * tones[0] + order[1] * tones[1]
         value = tables[source].vectors[CASCADE_NODES[node]][rf.point_index(expected, abs(frequency))]
         return value if frequency > 0 else np.conj(value)
 
     return response
 
 
-def intercept(folder):
-    """Tone amplitude at the source's EMF at the third-order intercept, and each stage's K, from the runs in folder."""
+def cascade_response(folder, tones=TONES):
+    """The response function of cascade_ratio, from the three small-signal runs in folder."""
+    return responses(cascade_tables(folder), tones)
+
+
+def intercept(folder, centres=(TONE_CENTRE,)):
+    """Tone amplitude at the source's EMF at the third-order intercept about each centre, and each stage's K,
+    from the runs in folder."""
     coefficients = {stage: stage_sweep(folder, stage) for stage in STAGE_NODES}
-    return cascade_ip3(coefficients, cascade_response(folder)), coefficients
+    tables = cascade_tables(folder)
+    try:
+        emf = [cascade_ip3(coefficients, responses(tables, tone_pair(centre))) for centre in centres]
+    except rf.RfError as error:
+        raise LinearityError(f"{folder}: cascade runs: {error}") from None
+    return np.array(emf), coefficients

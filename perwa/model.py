@@ -12,7 +12,7 @@ import numpy as np
 from perwa import linearity, rf, views
 from perwa.crossings import WORKERS, configuration, corner_point, guarded, print_table
 from perwa.linearity import (CASCADE_SWEEP, CASCADE_VECTORS, DRAIN_FEEDS, DRAIN_SPAN, DRAIN_STEP, GATE_SPAN,
-                              GATE_STEP, STAGE_NODES, TONES, available_dbm, gate_ip3)
+                              GATE_STEP, STAGE_NODES, TONE_CENTRE, available_dbm, gate_ip3, tone_pair)
 from perwa.spice import (COILS, EXTRACTED, PAD, PAD_CAPACITANCE, ROOT, SimulationError, kit_header, parse_figures,
                          placed, simulate, top_includes)
 from perwa.waveform import read_columns
@@ -29,15 +29,21 @@ MIXER_CAPACITANCE = 100e-15
 SWEEP = (71, 3e9, 10e9)
 FIT_BAND = (3e9, 10e9)
 COMPARE_FREQUENCY = 6.5e9
-IIP3_FREQUENCY = 6e9
 NOISE_POINTS = (13, 3.5e9, 9.5e9)
 
-# Products of the two tones; 20 ns holds a whole number of periods of each.
-PRODUCTS = (5.85e9, 6.15e9)
+# Two tones 100 MHz apart about each centre. Every tone and product, 2 f1 - f2 and 2 f2 - f1, lies
+# on a 50 MHz grid, so the 20 ns window holds a whole number of periods of each.
+TWO_TONE_CENTRES = (4e9, TONE_CENTRE, 9e9)
+FIGURE_ORDER = (TONE_CENTRE, 4e9, 9e9)
 TONE_POWER_DBM = -30.0
 TIME_STEP = 1e-12
 SETTLE = 5e-9
 WINDOW = 20e-9
+
+# Each stage's section of the gain, two poles and a zero, and the node between them
+SECTION = ("gain", "zero_frequency", "pole_frequency", "pole_quality")
+STAGES = (1, 2)
+INTERSTAGE = "gate2"
 
 FIT_ITERATIONS = 200
 
@@ -141,19 +147,50 @@ def with_pad(impedance, frequency, pad=PAD_CAPACITANCE):
     return 1 / (1 / impedance + 2j * np.pi * frequency * pad)
 
 
-def transfer(parameters, frequency):
-    """Transconductance from rfin to the output current, two poles and a zero."""
+def transfer(section, frequency):
+    """One section of the gain, two poles and a zero."""
     s = 1j * frequency
-    zero = parameters["zero_frequency"]
-    pole = parameters["pole_frequency"]
-    quality = parameters["pole_quality"]
-    return parameters["gain"] * (1 + s / zero) / (1 + s / (quality * pole) + (s / pole) ** 2)
+    zero = section["zero_frequency"]
+    pole = section["pole_frequency"]
+    quality = section["pole_quality"]
+    return section["gain"] * (1 + s / zero) / (1 + s / (quality * pole) + (s / pole) ** 2)
+
+
+def section(parameters, stage):
+    return {name: parameters[f"stage{stage}_{name}"] for name in SECTION}
+
+
+def card_names(section, stage):
+    return {f"stage{stage}_{name}": value for name, value in section.items()}
+
+
+def transconductance(parameters, frequency):
+    """From rfin to the output current, through both stages."""
+    return transfer(section(parameters, 1), frequency) * transfer(section(parameters, 2), frequency)
+
+
+def source_share(parameters, frequency):
+    """Voltage at rfin for a unit EMF behind 50 ohm, with the bond pad across the model's input."""
+    impedance = with_pad(input_impedance(parameters, frequency), frequency)
+    return impedance / (impedance + Z0)
+
+
+def output_load(parameters, frequency):
+    return 1 / parameters["rout"] + 1 / Z0 + 2j * np.pi * frequency * MIXER_CAPACITANCE
 
 
 def gain_target(frequency, s21, zin, rout):
     """The transconductance that gives the transistors' S21 between the model's ports."""
     load = 1 / rout + 1 / Z0 + 2j * np.pi * frequency * MIXER_CAPACITANCE
     return s21 * (zin + Z0) / (2 * zin) * load
+
+
+def fit_stages(frequency, gate, s21, zin, rout):
+    """Both sections of the gain: stage 1 from the interstage node's response to the source behind the
+    model's input, stage 2 from the rest of S21 behind the fitted stage 1."""
+    stage1, stage1_rms = fit_gain(frequency, gate * (zin + Z0) / zin)
+    stage2, rms = fit_gain(frequency, gain_target(frequency, s21, zin, rout) / transfer(stage1, frequency))
+    return stage1, stage2, stage1_rms, rms
 
 
 def first_guess(frequency, magnitude):
@@ -203,10 +240,10 @@ def fit_gain(frequency, target):
     return parameters, rms
 
 
-def poles(parameters):
+def poles(section):
     """The two poles in hertz, from the pole frequency and quality."""
-    pole = parameters["pole_frequency"]
-    quality = parameters["pole_quality"]
+    pole = section["pole_frequency"]
+    quality = section["pole_quality"]
     return np.roots([1 / pole ** 2, 1 / (quality * pole), 1])
 
 
@@ -214,7 +251,38 @@ def tone_amplitude(power_dbm):
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def two_tone_ip3(time, output, power_dbm):
+def products(tones):
+    return (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+
+
+def interstage_response(parameters, frequency):
+    """Voltage at stage 2's gate for a unit EMF at the source."""
+    return source_share(parameters, frequency) * transfer(section(parameters, 1), frequency)
+
+
+def predicted_ip3(parameters, centre, power_dbm=TONE_POWER_DBM):
+    """The model's two-tone IIP3 in dBm about centre, from its equations.
+
+    The cubic term is the only nonlinearity, so its tones and products follow exactly: each tone
+    at the gate is compressed by (v1^2 + 2 v2^2)/A^2 of itself, and the product at 2 f1 - f2 is
+    v1^2 v2 / A^2.
+    """
+    tones = tone_pair(centre)
+    amplitude = tone_amplitude(power_dbm)
+    gate = [amplitude * abs(interstage_response(parameters, frequency)) for frequency in tones]
+    squared = parameters["interstage_ip3"] ** 2
+
+    def output(frequency):
+        return abs(transfer(section(parameters, 2), frequency) / output_load(parameters, frequency))
+
+    tone = [output(frequency) * own * (1 - (own ** 2 + 2 * other ** 2) / squared)
+            for frequency, own, other in zip(tones, gate, gate[::-1])]
+    product = [output(frequency) * own ** 2 * other / squared
+               for frequency, own, other in zip(products(tones), gate, gate[::-1])]
+    return power_dbm + 10 * math.log10(np.mean(tone) / np.mean(product))
+
+
+def two_tone_ip3(time, output, power_dbm, tones):
     """Input intercept in dBm from the output tones and third-order products over whole periods."""
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -228,22 +296,23 @@ def two_tone_ip3(time, output, power_dbm):
     def amplitude(frequency):
         return 2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * instants)))
 
-    tones = np.mean([amplitude(frequency) for frequency in TONES])
-    products = np.mean([amplitude(frequency) for frequency in PRODUCTS])
-    if products <= 0 or tones <= products:
+    fundamental = np.mean([amplitude(frequency) for frequency in tones])
+    third = np.mean([amplitude(frequency) for frequency in products(tones)])
+    if third <= 0 or fundamental <= third:
         raise ModelError("two-tone run shows no third-order products below the tones")
-    return power_dbm + 20 * math.log10(tones / products) / 2
+    return power_dbm + 20 * math.log10(fundamental / third) / 2
 
 
 # Decks
 
-def ports(tone_power_dbm=None):
+def ports(tone_power_dbm=None, centre=TONE_CENTRE):
     """The bond pad, 50 ohm noiseless ports and the mixer's 100 fF; two tones in series at port 1 for a transient."""
     amplitude = tone_amplitude(tone_power_dbm) if tone_power_dbm is not None else 0
+    tones = tone_pair(centre)
     return [
         *PAD,
-        f"Vport1 p1 tone dc 0 ac 1 sin(0 {amplitude:.6e} {TONES[0]:.6e})",
-        f"Vtone tone 0 dc 0 sin(0 {amplitude:.6e} {TONES[1]:.6e})",
+        f"Vport1 p1 tone dc 0 ac 1 sin(0 {amplitude:.6e} {tones[0]:.6e})",
+        f"Vtone tone 0 dc 0 sin(0 {amplitude:.6e} {tones[1]:.6e})",
         "Rport1 p1 in 50 noisy=0",
         "Rport2 out p2 50 noisy=0",
         "Vport2 p2 0 dc 0 ac 0",
@@ -293,14 +362,14 @@ def deck(title, header, circuit, control):
     return "\n".join(lines)
 
 
-def macro(netlist, tone_power_dbm=None, forced=()):
+def macro(netlist, tone_power_dbm=None, forced=(), centre=TONE_CENTRE):
     """The flat macro of netlist between the ports, with the mid code, and the bias pins forced where given.
 
     Its body stands at the deck's top level, so that ib1 and ib2, inner nets, can be forced.
     """
     body = placed([netlist], {"rfin": "in", "rfout": "out", "vss": "0"})
     return [top_includes(), *body, COILS, *supplies(),
-            *ports(tone_power_dbm), *forced, ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55"]
+            *ports(tone_power_dbm, centre), *forced, ".nodeset v(xbias_pbias)=0.65 v(xbias_nbias)=0.55"]
 
 
 def transistor_deck(header, netlist):
@@ -318,9 +387,6 @@ def transistor_deck(header, netlist):
         'echo "drain1_v = $&drain1"',
         'echo "feed2_v = $&feed2"',
         *s_parameter_runs("transistors", STAGE_VECTORS),
-        f"ac lin 1 {IIP3_FREQUENCY:g} {IIP3_FREQUENCY:g}",
-        "let share = mag(v(in)/v(p1))",
-        'echo "input_share = $&share"',
 
         # Small-signal responses of the cascade to the input and to each stage's current
         f"ac {sweep(CASCADE_SWEEP)}",
@@ -357,22 +423,35 @@ def stage_deck(header, netlist, bias1, bias2, drain1, feed2):
     return deck("Perwa model bench, stage sweeps", header, macro(netlist, forced=forced), control)
 
 
-def two_tone_runs(prefix):
+def two_tone_name(prefix, centre):
+    return f"{prefix}_twotone_{centre / 1e9:g}ghz"
+
+
+def two_tone_runs(prefix, centre):
     return [
         "save v(out)",
         f"tran {TIME_STEP:g} {SETTLE + WINDOW:g} 0 {TIME_STEP:g}",
         "linearize v(out)",
-        f"wrdata {prefix}_twotone.txt v(out)",
+        f"wrdata {two_tone_name(prefix, centre)}.txt v(out)",
     ]
 
 
+def model_circuit(card, centre=TONE_CENTRE):
+    return [f".include {card}", f"Nlna in out 0 {CARD_MODEL}", *ports(TONE_POWER_DBM, centre)]
+
+
 def model_deck(header, card):
-    circuit = [f".include {card}", f"Nlna in out 0 {CARD_MODEL}", *ports(TONE_POWER_DBM)]
-    return deck("Perwa model bench, model", header, circuit, [*s_parameter_runs("model"), *two_tone_runs("model")])
+    return deck("Perwa model bench, model", header, model_circuit(card), s_parameter_runs("model"))
 
 
-def two_tone_deck(header, netlist, power_dbm):
-    return deck("Perwa two-tone run, transistors", header, macro(netlist, power_dbm), two_tone_runs("transistors"))
+def model_two_tone_deck(header, card, centre):
+    return deck("Perwa model bench, model two tones", header, model_circuit(card, centre),
+                two_tone_runs("model", centre))
+
+
+def two_tone_deck(header, netlist, power_dbm, centre):
+    return deck("Perwa two-tone run, transistors", header, macro(netlist, power_dbm, centre=centre),
+                two_tone_runs("transistors", centre))
 
 
 # Run output
@@ -395,9 +474,25 @@ def network(folder, prefix):
     return port1.frequency, rf.s_parameters(port1, port2), noise
 
 
-def two_tone_result(folder, prefix, power_dbm):
-    rows = read_columns(os.path.join(folder, f"{prefix}_twotone.txt"), round((SETTLE + WINDOW) / TIME_STEP) + 1)
-    return two_tone_ip3(rows[:, 0], rows[:, 1], power_dbm)
+def two_tone_result(folder, prefix, power_dbm, centre):
+    rows = read_columns(os.path.join(folder, f"{two_tone_name(prefix, centre)}.txt"),
+                        round((SETTLE + WINDOW) / TIME_STEP) + 1)
+    return two_tone_ip3(rows[:, 0], rows[:, 1], power_dbm, tone_pair(centre))
+
+
+def iip3_figure(centre):
+    """The bench's name for the model's IIP3 about centre, the plain one at 6 GHz for the stretch row."""
+    return "iip3_dbm" if centre == TONE_CENTRE else f"iip3_{centre / 1e9:g}g_dbm"
+
+
+def model_runs(folder, header, card, compiled=COMPILED):
+    """The card's S-parameter and noise runs, and its two-tone run about each centre, whose IIP3 it returns."""
+    simulate(model_deck(header, card), folder, "model", models=[compiled])
+    intercepts = {}
+    for centre in TWO_TONE_CENTRES:
+        simulate(model_two_tone_deck(header, card, centre), folder, two_tone_name("model", centre), models=[compiled])
+        intercepts[centre] = two_tone_result(folder, "model", TONE_POWER_DBM, centre)
+    return intercepts
 
 
 def required(figures, names, where):
@@ -409,8 +504,8 @@ def required(figures, names, where):
 
 # Bench
 
-def fit(folder, figures, transistors):
-    """Model parameters from the transistor runs in folder, whose network is given."""
+def fit(folder, transistors):
+    """Model parameters from the transistor runs in folder, whose network is given, with the fit's own figures."""
     frequency, s, noise = transistors
     fitted = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     fitted &= np.abs(frequency - COMPARE_FREQUENCY) > 1e-6 * COMPARE_FREQUENCY
@@ -425,35 +520,40 @@ def fit(folder, figures, transistors):
         raise ModelError("output conductance is not positive")
     parameters["rout"] = 1 / conductance
 
+    # The cascade's intercept across the fit, from each stage's sweep and the cascade's small-signal responses
+    frequency, s21 = frequency[fitted], s21[fitted]
+    emf, coefficients = linearity.intercept(folder, frequency)
+    centre = emf[rf.point_index(frequency, TONE_CENTRE)]
+
+    # Both stages, the interstage node's response from the source falling as the intercept rises
     zin = with_pad(input_impedance(parameters, frequency), frequency)
-    target = gain_target(frequency, s21, zin, parameters["rout"])
-    gain, rms = fit_gain(frequency[fitted], target[fitted])
-    parameters.update(gain)
+    gate = abs(linearity.input_response(folder, INTERSTAGE, TONE_CENTRE)[0]) * centre / emf
+    stage1, stage2, stage1_rms, rms = fit_stages(frequency, gate, s21, zin, parameters["rout"])
+    parameters.update(card_names(stage1, 1))
+    parameters.update(card_names(stage2, 2))
 
     # Noise at rfin, sized so that the model's input-referred noise at the source follows the band
-    impedance = with_pad(input_impedance(parameters, noise.frequency), noise.frequency)
-    source_share = np.abs(impedance / (impedance + Z0))
-    parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * source_share) ** 2)))
+    share = np.abs(source_share(parameters, noise.frequency))
+    parameters["noise_density"] = float(np.sqrt(np.mean((noise.vectors["inoise_spectrum"] * share) ** 2)))
 
-    # Cubic term from each stage's sweep and the cascade's small-signal responses, referred to rfin
-    emf, coefficients = linearity.intercept(folder)
-    parameters["input_ip3"] = emf * required(figures, ("input_share",), folder)[0]
-    return parameters, rms, coefficients
+    # Cubic term at the interstage node, from the cascade's intercept at 6 GHz
+    parameters["interstage_ip3"] = centre * abs(interstage_response(parameters, TONE_CENTRE))
+    figures = {"gain_fit_rms_db": rms, "stage1_fit_rms_db": stage1_rms, "iip3_cascade_dbm": available_dbm(centre, 1)}
+    return parameters, figures, coefficients
 
 
 def bench(folder, header, cells_header, netlist):
     """The model bench at one corner: transistor runs on the flat macro in netlist, fit, card, model runs, comparison."""
     figures = simulate(transistor_deck(cells_header, netlist), folder, "transistors")
     operating_point = required(figures, ("bias1_v", "bias2_v", "drain1_v", "feed2_v"), folder)
-    share = required(figures, ("input_share",), folder)[0]
     simulate(stage_deck(cells_header, netlist, *operating_point), folder, "stages")
     frequency, transistors, transistor_noise = network(folder, "transistors")
-    parameters, rms, coefficients = fit(folder, figures, (frequency, transistors, transistor_noise))
+    parameters, fit_figures, coefficients = fit(folder, (frequency, transistors, transistor_noise))
 
     card = os.path.join(folder, CARD)
     write_card(card, parameters, f"fitted in {folder}")
     read_card(card)
-    simulate(model_deck(header, card), folder, "model", models=[COMPILED])
+    intercepts = model_runs(folder, header, card)
 
     _, model, model_noise = network(folder, "model")
     point = rf.point_index(frequency, COMPARE_FREQUENCY)
@@ -463,7 +563,7 @@ def bench(folder, header, cells_header, netlist):
     noise_point = rf.point_index(transistor_noise.frequency, COMPARE_FREQUENCY)
     results = {
         "s21_error_db": abs(s21_model - s21_transistors),
-        "iip3_dbm": two_tone_result(folder, "model", TONE_POWER_DBM),
+        **{iip3_figure(centre): intercepts[centre] for centre in FIGURE_ORDER},
         "s21_transistors_db": s21_transistors,
         "s21_model_db": s21_model,
         "s21_band_error_db": float(np.max(np.abs(rf.db(model[band, 1, 0]) - rf.db(transistors[band, 1, 0])))),
@@ -471,8 +571,7 @@ def bench(folder, header, cells_header, netlist):
         "s11_model_max_db": rf.band_max(frequency, rf.db(model[:, 0, 0]), *rf.BAND),
         "nf_transistors_db": float(rf.noise_figure_db(transistor_noise.vectors["inoise_spectrum"][noise_point])),
         "nf_model_db": float(rf.noise_figure_db(model_noise.vectors["inoise_spectrum"][noise_point])),
-        "gain_fit_rms_db": rms,
-        "iip3_cascade_dbm": available_dbm(parameters["input_ip3"], share),
+        **fit_figures,
         "stage1_gate_ip3_v": gate_ip3(coefficients[1]),
         "stage2_gate_ip3_v": gate_ip3(coefficients[2]),
     }
@@ -503,47 +602,57 @@ def corner_headers(corner, options, netlist):
     return header, cells_header
 
 
-def corner_two_tone(corner, options, netlist, folder):
-    """The model bench and the transistors' two-tone run at one CI corner."""
-    where = os.path.join(folder, corner["name"])
+def corner_model(corner, options, netlist, folder):
+    """The model bench at one CI corner."""
     header, cells_header = corner_headers(corner, options, netlist)
-    results, _ = bench(os.path.join(where, "model"), header, cells_header, netlist)
-    run = os.path.join(where, "transistors")
-    simulate(two_tone_deck(cells_header, netlist, TONE_POWER_DBM), run, "twotone")
-    results["transistors_iip3_dbm"] = two_tone_result(run, "transistors", TONE_POWER_DBM)
+    results, _ = bench(os.path.join(folder, corner["name"], "model"), header, cells_header, netlist)
     return results
 
 
+def corner_transistors(corner, options, netlist, folder, centre):
+    """The transistors' IIP3 from two tones about centre at one CI corner."""
+    _, cells_header = corner_headers(corner, options, netlist)
+    run = os.path.join(folder, corner["name"], two_tone_name("transistors", centre))
+    simulate(two_tone_deck(cells_header, netlist, TONE_POWER_DBM, centre), run, "twotone")
+    return two_tone_result(run, "transistors", TONE_POWER_DBM, centre)
+
+
 def two_tone(netlist=EXTRACTED, folder=TWO_TONE_FOLDER):
-    """Transistors against the model at each CI corner: IIP3 from two tones about 6 GHz."""
+    """Transistors against the model at each CI corner: IIP3 from two tones about each centre."""
     corners, options, _ = configuration()
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(lambda corner: guarded(corner_two_tone, corner, options, netlist, folder), corners))
 
-    print(f"Macro {os.path.relpath(os.path.abspath(netlist), ROOT)}, code 8. "
-          f"Two tones of {TONE_POWER_DBM:g} dBm at {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz; "
+    # The transistors' runs are the long ones, so they start first.
+    runs = [(corner, centre) for corner in corners for centre in TWO_TONE_CENTRES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        transistors = pool.map(lambda run: guarded(corner_transistors, run[0], options, netlist, folder, run[1]), runs)
+        models = pool.map(lambda corner: guarded(corner_model, corner, options, netlist, folder), corners)
+        transistors, models = list(transistors), dict(zip((corner["name"] for corner in corners), models))
+
+    centres = ", ".join(f"{centre / 1e9:g}" for centre in TWO_TONE_CENTRES)
+    print(f"Macro {os.path.relpath(os.path.abspath(netlist), ROOT)}, code 8. Two tones of {TONE_POWER_DBM:g} dBm, "
+          f"{linearity.TONE_SPACING / 1e6:g} MHz apart about {centres} GHz, over a {WINDOW * 1e9:g} ns window. "
           "The products column gives the transistors' third-order products below the tones.")
     print()
     lines = []
     failures = 0
-    for corner, (results, error) in zip(corners, outcomes):
-        conditions = [corner["name"], *corner_point(corner), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
-        if error:
+    for (corner, centre), (transistor_ip3, error) in zip(runs, transistors):
+        results, model_error = models[corner["name"]]
+        conditions = [corner["name"], *corner_point(corner), f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                      " and ".join(f"{tone / 1e9:g}" for tone in tone_pair(centre))]
+        if error or model_error:
             failures += 1
-            lines.append(conditions + [""] * 7 + [f"failed to run: {error}"])
+            lines.append(conditions + [""] * 4 + [f"failed to run: {error or model_error}"])
             continue
-        transistors = results["transistors_iip3_dbm"]
-        difference = results["iip3_dbm"] - transistors
+        model_ip3 = results[iip3_figure(centre)]
+        difference = model_ip3 - transistor_ip3
         lines.append(conditions + [
-            f"{transistors:.2f}", f"{2 * (transistors - TONE_POWER_DBM):.1f}", f"{results['iip3_dbm']:.2f}",
-            f"{difference:+.2f}", f"{results['stage1_gate_ip3_v']:.3f}", f"{results['stage2_gate_ip3_v']:.3f}",
-            f"{results['s21_error_db']:.3f}",
-            "within 1 dB" if abs(difference) <= IIP3_AGREEMENT_DB else f"{abs(difference):.2f} dB apart"])
-    print_table(["Corner", "Process", "Passives", "Supply", "Temperature", "Transistors IIP3 (dBm)",
-                 "Products (dB)", "Model IIP3 (dBm)", "Model - transistors (dB)", "Stage 1 gate IP3, drain held (V)",
-                 "Stage 2 gate IP3, drain held (V)", "S21 error (dB)", "Result"], lines)
+            f"{transistor_ip3:.2f}", f"{2 * (transistor_ip3 - TONE_POWER_DBM):.1f}", f"{model_ip3:.2f}",
+            f"{difference:+.2f}",
+            "within 1 dB" if abs(difference) <= IIP3_AGREEMENT_DB else f"missed, {abs(difference):.2f} dB apart"])
+    print_table(["Corner", "Process", "Passives", "Supply", "Temperature", "Tones (GHz)", "Transistors IIP3 (dBm)",
+                 "Products (dB)", "Model IIP3 (dBm)", "Model - transistors (dB)", "Result"], lines)
     return 1 if failures else 0
 
 

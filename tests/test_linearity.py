@@ -194,3 +194,59 @@ def test_missing_cascade_run_fails(tmp_path):
     (tmp_path / "cascade_stage2.txt").unlink()
     with pytest.raises(rf.RfError, match="not found"):
         linearity.cascade_response(str(tmp_path))
+
+
+# Intercept across the band
+
+def write_stage(folder, stage, polynomial):
+    gate, drain, current = stage_grid(polynomial)
+    rows = np.column_stack([gate, gate, drain, -current, np.zeros_like(gate)])
+    np.savetxt(folder / f"stage{stage}.txt", rows, header=f"v-sweep v(g{stage}) v(d{stage}) i(vdd) i(vdrain{stage})",
+               comments="")
+
+
+def write_network(folder, interstage):
+    """Stage 1 into stage 2's gate through interstage, a function of frequency; both drains held."""
+    values = {"input": {"v(g1)": 1.0, "v(xcore_g2)": lambda f: A1 * interstage(f),
+                        "v(out)": lambda f: A1 * B1 * interstage(f)},
+              "stage1": {"v(xcore_g2)": interstage, "v(out)": lambda f: B1 * interstage(f)},
+              "stage2": {"v(out)": 1.0}}
+    for name, table in values.items():
+        lines = ["frequency " + " ".join(f"{vector} {vector}" for vector in linearity.CASCADE_VECTORS)]
+        for frequency in linearity.cascade_frequencies():
+            row = [1.0 if name == "input" else 0.0, 0.0]
+            for vector in linearity.CASCADE_NODES.values():
+                value = table.get(vector, 0.0)
+                value = value(frequency) if callable(value) else value
+                row += [value, 0.0]
+            lines.append(f"{frequency:.8e} " + " ".join(f"{value:.8e}" for value in row))
+        (folder / f"cascade_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_intercept_follows_the_interstage_gain_at_each_centre(tmp_path):
+    # Stage 2's cubic alone against stage 1's small one: the intercept falls as the gain to stage 2's gate rises.
+    a3 = -1e-4
+    write_stage(tmp_path, 1, lambda vg, vd: A1 * vg + a3 * vg ** 3)
+    write_stage(tmp_path, 2, lambda vg, vd: B1 * vg + B3 * vg ** 3)
+    write_network(tmp_path, lambda f: 2.0 if f < 6.5e9 else 0.5)
+    emf, _ = linearity.intercept(str(tmp_path), [4e9, 9e9])
+    for intercept, gain in zip(emf, (2.0, 0.5)):
+        expected = memoryless_dbm(A1 * B1 * gain, B1 * gain * a3 + B3 * (A1 * gain) ** 3)
+        assert linearity.available_dbm(intercept, 1) == pytest.approx(expected, abs=0.01)
+    assert 20 * math.log10(emf[1] / emf[0]) == pytest.approx(12.0, abs=0.1)
+
+
+def test_intercept_beyond_the_cascade_grid_fails(tmp_path):
+    write_stage(tmp_path, 1, lambda vg, vd: A1 * vg + A3 * vg ** 3)
+    write_stage(tmp_path, 2, lambda vg, vd: B1 * vg + B3 * vg ** 3)
+    write_network(tmp_path, lambda f: 1.0)
+    with pytest.raises(linearity.LinearityError, match="no frequency point"):
+        linearity.intercept(str(tmp_path), [6e9, 11e9])
+
+
+def test_input_response_reads_the_interstage_node(tmp_path):
+    write_network(tmp_path, lambda f: 2.0 if f < 6.5e9 else 0.5)
+    response = linearity.input_response(str(tmp_path), "gate2", [4e9, 9e9])
+    assert response == pytest.approx([2 * A1, 0.5 * A1])
+    with pytest.raises(linearity.LinearityError, match="no frequency point"):
+        linearity.input_response(str(tmp_path), "gate2", 4.02e9)

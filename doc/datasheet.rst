@@ -902,18 +902,36 @@ Verilog-A model
 
 ``model/perwa_lna.va`` describes the amplifier as a two-port between rfin, rfout and vss for system
 simulation. It carries a series R, L and C at the input that follow S11 with the bond pad taken
-off, a transconductance with two poles and a zero, an output resistance, an input-referred white
-noise voltage and a cubic term that sets IIP3. It has no supply, trim or test pins and no DC
-behaviour, it is unilateral, and it follows the amplifier from 3 to 10 GHz at the mid-scale code.
+off, an input-referred white noise voltage, and the gain in two sections with a cubic term
+between them. It has no supply, trim or test pins and no DC behaviour, it is unilateral, and it
+follows the amplifier from 3 to 10 GHz at the mid-scale code.
+
+Each section has two poles and a zero. The first carries the voltage at rfin, with the noise
+voltage vn added, to an interstage voltage v, the cubic term compresses v, and the second turns
+the result u into the output current i, which flows into the output resistance:
+
+::
+
+   y1 + y1' / (Q1 w1) + y1'' / w1^2 = v(rfin) + vn          v = g1 (y1 + y1' / wz1)
+   u = v - 4 v^3 / (3 A^2)
+   y2 + y2' / (Q2 w2) + y2'' / w2^2 = u                      i = g2 (y2 + y2' / wz2)
+
+Here g1 is stage1_gain, wz1 and w1 are 2 pi times stage1_zero_frequency and
+stage1_pole_frequency, Q1 is stage1_pole_quality, and likewise for stage 2. A, interstage_ip3, is
+the third-order intercept at the interstage node in peak volts. The first section's gain falls
+across the band as the transistors' intercept rises, so the model's IIP3 rises with frequency as
+theirs does.
 
 At each corner the model bench (``python3 -m perwa.model check``) simulates the extracted macro
-and fits a new card. Gain, zero and poles are fitted to S21 from 3 to 10 GHz
-without the 6.5 GHz point, and the input and output terms to S11 and S22 in the band. The noise
-voltage is sized from .noise over the band. The cubic term comes from DC sweeps of each stage's
-gate and drain voltage about its bias point, mixed through small-signal runs of the cascade at
-the tones, their difference and their sums, as the design notes describe (Cubic term from
-low-frequency sweeps). The bench then runs the card in ngspice and compares S21 at 6.5 GHz with
-the transistors, and takes IIP3 from two tones 100 MHz apart about 6 GHz at -30 dBm each.
+and fits a new card. The input and output terms are fitted to S11 and S22 in the band, and the
+noise voltage is sized from .noise over the band. The cascade of the design notes (Cubic term from
+low-frequency sweeps) gives the transistors' IIP3 at every point of the fit from 3 to 10 GHz. The
+first section is fitted to an interstage response that falls as that intercept rises, equal at
+6 GHz to the transistors' response at stage 2's gate, and the second section to the rest of S21.
+Both fits leave out the 6.5 GHz point. A is the intercept at 6 GHz carried to the interstage node
+(design notes, Model IIP3 flat with frequency). The bench then runs the card in ngspice, compares
+S21 at 6.5 GHz with the transistors, and takes IIP3 from two tones 100 MHz apart about 4, 6 and
+9 GHz at -30 dBm each.
 
 To use the model, compile it with ``openvaf model/perwa_lna.va`` (``make model`` writes
 ``build/model/perwa_lna.osdi``), load it with ``osdi`` in ngspice, and give a card for the
@@ -921,9 +939,10 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=52.16 lin=0n cin=1.74p gain=0.1486
-   + zero_frequency=3.089g pole_frequency=5.44g pole_quality=0.6409 rout=108
-   + noise_density=0.4524n input_ip3=0.1631)
+   .model perwa_card perwa_lna (rin=52.16 lin=0n cin=1.74p stage1_gain=1.247m
+   + stage1_zero_frequency=0.2988meg stage1_pole_frequency=3.016g stage1_pole_quality=0.3676
+   + interstage_ip3=0.6754 stage2_gain=25.06m stage2_zero_frequency=1.593g
+   + stage2_pole_frequency=6.91g stage2_pole_quality=0.4119 rout=108 noise_density=0.4524n)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -957,30 +976,60 @@ Each parameter must be given, since all default to zero.
      - 1.144
      - 2.575
      - 2.381
-   * - gain (mS)
-     - 148.6
-     - 83.38
-     - 0.007885
-     - 175.2
-     - 173.2
-   * - zero_frequency (GHz)
-     - 3.089
-     - 1.386
-     - 0.0001278
-     - 4.393
-     - 5.37
-   * - pole_frequency (GHz)
-     - 5.440
-     - 4.688
-     - 4.292
-     - 6.035
-     - 6.579
-   * - pole_quality
-     - 0.641
-     - 0.573
-     - 0.519
-     - 0.680
-     - 0.721
+   * - stage1_gain (V/V)
+     - 0.001247
+     - 0.0005003
+     - 0.002104
+     - 0.001187
+     - 4.425
+   * - stage1_zero_frequency (GHz)
+     - 0.0002988
+     - 0.0001263
+     - 0.0003705
+     - 0.0002756
+     - 7.774
+   * - stage1_pole_frequency (GHz)
+     - 3.016
+     - 3.085
+     - 2.911
+     - 3.012
+     - 6.932
+   * - stage1_pole_quality
+     - 0.368
+     - 0.371
+     - 0.239
+     - 0.345
+     - 0.625
+   * - interstage_ip3 (V peak)
+     - 0.675
+     - 0.664
+     - 0.588
+     - 0.685
+     - 0.555
+   * - stage2_gain (mS)
+     - 25.06
+     - 0.0053
+     - 0.001356
+     - 34.36
+     - 35.62
+   * - stage2_zero_frequency (GHz)
+     - 1.593
+     - 0.0002875
+     - 7.287e-05
+     - 2.546
+     - 2.973
+   * - stage2_pole_frequency (GHz)
+     - 6.910
+     - 6.495
+     - 4.971
+     - 7.195
+     - 9.616
+   * - stage2_pole_quality
+     - 0.412
+     - 0.333
+     - 0.383
+     - 0.489
+     - 0.432
    * - rout (ohm)
      - 108.0
      - 110.1
@@ -993,23 +1042,19 @@ Each parameter must be given, since all default to zero.
      - 0.441
      - 0.392
      - 0.480
-   * - input_ip3 (V peak at rfin)
-     - 0.163
-     - 0.165
-     - 0.162
-     - 0.166
-     - 0.132
 
-Against the transistors the model's S21 lies within 0.06 dB at 6.5 GHz and within 0.09 dB from
+Against the transistors the model's S21 lies within 0.07 dB at 6.5 GHz and within 0.09 dB from
 3.5 to 9.5 GHz at every corner, and its NF at 6.5 GHz within 0.05 dB. Its highest S11 in the band
 is 0.35 to 3.2 dB away from the transistors', since rfin's die-side capacitance, apart from the
 pad, stays inside the macro, where a series R, L and C cannot follow it. A system simulation that
-needs the input match should use the Touchstone views (Views below) for S11. At ss_cold the gain
-fit puts the zero at 0.13 MHz with a gain of 7.9 uS, which together act as a differentiator in
-the band. ``make twotone`` ran two tones at 6 GHz on the
-extracted macro at the five corners (``doc/runs/twotone.txt``). The transistors' IIP3 lies
-between -7.95 and -6.09 dBm at -30 dBm a tone, and the model's lies within 0.24 dB of it at every
-corner.
+needs the input match should use the Touchstone views (Views below) for S11. Where a section's fit
+puts its zero far below the band, as stage 1's at four corners and stage 2's at ss_hot and
+ss_cold, the gain and zero together act as a differentiator in the band.
+
+``make twotone`` ran two tones about 4, 6 and 9 GHz on the extracted macro at the five corners
+(``doc/runs/twotone.txt``). The transistors' IIP3 rises by 2.6 to 3.7 dB from 4 to 9 GHz, from
+between -9.04 and -7.13 dBm to between -5.63 and -4.11 dBm at -30 dBm a tone. The model's lies
+0.08 to 0.53 dB above it at every corner and frequency.
 
 Views
 -----

@@ -285,8 +285,7 @@ nonlinear currents the products at 2 f1 - f2 then follow in three steps.
    plus 2 K20 vg vg2 + K11 (vg vd2 + vd vg2) + 2 K02 vd vd2, where vg2 and vd2 are the
    second-order voltages. It reaches rfout through Z at 2 f1 - f2.
 
-The ratio of products to tones at rfout gives the intercept at the source, which is referred to
-rfin with the input share at 6 GHz. For two memoryless stages a and b this reduces to
+The ratio of products to tones at rfout gives the intercept at the source. For two memoryless stages a and b this reduces to
 b1 a3 + 2 a1 a2 b2 + b3 a1^3. Two thirds of the middle term pass through f1 - f2, so if the
 interstage response changes sign at 100 MHz, that term changes sign and falls to a third. The
 unit tests check both cases and a filtered cascade against a periodic simulation.
@@ -339,6 +338,26 @@ within 0.01 dB. The model bench takes 14 s a corner in ``signoff sim``.
 These figures were taken with the fast-settle switch joined at xp. With it at xt, on the
 extracted macro, ``make twotone`` gives the cascade 0.38 to 0.58 dB above the transistors
 (``doc/runs/twotone.txt``).
+
+Model IIP3 flat with frequency
+------------------------------
+
+The first model put its cubic term at rfin, ahead of its gain, so its IIP3 at rfin was the same
+at every frequency. The transistors' rises by 2.6 to 3.7 dB from 4 to 9 GHz (``make twotone``),
+since the gain ahead of stage 2, where most products arise, falls across the band. The gain was
+then split in two sections with the cubic term between them.
+
+The first split fitted stage 1 to the response at stage 2's gate. At ff_hot that response falls
+by 3.08 dB from 4 to 9 GHz, close to the cascade's 3.26 dB rise of the intercept, but at ss_cold
+it falls by 4.22 dB while the intercept rises by 2.63 dB, as stage 1's own products, which fall
+with frequency, weigh more there. The model then gave -8.17 and -3.93 dBm at 4 and 9 GHz
+against the transistors' -7.67 and -5.06 dBm, 1.13 dB apart at 9 GHz. The bench now evaluates the
+cascade at every point of the fit from 3 to 10 GHz, and fits stage 1 to an interstage response
+that falls as the intercept rises, equal at 6 GHz to the response at stage 2's gate. The cascade
+runs reach 20.1 GHz for the sums of the highest tones. The same runs of ss_cold then give -7.53
+and -4.94 dBm, and the model lies within 0.53 dB of the transistors at all fifteen points. The
+bench's time stays at about 10 s a corner in ``signoff sim``, of which the two added two-tone
+runs of the model take about 0.6 s each.
 
 Bond wire in the supply loop
 ----------------------------

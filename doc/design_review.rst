@@ -87,8 +87,8 @@ First review
        through the same corner's small-signal runs at the tones, their difference and their
        sums (design notes, Cubic term from low-frequency sweeps).
      - iip3_model (-7.35 dBm at ff_hot, the lowest, in CI's signoff run). ``make twotone`` runs two
-       tones at 6 GHz on the extracted macro at the five corners, and the model lies 0.38 to
-       0.58 dB above the transistors at each.
+       tones about 4, 6 and 9 GHz on the extracted macro at the five corners, and the model lies
+       0.08 to 0.53 dB above the transistors at each.
    * - 9
      - The worst power case and the corner with the most current were wrong.
      - low

@@ -630,7 +630,8 @@ def two_tone(netlist=EXTRACTED, folder=TWO_TONE_FOLDER):
         models = pool.map(lambda corner: guarded(corner_model, corner, options, netlist, folder), corners)
         transistors, models = list(transistors), dict(zip((corner["name"] for corner in corners), models))
 
-    centres = ", ".join(f"{centre / 1e9:g}" for centre in TWO_TONE_CENTRES)
+    centres = [f"{centre / 1e9:g}" for centre in TWO_TONE_CENTRES]
+    centres = ", ".join(centres[:-1]) + f" and {centres[-1]}"
     print(f"Macro {os.path.relpath(os.path.abspath(netlist), ROOT)}, code 8. Two tones of {TONE_POWER_DBM:g} dBm, "
           f"{linearity.TONE_SPACING / 1e6:g} MHz apart about {centres} GHz, over a {WINDOW * 1e9:g} ns window. "
           "The products column gives the transistors' third-order products below the tones.")

@@ -263,7 +263,7 @@ module, GNU make, and `signoff`, the sign-off command installed on the project's
 | `make input-port` | the input port behind a bond wire of 0 to 1.5 nH, and 1 nH with 100 fF at the package pin, at the five corners |
 | `make review` | the recorded design-review runs, written to `doc/runs/` |
 | `make crossings`, `make trim-mismatch-crossings` | the recorded runs beyond the CI corners |
-| `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 at the five corners beside the model's |
+| `make model-cards`, `make fault-b-model`, `make twotone` | the model's cards at the five corners, the same with fault B planted in a copy, and the transistors' two-tone IIP3 about 4, 6 and 9 GHz at the five corners beside the model's |
 | `make esd-clamp`, `make esd-unprotected` | the HBM bench at the five corners with a second stand-in for the chip's rail clamp, and on the macro of commit b39221a, before its input protection; on the extracted macro, or the schematic with `ESD_VIEW=schematic` |
 | `make plots`, `make layout-plot` | the pictures in `doc/plots/` |
 | `bash .ci/run` | what CI runs: installs the Python packages, then `make test` |

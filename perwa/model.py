@@ -42,7 +42,6 @@ WINDOW = 20e-9
 
 # Each stage's section of the gain, two poles and a zero, and the node between them
 SECTION = ("gain", "zero_frequency", "pole_frequency", "pole_quality")
-STAGES = (1, 2)
 INTERSTAGE = "gate2"
 
 FIT_ITERATIONS = 200
@@ -256,7 +255,7 @@ def products(tones):
 
 
 def interstage_response(parameters, frequency):
-    """Voltage at stage 2's gate for a unit EMF at the source."""
+    """Voltage at the interstage node for a unit EMF at the source."""
     return source_share(parameters, frequency) * transfer(section(parameters, 1), frequency)
 
 

@@ -404,7 +404,7 @@ def transistor_deck(header, netlist):
 def stage_deck(header, netlist, bias1, bias2, drain1, feed2):
     """Each stage's bias pin and drain forced and swept, the current into its drain read.
 
-    Stage 2's drain is moved through pk and read at d2, 63 ohm away. The stages have no DC path
+    Stage 2's drain is moved through pk and read at d2, through RL2. The stages have no DC path
     between them, and the bias block sees a fixed supply, so the current that the supply and
     the drain's source deliver changes only with the swept stage.
     """

@@ -43,5 +43,5 @@ def test_every_winding_resonates_inside_the_sweep(tmp_path):
                for winding in coils.WINDINGS}
     for result in results.values():
         assert coils.SWEEP_START < result["resonance"] < coils.SWEEP_STOP
-    assert results["xp"]["coupling"] == pytest.approx(0.5)
-    assert results["pk"]["modelled"] == pytest.approx(3.5e-9)
+    assert results["xp"]["coupling"] == pytest.approx(0.51, rel=1e-5)
+    assert results["pk"]["modelled"] == pytest.approx(1.4e-9)

@@ -32,7 +32,7 @@ Block diagram
 Pins
 ----
 
-The macro is one cell, perwa_lna, of 270.6 by 221.8 um (0.0600 mm^2). Every pin lies on the
+The macro is one cell, perwa_lna, of 270.6 by 257.8 um (0.0698 mm^2). Every pin lies on the
 outline as the LEF abstract, ``lef/perwa_lna.lef``, gives it, with the origin at the lower left
 corner. The LEF names rfin an analog input, rfout an analog output, the coil pins analog inouts,
 vdd and vss power and ground, and the logic pins signal inputs.
@@ -48,12 +48,12 @@ vdd and vss power and ground, and the logic pins signal inputs.
      - Description
    * - rfin
      - in
-     - left, y 170.0 to 181.2 um
+     - left, y 206.0 to 217.2 um
      - TopMetal1
      - RF input from the pad, 50 ohm, AC-coupled inside the core, with ESD diodes to vdd and vss
    * - rfout
      - out
-     - right, y 178.1 to 182.1 um
+     - right, y 214.1 to 218.1 um
      - TopMetal1
      - RF output into the mixer, 50 ohm and 100 fF, AC-coupled inside the core
    * - xp, xt, g1
@@ -73,27 +73,27 @@ vdd and vss power and ground, and the logic pins signal inputs.
      - Foot of the shunt-peaking coil LP, whose other end is vdd
    * - vdd
      - supply
-     - right, y 146.6 to 149.6 um, and top, x 165.0 to 169.4 um
+     - right, y 182.6 to 185.6 um, and top, x 165.0 to 169.4 um
      - TopMetal1
      - 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current
    * - vss
      - supply
-     - right, y 152.5 to 155.1 um
+     - right, y 188.5 to 191.1 um
      - TopMetal1
      - Ground, which is also the RF ground
    * - trim3..trim0
      - in
-     - left, y 107.8 to 112.9 um
+     - left, y 143.8 to 148.9 um
      - Metal4
      - Static trim code, CMOS levels, 1000 (code 8) before trim
    * - test
      - in
-     - left, y 113.4 um
+     - left, y 149.4 um
      - Metal4
      - Static. Low in operation, high for the trim reading
    * - pd
      - in
-     - left, y 115.0 um
+     - left, y 151.0 um
      - Metal4
      - Power-down, CMOS level, high = down. Static in operation, switched by the receiver's
        sequencer. Overrides test
@@ -350,10 +350,12 @@ Supply and package
 vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
 it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
 about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
-vdd, so that connection lies in the RF path of both stages. The top therefore carries 14.7 pF of
-MIM decoupling between vdd and vss, nine capacitors of 33 by 33 um, all behind 2 ohm of rppd
-(four 8 ohm resistors in parallel). The bank resonates below the band with either connection,
-near 2.4 GHz with the bump and near 0.93 GHz with the wire, and the resistance damps both. The
+vdd, so that connection lies in the RF path of both stages. The top therefore carries 27.7 pF of
+MIM decoupling between vdd and vss, seventeen capacitors of 33 by 33 um, all behind 1.5 ohm of rppd
+(four 6 ohm resistors in parallel). The bank resonates below the band with either connection,
+near 1.75 GHz with the bump and near 0.68 GHz with the wire, and the resistance damps both. The
+bank's size is set by the stage-2 load, whose branch through LP returns a share of the output
+current to vdd at the bottom of the band (design notes, Gain tilt across the band). The
 kit's MIM model has no leakage path, so the bank adds no current in power-down in simulation.
 
 The package bench (``benches/sp_package.sp``) runs the sp bench with the bump and then the wire in
@@ -963,27 +965,29 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
      - Self-resonance
      - Sets
    * - L1, L2
-     - 0.35 and 0.68 nH, K = 0.5
-     - One tapped spiral, 3 turns, 4 um wide, 79 um inside
-     - 1.54 nH, 14.5 in series
-     - 49.7 GHz
+     - 0.35 and 0.69 nH, K = 0.51
+     - One tapped spiral, 4 turns, 4 um wide, 94.5 um inside
+     - 1.59 nH, 14.4 in series
+     - 38.9 GHz
      - The input match with C1 and the feedback, and the gate-voltage peak towards 9.5 GHz
    * - L3
      - 16 nH
-     - 7 turns, 2 um wide, 150 um inside
-     - 25.0 nH, 6.3
-     - 10.8 GHz
+     - 12 turns, 2 um wide, 115 um inside
+     - 36.4 nH, 4.2
+     - 8.6 GHz
      - Stage 1's DC feed, 350 ohm beside RL1 at 3.5 GHz, which holds S21 and S11 at the
        bottom of the band
    * - LP
-     - 3.5 nH
-     - 4 turns, 3 um wide, 101 um inside
-     - 3.67 nH, 9.5
-     - 29.7 GHz
-     - Shunt peaking of stage 2, which holds S21 at the top of the band
+     - 1.4 nH
+     - 4 turns, 3 um wide, 85 um inside
+     - 1.42 nH, 9.8
+     - 50.3 GHz
+     - Stage 2's load with RL2, which loads the bottom of the band more than the top and so
+       flattens the gain
 
-L3 comes within 1.3 GHz of its self-resonance at the top of the band. The row with each coil's
-estimated self-capacitance above covers it, at 10.69 dB of S21 at ss_cold. A coil with less
+L3 resonates inside the band, at 8.6 GHz, and adds about 21 fF at stage 1's drain above it. Since
+it carries only DC beside RL1, which sets the load, the row with each coil's estimated
+self-capacitance above covers it, at COILCAP dB of S21 at ss_cold. A coil with less
 capacitance than the geometry assumed, or a higher Q, only helps.
 
 Verilog-A model
@@ -1156,10 +1160,10 @@ one-port file of rfin's reflection at each corner, which includes the bench's 32
 Layout
 ------
 
-The macro, perwa_lna, is 270.6 by 221.8 um. It places the core along its upper edge, with the
+The macro, perwa_lna, is 270.6 by 257.8 um. It places the core along its upper edge, with the
 coil pins above it, rfin to the left and rfout to the right. The bias block is turned a quarter
 clockwise below the core, and its logic ports end on the left edge. The fast-settle line from
-the bias block to xt is 26 um of Metal5, left of every supply strap. The decoupling lies in a row
+the bias block to xt is 26 um of Metal5, left of every supply strap. The decoupling lies in two rows
 along the lower edge and a column right of the bias block, with its damping resistors between
 them. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
 1.32 V and code 15. A site 39 um wide left of the core, across rfin's strap, holds the input

@@ -704,3 +704,60 @@ samples run with the diodes' typical section beside the mismatch sections of the
 resistors, capacitors and bipolars. The record now asks for the transistors' mismatch section in
 each sample and for no mismatch section in the runs without samples, and names the sections that
 the samples ran with.
+
+Gain tilt across the band
+-------------------------
+
+After the input protection the gain fell from 17.3 dB near 4 GHz to 13.7 dB at 9.5 GHz at tt,
+3.0 to 4.0 dB from the lowest to the highest S21 over the corners, and 10.89 dB at ss_cold. A
+probe of the node voltages at tt put the tilt in stage 1. Its drain carries RL1's 383 ohm beside
+about 0.3 pF of M1's drain, CF and the interstage, and its voltage gain fell from 14.3 dB at
+3.5 GHz to 7.8 dB at 9.5 GHz, while the gate network rose by 0.6 dB and stage 2 by 0.6 dB.
+
+Three ways were tried on copies of signoff's run folders of the extracted macro at code 8, with the
+devices' values changed in the copied netlist (scratch sweeps outside the project, five corners
+each).
+
+#. A feed coil that resonates with stage 1's drain in the band, L3 from 1.3 to 4 nH with RL1
+   from 383 down to 110 ohm. An inductive drain turns the feedback's input admittance around, so
+   S11 rose to between -3 and +1 dB and K fell below 1 at 1.3 nH. The input network would have
+   to be designed again, and this was not taken further.
+#. Stronger feedback. RF of 400 ohm flattened the gain by 0.7 dB at ss_cold, and RF of 420 ohm
+   with a 2 nH peaking coil and a 33 ohm RL2 reached 2.53 dB, but NF rose from 3.80 to 3.95 dB
+   at ss_hot.
+#. A stage-2 load that loads the bottom of the band. LP and RL2 in series stand beside the 50 ohm
+   port, so a smaller coil and resistor take more of the output current at 3.5 GHz than at
+   9.5 GHz. LP of 1.4 nH with RL2 of 20 ohm gave 2.09 dB of ripple and 11.23 dB at ss_cold. RL2's
+   own noise cost 0.03 dB of NF at ss_hot, which RF raised from 470 to 500 ohm won back, and the
+   secondary at 0.69 nH with K = 0.51 balanced the highest S11 of the slow and the fast corners
+   (-10.43 dB at ss_cold and ff_hot, against -10.31 dB before).
+
+The third was taken. It then missed package_s11_change, as the supply connection moved the highest
+S11 by 0.75 dB at ss_hot and 0.59 dB at ff_cold. With LP's supply end on an ideal supply in a
+copy, the change fell to 0.18 dB, so the path is the larger signal current of the stage-2 branch
+through the bank's 2 to 4 ohm, which reaches stage 1's drain through RL1 and L3. An RC filter on
+RL1's supply end alone did not help (0.48 to 0.66 dB), and neither did a lower damping resistance
+with the same capacitance (0.72 dB with 1 ohm). Capacitance did. Moderate shapes on the old bank,
+LP from 1.8 to 2.6 nH with RL2 from 27 to 42 ohm, kept the change within 0.45 dB only where the
+ripple stayed near 2.8 dB or above. The bank was therefore doubled to seventeen units, 27.7 pF,
+behind 1.5 ohm, in a second row along the lower edge, which grew the macro by 36 um in height. The
+supply connection then moves the highest S11 by at most 0.43 dB at ff_hot (package bench of the
+flattened macro at the five corners).
+
+Coil geometries at half their inductance
+----------------------------------------
+
+The geometries stated for the coils gave about half of their modelled inductance by the modified
+Wheeler expression that they cite (Mohan et al., Simple Accurate Expressions for Planar Spiral
+Inductances, Sec. II-A). The feed's 7 turns of 2 um, 150 um inside, give 7.8 nH and not 15.9 nH,
+the tapped transformer's 3 turns 0.74 nH and not 1.51 nH, and the peaking coil's 4 turns 1.71 nH
+and not 3.5 nH. Each stated value is 2.05 times the expression's, as if the sum of the inner and
+outer diameters had stood for their mean. The current sheet expression of the same paper agrees
+with the modified Wheeler figures within 2 percent.
+
+The geometries were found again for the modelled values, with the same line widths and 2.1 um
+spacing. The transformer is 4 turns, 94.5 um inside, the feed 12 turns, 115 um inside, and the
+peaking coil 4 turns, 85 um inside. The oxide capacitance grows with them, to 20.1, 41.8 and 13.3 fF.
+The feed now resonates at 8.6 GHz in place of 10.8 GHz (``make review-coils``), inside the band.
+Above its resonance it adds about 21 fF at stage 1's drain, beside RL1, and the coil capacitance
+row still holds, since the feed carries only DC and RL1 sets the load.

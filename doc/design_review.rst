@@ -28,7 +28,7 @@ First review
        saturation.
      - high
      - M1's DC is fed through the coil L3, so its load resistor takes no headroom, and stage 2's
-       load is 63 ohm in series with LP. The corner ff_hot keeps the low-headroom case as a row.
+       load is 20 ohm in series with LP. The corner ff_hot keeps the low-headroom case as a row.
      - Every row at ff_hot and ss_hot. ``make review-headroom`` gives VDS - VDSAT of M1 and M2 at
        ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.17 V, for
        M2, against the rule of 0.15 V.
@@ -163,13 +163,14 @@ clone. Its findings are numbered on from the first review.
        S21 at fs, -40 C, 1.08 V, wcs from 11.58 to 10.52 dB.
      - medium
      - Each coil has a geometry that the kit's inductor generator draws: octagonal spirals on
-       TopMetal2 with 2.1 um spacing. The feed is 7 turns of 2 um, 150 um inside, 15.9 nH by
+       TopMetal2 with 2.1 um spacing. The feed is 12 turns of 2 um, 115 um inside, 16.0 nH by
        the modified Wheeler expression (Mohan et al., Simple Accurate Expressions for Planar
        Spiral Inductances, Sec. II-A). Its oxide capacitance (Yue and Wong, Physical Modeling
-       of Spiral Inductors on Silicon, Sec. II) is 26.5 fF, half at each end, which puts its
-       self-resonance near 10.7 GHz. The line's DC resistance of about 22 ohm is a third of the
-       series loss that a Q of 10 allows at 6.5 GHz, so a wider and larger spiral, as in the
-       failing case, is not needed. The feed was kept.
+       of Spiral Inductors on Silicon, Sec. II) is 41.8 fF, half at each end, which puts its
+       self-resonance near 8.6 GHz. Above it the feed adds about 21 fF at stage 1's drain beside
+       RL1, which sets the load, so a feed without resonance in the band is not needed. The
+       geometries first stated gave twice the expression's inductance (design notes, Coil
+       geometries at half their inductance).
      - Project row s21_band_coil_capacitance: the sp bench at every corner with every coil's
        estimated capacitance, lowest S21 at least 10 dB (10.86 dB at ss_cold in CI's signoff
        run).

@@ -11,6 +11,7 @@ from perwa.spice import ROOT, SimulationError
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 RUNS = os.path.join(ROOT, "build", "signoff")
 OUT = os.path.join(ROOT, "doc", "plots", "s21_s11_nf.png")
+BAND_OUT = os.path.join(ROOT, "doc", "plots", "gain_delay.png")
 TRIM_POINTS = os.path.join(ROOT, "doc", "runs", "trim_points.txt")
 TRIM_OUT = os.path.join(ROOT, "doc", "plots", "trim.png")
 WAKEUP_OUT = os.path.join(ROOT, "doc", "plots", "wakeup.png")
@@ -41,6 +42,7 @@ def pyplot():
 def corner_plot():
     plt = pyplot()
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.4))
+    band_figure, band_axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         folder = run_bench("sp", corner)
         port1, port2 = (rf.read_table(rf.sp_file(folder, 8, port), rf.SP_VECTORS, complex_values=True)
@@ -49,6 +51,10 @@ def corner_plot():
         gigahertz = port1.frequency / 1e9
         axes[0].plot(gigahertz, rf.db(s[:, 1, 0]), label=corner)
         axes[1].plot(gigahertz, rf.db(s[:, 0, 0]), label=corner)
+        in_band = rf.in_band(port1.frequency, *rf.BAND)
+        band_axes[0].plot(gigahertz[in_band], rf.db(s[in_band, 1, 0]), label=corner)
+        points, delay = rf.group_delay(port1.frequency, s[:, 1, 0], *rf.BAND)
+        band_axes[1].plot(points / 1e9, delay / rf.PICOSECOND, label=corner)
         folder = run_bench("noise", corner)
         noise = rf.read_table(os.path.join(folder, rf.NOISE_FILE), rf.NOISE_VECTORS, complex_values=False)
         axes[2].plot(noise.frequency / 1e9, rf.noise_figure_db(noise.vectors["inoise_spectrum"]), label=corner)
@@ -66,6 +72,16 @@ def corner_plot():
     figure.tight_layout()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     figure.savefig(OUT, dpi=80)
+
+    for axis, title in zip(band_axes, ("S21 (dB)", "Group delay of S21 (ps)")):
+        axis.set_title(title)
+        axis.set_xlabel("GHz")
+        axis.grid(alpha=0.3)
+    band_axes[0].legend(fontsize=7)
+    band_figure.suptitle("Perwa across the band, extracted macro, mid-scale code, from signoff sim of the sp bench",
+                         fontsize=9)
+    band_figure.tight_layout()
+    band_figure.savefig(BAND_OUT, dpi=80)
 
 
 def read_trim_points(path=TRIM_POINTS):

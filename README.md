@@ -3,8 +3,9 @@
 Perwa is an ultra-wideband low-noise amplifier for 3.5 to 9.5 GHz, delivered as a hard macro on
 IHP SG13G2 for the impulse-radio ranging receiver of a microcontroller. It has two common-source
 stages. The first stage carries a multiple-feedback input network, a shunt feedback path of rppd
-and cap_cmim from drain to the tap of a transformer. The second stage has a shunt-peaking coil
-and drives 50 ohm with the 100 fF of the mixer input. A constant-gm reference with a 4-bit
+and cap_cmim from drain to the tap of a transformer. The second stage's load, a small peaking
+coil in series with a low resistance, loads the bottom of the band more than the top, which keeps
+the gain flat, and it drives 50 ohm with the 100 fF of the mixer input. A constant-gm reference with a 4-bit
 current DAC biases both stages, and the part is trimmed in production from one reading of supply
 current. A power-down pin, pd, turns the macro off between ranging frames, and it wakes within
 1 us.
@@ -27,23 +28,23 @@ rfin -+-C1- [ xp   xt   g1 ]--M1--d1----Cc----g2--M2----d2--RL2--pk
 
 ## Pins
 
-The macro is 270.6 by 221.8 um, 0.0600 mm^2. Every pin lies on the outline as the LEF abstract,
+The macro is 270.6 by 257.8 um, 0.0698 mm^2. Every pin lies on the outline as the LEF abstract,
 `lef/perwa_lna.lef`, gives it, with the origin at the lower left corner. The LEF names rfin an
 analog input, rfout an analog output, the coil pins analog inouts, vdd and vss power and ground,
 and the logic pins signal inputs.
 
 | Pin | Direction | Side | Layer | Description |
 |---|---|---|---|---|
-| rfin | in | left, y 170.0 to 181.2 um | TopMetal1 | RF input from the pad, 50 ohm, AC-coupled in the core, with ESD diodes to vdd and vss |
-| rfout | out | right, y 178.1 to 182.1 um | TopMetal1 | RF output into the mixer, 50 ohm and 100 fF, AC-coupled in the core |
+| rfin | in | left, y 206.0 to 217.2 um | TopMetal1 | RF input from the pad, 50 ohm, AC-coupled in the core, with ESD diodes to vdd and vss |
+| rfout | out | right, y 214.1 to 218.1 um | TopMetal1 | RF output into the mixer, 50 ohm and 100 fF, AC-coupled in the core |
 | xp, xt, g1 | coil | top, x 80.8, 132.0 and 155.8 um | TopMetal1, g1 TopMetal2 | input transformer: primary from xp to the tap xt, secondary from xt to M1's gate g1 |
 | d1 | coil | top, x 185.2 um | TopMetal1 | stage-1 drain, fed from vdd through L3 |
 | pk | coil | top, x 210.7 um | TopMetal1 | foot of the shunt-peaking coil LP, whose other end is vdd |
-| vdd | supply | right, y 146.6 to 149.6 um, and top, x 165.0 to 169.4 um | TopMetal1 | 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current |
-| vss | supply | right, y 152.5 to 155.1 um | TopMetal1 | ground, which is also the RF ground |
-| trim3..trim0 | in | left, y 107.8 to 112.9 um | Metal4 | static trim code, CMOS levels, mid scale 1000 |
-| test | in | left, y 113.4 um | Metal4 | static, low in operation, high for the trim reading |
-| pd | in | left, y 115.0 um | Metal4 | power-down, CMOS level, high = down, overrides test |
+| vdd | supply | right, y 182.6 to 185.6 um, and top, x 165.0 to 169.4 um | TopMetal1 | 1.08 to 1.32 V. The two pins are joined inside, and either carries the whole current |
+| vss | supply | right, y 188.5 to 191.1 um | TopMetal1 | ground, which is also the RF ground |
+| trim3..trim0 | in | left, y 143.8 to 148.9 um | Metal4 | static trim code, CMOS levels, mid scale 1000 |
+| test | in | left, y 149.4 um | Metal4 | static, low in operation, high for the trim reading |
+| pd | in | left, y 151.0 um | Metal4 | power-down, CMOS level, high = down, overrides test |
 
 ## Results
 
@@ -109,9 +110,9 @@ benches on the extracted macro.
 vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
 it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
 about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
-vdd, so that connection sits in the RF path, and the top therefore carries 14.7 pF of MIM
-decoupling between vdd and vss, all of it behind 2 ohm of rppd, which damps the bank's resonance
-with the bump near 2.4 GHz and with the wire near 0.93 GHz. The kit's MIM model has no leakage
+vdd, so that connection sits in the RF path, and the top therefore carries 27.7 pF of MIM
+decoupling between vdd and vss, all of it behind 1.5 ohm of rppd, which damps the bank's resonance
+with the bump near 1.75 GHz and with the wire near 0.68 GHz. The kit's MIM model has no leakage
 path, and the bank adds no current in power-down in simulation. The package bench
 (`benches/sp_package.sp`) runs the sp bench with the bump and then the wire in series with vdd,
 each with 0.1 ohm a nanohenry, and compares each figure with the same run on an ideal supply.

@@ -38,7 +38,7 @@ XMb2 ib2 ib2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRg2 ib2 g2 vss rhigh w=0.5u l=7u b=0
 * about 20 ohm in series with LP, a branch that loads the bottom of the band more than the top
 * and so flattens the gain. 63 ohm left 1.6 dB more ripple.
-* 14 um wide for the 9.6 mA of M2 at ff, 85 C, 1.32 V, code 15, within 1.2 mA/um and 0.3 mA a contact
+* 14 um wide for the 10.9 mA of M2 at ff, 85 C, 1.32 V, code 15, within 1.2 mA/um and 0.3 mA a contact
 XRL2 d2 pk vss rppd w=14u l=0.8u b=0
 
 * output DC block, 3 pF: 15 ohm at 3.5 GHz

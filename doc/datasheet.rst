@@ -151,118 +151,119 @@ Verilog-A model fitted at the same corner.
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - extracted
      - at least 10
-     - 13.68
-     - 12.27
-     - 10.89
-     - 14.55
-     - 14.15
+     - 14.18
+     - 12.80
+     - 11.23
+     - 15.00
+     - 15.03
    * - The same with each coil's estimated self-capacitance (dB)
      - extracted
      - at least 10
-     - 13.49
-     - 12.08
-     - 10.69
-     - 14.35
-     - 13.96
+     - 13.90
+     - 12.53
+     - 10.95
+     - 14.73
+     - 14.77
    * - S21 at 6.5 GHz (dB)
      - extracted
      -
-     - 16.07
-     - 14.61
-     - 13.13
-     - 16.91
-     - 16.44
+     - 15.95
+     - 14.48
+     - 12.73
+     - 16.77
+     - 16.79
    * - Gain ripple, highest minus lowest S21, 3.5 to 9.5 GHz (dB)
      - extracted
-     -
-     - 3.59
-     - 3.87
-     - 4.03
-     - 3.29
-     - 2.97
+     - at most 2.2
+     - 2.05
+     - 2.09
+     - 2.03
+     - 1.94
+     - 1.85
    * - Group delay variation, highest minus lowest, 3.5 to 9.5 GHz (ps)
      - extracted
      -
-     - 21.90
-     - 24.09
-     - 28.11
-     - 20.57
-     - 16.76
+     - 20.34
+     - 22.14
+     - 25.94
+     - 19.37
+     - 15.80
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most 5.5
-     - 3.19
-     - 3.80
-     - 3.06
-     - 2.59
-     - 3.52
+     - 3.14
+     - 3.76
+     - 3.03
+     - 2.54
+     - 3.46
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - extracted
      - at most -6
-     - -11.90
-     - -10.53
-     - -10.31
-     - -11.28
-     - -11.02
+     - -11.05
+     - -10.60
+     - -10.43
+     - -10.54
+     - -10.42
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - above 1
-     - 2.20
      - 2.38
-     - 2.19
-     - 2.06
-     - 2.40
+     - 2.56
+     - 2.50
+     - 2.25
+     - 2.50
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - extracted
      - below 1
-     - 0.939
-     - 0.922
-     - 0.921
-     - 0.954
-     - 0.955
+     - 0.949
+     - 0.935
+     - 0.936
+     - 0.962
+     - 0.961
    * - Supply current after a 1 ms ramp at -40 C (mA)
      - extracted
      - at least 2
-     - 9.22
-     - 7.09
-     - 7.09
-     - 11.80
-     - 10.12
+     - 9.47
+     - 7.27
+     - 7.27
+     - 12.15
+     - 10.42
    * - Supply current after a 1 ms ramp at 85 C (mA)
      - extracted
      - at least 2
-     - 14.75
-     - 11.63
-     - 11.63
-     - 18.58
-     - 16.23
+     - 15.40
+     - 12.11
+     - 12.11
+     - 19.44
+     - 17.04
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - extracted
      - below 0.01
-     - 6.6e-06
-     - 6.7e-06
-     - 1.2e-05
-     - 9.5e-06
-     - 1.2e-05
+     - 3.4e-06
+     - 3.3e-06
+     - 7.0e-06
+     - 4.9e-06
+     - 3.1e-06
    * - \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - model
      - at most 0.5
-     - 0.035
-     - 0.022
-     - 0.039
-     - 0.047
-     - 0.060
+     - 0.028
+     - 0.028
+     - 0.042
+     - 0.028
+     - 0.023
    * - IIP3 at 6 GHz, two tones (dBm)
      - model
      - stretch, at least -12
-     - -6.20
-     - -5.98
-     - -6.20
-     - -6.14
-     - -8.01
+     - -5.19
+     - -5.17
+     - -5.63
+     - -4.87
+     - -5.05
 
-The gain ripple and group delay variation rows come from the recorded run ``make ranging-delay``
-(Ranging delay below). The stretch row for S11 (at most -10 dB) is met at every corner, with
+The gain ripple is held by the project row s21_ripple at the 2.2 dB that the flattened stage-2
+load reached with some margin (design notes, Gain tilt across the band), and the group delay
+variation is printed beside it. The ranging delay has its own section below. The stretch row for S11 (at most -10 dB) is met at every corner, with
 rfin's die-side capacitance and the bond pad in place (Input port below). The start-up rows run
 each corner's process, passives and supply at both -40 and 85 C, so ss_hot and ss_cold give the
 same supply currents. The power-down and wake-up figures are in their own section below.
@@ -271,6 +272,11 @@ same supply currents. The power-down and wake-up figures are in their own sectio
 
    S21, S11 and NF at the five corners, from ``signoff sim`` runs of the sp and noise benches
    on the extracted macro (``make plots``).
+
+.. figure:: plots/gain_delay.png
+
+   S21 and its group delay across the band at the five corners, from the same runs
+   (``make plots``).
 
 Ranging delay
 -------------
@@ -296,20 +302,20 @@ as ``signoff sim --samples 10`` draws them.
      - Group delay at 6.5 GHz (ps)
      - Band delay (ps)
    * - tt
-     - 64.10
-     - 68.65
+     - 68.55
+     - 71.56
    * - ss_hot
-     - 62.86
-     - 68.18
+     - 66.85
+     - 70.62
    * - ss_cold
-     - 62.23
-     - 68.57
+     - 65.92
+     - 70.60
    * - ff_cold
-     - 65.37
-     - 69.33
+     - 70.33
+     - 72.66
    * - ff_hot
-     - 66.03
-     - 69.11
+     - 71.17
+     - 72.76
 
 .. list-table::
    :header-rows: 1
@@ -319,29 +325,29 @@ as ``signoff sim --samples 10`` draws them.
      - Group delay at 6.5 GHz (ps)
      - Band delay (ps)
    * - Over the five corners, highest minus lowest
-     - 3.80
-     - 1.15
+     - 5.25
+     - 2.16
    * - Over ten mismatch samples at tt, highest minus lowest
-     - 0.57
-     - 0.21
+     - 0.85
+     - 0.45
    * - From -40 to 85 C, tt, typical passives, 1.2 V
-     - +0.70
-     - -0.32
+     - +0.98
+     - +0.09
    * - From -40 to 85 C, ss, wcs passives, 1.08 V
-     - +0.63
-     - -0.39
+     - +0.92
+     - +0.02
    * - From -40 to 85 C, ff, bcs passives, 1.32 V
-     - +0.72
-     - -0.23
+     - +0.96
+     - +0.14
    * - From -40 to 85 C, ff, bcs passives, 1.08 V
-     - +0.70
-     - -0.39
+     - +0.97
+     - +0.03
 
 The ss point stands for both ss corners, which share their process, passives and supply. The
 process and mismatch terms are fixed in each part, so the calibration removes them. The change
-with temperature stays, at most 0.39 ps of band delay (0.12 mm) over the four points. The group
-delay at 6.5 GHz rises with temperature while the band delay falls, so the delay at one frequency
-does not stand for the pulse's. The run holds the supply and the trim code of each point, so a change of supply
+with temperature stays, at most 0.14 ps of band delay (0.04 mm) over the four points. The group
+delay at 6.5 GHz rises seven times as much, by up to 0.98 ps, so the delay at one frequency does
+not stand for the pulse's. The run holds the supply and the trim code of each point, so a change of supply
 or code after calibration is not covered.
 
 Supply and package
@@ -363,8 +369,8 @@ series with vdd, each with 0.1 ohm of resistance a nanohenry, and compares each 
 mid-scale code with the same run on an ideal supply. Each package row judges the worse of the
 two connections. The table
 gives CI's signoff run on the extracted macro. Without the bank (fault D in the same run), the
-highest S11 changes by 1.84 to 3.27 dB and the lowest S21 by 0.61 to 0.87 dB over the five
-corners, and K falls to 0.25.
+highest S11 changes by 5.30 to 6.71 dB and the lowest S21 by 3.47 to 3.72 dB over the five
+corners, and K falls to -0.05.
 
 .. list-table::
    :header-rows: 1
@@ -379,53 +385,53 @@ corners, and K falls to 0.25.
      - ff_hot
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - at least 10
-     - 13.61
-     - 12.20
-     - 10.82
-     - 14.47
-     - 14.07
+     - 14.00
+     - 12.64
+     - 11.08
+     - 14.83
+     - 14.85
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - at most -6
-     - -11.60
-     - -10.31
+     - -11.41
      - -10.20
-     - -11.52
-     - -11.07
+     - -10.18
+     - -10.94
+     - -10.77
    * - Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15
      - above 1
-     - 2.13
-     - 2.30
-     - 2.13
-     - 1.99
-     - 2.32
+     - 2.22
+     - 2.39
+     - 2.36
+     - 2.10
+     - 2.31
    * - Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15
      - below 1
-     - 0.939
-     - 0.922
-     - 0.921
-     - 0.954
-     - 0.955
+     - 0.949
+     - 0.935
+     - 0.936
+     - 0.962
+     - 0.961
    * - Change of the lowest S21 from an ideal supply (dB)
      - at most 0.5
-     - 0.08
-     - 0.07
-     - 0.06
-     - 0.07
-     - 0.08
+     - 0.17
+     - 0.17
+     - 0.15
+     - 0.17
+     - 0.18
    * - Change of the highest S11 from an ideal supply (dB)
      - at most 0.5
-     - 0.30
-     - 0.22
-     - 0.11
+     - 0.39
+     - 0.40
      - 0.25
-     - 0.23
+     - 0.41
+     - 0.43
    * - Output 7 to 8 ns after a 40 ps pulse, share of the first peak, codes 0, 8, 15
      - below 0.01
-     - 7.2e-06
-     - 6.7e-06
-     - 1.3e-05
+     - 9.2e-06
+     - 8.0e-06
+     - 1.1e-05
+     - 1.2e-05
      - 9.0e-06
-     - 1.3e-05
 
 ESD at rfin
 -----------
@@ -460,44 +466,44 @@ macro's own share beyond the rails and gate the sign-off.
      - at most 1.65
      - 1.19
      - 1.12
-     - 1.26
      - 1.27
-     - 1.11
+     - 1.27
+     - 1.12
    * - rfin above vdd (V)
      - at most 8.6
-     - 6.09
-     - 6.06
+     - 6.10
+     - 6.07
      - 6.13
      - 6.13
-     - 6.06
+     - 6.07
    * - rfin above vss, stated clamp (V)
      - below 11.28
-     - 8.46
-     - 8.31
-     - 8.37
-     - 8.61
-     - 8.31
+     - 8.43
+     - 8.30
+     - 8.36
+     - 8.57
+     - 8.29
    * - M1's gate to vss, largest, stated clamp (V)
      -
-     - 2.55
+     - 2.56
      - 2.54
      - 2.55
-     - 2.43
+     - 2.44
      - 2.36
    * - M1's gate to its drain, largest, stated clamp (V)
      -
-     - 3.23
-     - 3.04
      - 3.19
-     - 3.39
-     - 3.02
+     - 3.01
+     - 3.15
+     - 3.35
+     - 2.99
    * - Secondary pair, current per um of junction edge, at most C1's current (mA/um)
      - 22.9
-     - 1.09
-     - 1.21
-     - 1.14
-     - 1.06
-     - 1.03
+     - 1.04
+     - 1.18
+     - 1.10
+     - 1.04
+     - 1.00
 
 The gate's limit is the thin oxide's rating, a gate voltage of at most 1.65 V (SG13G2 Process
 Specification, Secs. 2.1 and 2.2), since the excess alone lies across M1's gate oxide whatever
@@ -525,8 +531,8 @@ The kit's documents give the thin oxide's rating for operation, 1.65 V, and no l
 Against 1.65 V the clamp would have to hold 0.35 V, which no rail clamp does at an ampere, so the
 chip's ESD design must apply the pulse limit that it uses for its other thin-oxide circuits. The
 sum bounds the simulation: with the stated clamp, which holds about 2.4 V, the gate reached at
-most 2.55 V from vss and 3.39 V from its drain. With a second stand-in of 2 ohm the gate reached
-4.44 V from its drain and rfin 9.73 V above vss, while both rows kept their figures
+most 2.56 V from vss and 3.35 V from its drain. With a second stand-in of 2 ohm the gate reached
+4.31 V from its drain and rfin 9.60 V above vss, while both rows kept their figures
 (``make esd-clamp``, ``doc/runs/esd_clamp.txt``). The macro before its protection, commit b39221a
 in the same deck on its own extraction, let C1 charge to 2.46 to 2.55 kV and M1's gate reach 7.6 to 9.8 V beyond the
 rails, with 3.0 to 3.2 times the rating in the secondary pair (``make esd-unprotected``,
@@ -595,34 +601,34 @@ package pin's, the board pad's and any added capacitance together.
      - Highest S11 (dB)
      - Highest NF (dB)
    * - No wire, rfin driven directly
-     - 10.89
-     - -10.31
-     - 3.80
+     - 11.23
+     - -10.42
+     - 3.76
    * - 0.3 nH
-     - 11.10
-     - -12.31
-     - 3.64
+     - 11.47
+     - -12.52
+     - 3.59
    * - 0.6 nH
-     - 11.03
-     - -13.27
-     - 3.49
+     - 11.44
+     - -14.48
+     - 3.44
    * - 1 nH
-     - 10.53
-     - -9.07
-     - 3.46
+     - 10.97
+     - -9.52
+     - 3.39
    * - 1.5 nH
-     - 9.45
-     - -5.06
-     - 4.54
+     - 9.91
+     - -5.20
+     - 4.46
    * - 1 nH with 100 fF at the package pin
-     - 10.84
-     - -10.65
-     - 3.43
+     - 11.27
+     - -11.68
+     - 3.38
 
 The band rows, S21 of at least 10 dB and S11 of at most -6 dB, hold at every corner for a wire of
-up to 1 nH. At 1.5 nH S11 is above -6 dB at every corner and S21 falls to 9.45 dB at ss_cold.
-Without a board capacitor, S11 stays at or below -10 dB up to 0.6 nH, and a wire of 1 nH reaches
--9.07 dB at ff_hot. The run sweeps these five wires only, so each limit lies between the last wire
+up to 1 nH. At 1.5 nH S11 rises above -6 dB at ss_hot and ss_cold, and S21 falls to 9.91 dB at
+ss_cold. Without a board capacitor, S11 stays at or below -10 dB up to 0.6 nH, and a wire of 1 nH
+reaches -9.52 dB at ss_cold. The run sweeps these five wires only, so each limit lies between the last wire
 that holds and the first that fails.
 
 For a bond wire of about 1 nH, the package pin should carry 100 fF to ground in all. The
@@ -641,28 +647,29 @@ application then meets S11 of at most -10 dB and S21 of at least 10 dB at every 
      - ff_hot
    * - Lowest S21, 3.5 to 9.5 GHz (dB)
      - at least 10
-     - 13.70
-     - 12.30
-     - 10.84
-     - 14.51
-     - 14.11
+     - 14.33
+     - 12.93
+     - 11.27
+     - 15.11
+     - 15.13
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - at most -10
-     - -12.50
-     - -13.26
-     - -12.42
-     - -11.01
-     - -10.65
+     - -13.82
+     - -14.38
+     - -13.19
+     - -12.16
+     - -11.68
    * - Highest NF, 3.5 to 9.5 GHz (dB)
      -
-     - 2.89
-     - 3.43
-     - 2.74
-     - 2.35
-     - 3.22
+     - 2.83
+     - 3.38
+     - 2.70
+     - 2.30
+     - 3.15
 
-Between 60 and 140 fF in steps of 20 fF, S11 stayed at or below -10 dB at every corner, and 160 fF
-gave -9.85 dB at ff_hot (design notes, Input port behind a bond wire). For another package, the
+On the input network before the gain was flattened, S11 stayed at or below -10 dB at every corner
+with 60 to 140 fF at the package pin, and 160 fF gave -9.85 dB at ff_hot (design notes, Input port
+behind a bond wire). That sweep was not repeated. For another package, the
 one-port views of rfin (Views below) let the integrator work out the match with the package's own
 model.
 
@@ -670,7 +677,7 @@ Power
 -----
 
 The specification sets power at tt, 1.2 V and 27 C with the mid-scale code, at most 16 mW, and
-CI's signoff run gives 14.35 mW there. The table below comes from ``make review-power``
+CI's signoff run gives 14.86 mW there. The table below comes from ``make review-power``
 (``doc/runs/power.txt``), which takes supply current from a transient after a 1 ms ramp on the
 extracted macro. The integrator should budget for the last row, the fast, hot, high-supply case
 at code 15.
@@ -686,23 +693,23 @@ at code 15.
      - Source
    * - tt, typical passives, 1.2 V, 27 C
      - 8
-     - 11.96
-     - 14.35
+     - 12.39
+     - 14.86
      - extracted
    * - tt, typical passives, 1.2 V, 27 C
      - 15
-     - 14.08
-     - 16.90
+     - 14.66
+     - 17.60
      - extracted
    * - ff, bcs passives, 1.32 V, 85 C
      - 8
-     - 18.58
-     - 24.52
+     - 19.44
+     - 25.66
      - extracted
    * - ff, bcs passives, 1.32 V, 85 C
      - 15
-     - 21.75
-     - 28.71
+     - 22.93
+     - 30.27
      - extracted
 
 A part trimmed to code 15 is a slow or low-resistance part, so the code-15 rows are bounds and
@@ -824,7 +831,7 @@ Trim
 
 The gain of a part moves with its process and passive corner. One supply-current reading at the
 tester, taken in a test mode, selects the DAC code that brings S21 at 6.5 GHz back to its typical
-value of 16.07 dB.
+value of 15.95 dB.
 
 The tester runs these steps at 1.2 V and 27 C:
 
@@ -848,59 +855,59 @@ error follows them, so the reading is about 3.9 mA at tt.
      - Reading below (mA)
      - Code
    * -
-     - 3.442
+     - 3.465
      - 15
-   * - 3.442
-     - 3.526
+   * - 3.465
+     - 3.545
      - 14
-   * - 3.526
-     - 3.611
+   * - 3.545
+     - 3.626
      - 13
-   * - 3.611
-     - 3.695
+   * - 3.626
+     - 3.706
      - 12
-   * - 3.695
-     - 3.780
+   * - 3.706
+     - 3.786
      - 11
-   * - 3.780
-     - 3.865
+   * - 3.786
+     - 3.866
      - 10
-   * - 3.865
-     - 3.949
+   * - 3.866
+     - 3.946
      - 9
-   * - 3.949
-     - 4.034
+   * - 3.946
+     - 4.027
      - 8
-   * - 4.034
-     - 4.118
+   * - 4.027
+     - 4.107
      - 7
-   * - 4.118
-     - 4.203
+   * - 4.107
+     - 4.187
      - 6
-   * - 4.203
-     - 4.288
+   * - 4.187
+     - 4.267
      - 5
-   * - 4.288
-     - 4.372
+   * - 4.267
+     - 4.347
      - 4
-   * - 4.372
-     - 4.457
+   * - 4.347
+     - 4.428
      - 3
-   * - 4.457
-     - 4.541
+   * - 4.428
+     - 4.508
      - 2
-   * - 4.541
-     - 4.626
+   * - 4.508
+     - 4.588
      - 1
-   * - 4.626
+   * - 4.588
      -
      - 0
 
 The table is ``trim/table.csv``, built by ``python3 -m perwa.trim table`` from fifteen runs of
 the extracted macro (tt, ss, ff, sf and fs, each with typical, bcs and wcs
-passives) as a least-squares line of best code against reading. One code step is worth 85 uA of
-reading and about 0.19 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
-Such an error shifts the line's code by 0.12 step, about 0.02 dB, and near a row boundary it can
+passives) as a least-squares line of best code against reading. One code step is worth 80 uA of
+reading and about 0.18 dB of S21 at 6.5 GHz. The tester should read the current to within 10 uA.
+Such an error shifts the line's code by 0.13 step, about 0.02 dB, and near a row boundary it can
 select the next code, at a cost of one step. The DAC sets each stage current to Inom (24 +
 code)/32 in normal operation, so one code step is about 3 % of each stage current.
 
@@ -912,19 +919,19 @@ code)/32 in normal operation, so one code step is about 3 % of each stage curren
      - S21 error before trim (dB)
      - S21 error after trim (dB)
    * - The four process and passive corners of CI (signoff run)
-     - 1.06 at most
-     - 0.17 at most
+     - 1.22 at most
+     - 0.10 at most
    * - Ten mismatch samples at tt (signoff run)
      -
-     - 0.25 at most
-   * - The fifteen table points (signoff run, ``make review-trim``)
-     - 1.05 at most
-     - 0.17 at most
-   * - Ten mismatch samples each at sf and fs (``make trim-mismatch-crossings``)
      - 0.27 at most
-     - 0.41 at most
+   * - The fifteen table points (signoff run, ``make review-trim``)
+     - 1.22 at most
+     - 0.11 at most
+   * - Ten mismatch samples each at sf and fs (``make trim-mismatch-crossings``)
+     - 0.38 at most
+     - 0.38 at most
 
-The error is \|S21 at 6.5 GHz - 16.07 dB\| on the extracted macro. The
+The error is \|S21 at 6.5 GHz - 15.95 dB\| on the extracted macro. The
 specification allows 1.0 dB after trim. Mismatch is not seen by the reading, so the trim cannot
 correct it, and the errors over mismatch are the spread that remains.
 
@@ -939,8 +946,8 @@ Corners beyond CI
 
 ``make crossings`` runs the sp, start-up and wake-up benches at 63 crossings of the
 specification's ranges on the extracted macro (``doc/runs/crossings.txt``). One case misses. At
-ss_cold with code 0, S21 is 9.00 dB. No slow part is trimmed to code 0, since the table
-gives the slow table points codes 6 to 13, and the case is listed as open. Against the same run
+ss_cold with code 0, S21 is 9.31 dB. No slow part is trimmed to code 0, since the table
+gives the slow table points codes 6 to 14, and the case is listed as open. Against the same run
 on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower in every sp case and
 its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents, power-down currents and
 wake-up times agree within the table's last digit.
@@ -987,7 +994,7 @@ the kit's inductor generator draws. The inductance, Q and self-resonance at 6.5 
 
 L3 resonates inside the band, at 8.6 GHz, and adds about 21 fF at stage 1's drain above it. Since
 it carries only DC beside RL1, which sets the load, the row with each coil's estimated
-self-capacitance above covers it, at COILCAP dB of S21 at ss_cold. A coil with less
+self-capacitance above covers it, at 10.95 dB of S21 at ss_cold. A coil with less
 capacitance than the geometry assumed, or a higher Q, only helps.
 
 Verilog-A model
@@ -1032,10 +1039,10 @@ corner:
 
 ::
 
-   .model perwa_card perwa_lna (rin=52.16 lin=0n cin=1.74p stage1_gain=1.247m
-   + stage1_zero_frequency=0.2988meg stage1_pole_frequency=3.016g stage1_pole_quality=0.3676
-   + interstage_ip3=0.6754 stage2_gain=25.06m stage2_zero_frequency=1.593g
-   + stage2_pole_frequency=6.91g stage2_pole_quality=0.4119 rout=108 noise_density=0.4524n)
+   .model perwa_card perwa_lna (rin=53.81 lin=0 cin=1.739p stage1_gain=336.6u
+   + stage1_zero_frequency=120.6k stage1_pole_frequency=3.607g stage1_pole_quality=475.3m
+   + interstage_ip3=791.8m stage2_gain=23.36m stage2_zero_frequency=2.065g
+   + stage2_pole_frequency=9.477g stage2_pole_quality=502.8m rout=61.55 noise_density=452.3p)
    Nlna rfin rfout 0 perwa_card
 
 The cards at the five corners come from ``make model-cards`` (``doc/runs/model_cards.txt``).
@@ -1052,102 +1059,102 @@ Each parameter must be given, since all default to zero.
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 52.16
-     - 47.89
-     - 46.45
-     - 55.24
-     - 53.05
+     - 53.81
+     - 49.11
+     - 47.57
+     - 57.35
+     - 54.89
    * - lin (nH)
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.011
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - cin (pF)
-     - 1.740
-     - 1.303
-     - 1.144
-     - 2.575
-     - 2.381
-   * - stage1_gain (V/V)
-     - 0.001247
-     - 0.0005003
-     - 0.002104
-     - 0.001187
-     - 4.425
+     - 1.739
+     - 1.301
+     - 1.145
+     - 2.594
+     - 2.43
+   * - stage1_gain (mS)
+     - 0.3366
+     - 0.3916
+     - 0.2181
+     - 0.2749
+     - 2208
    * - stage1_zero_frequency (GHz)
-     - 0.0002988
-     - 0.0001263
-     - 0.0003705
-     - 0.0002756
-     - 7.774
+     - 0.0001206
+     - 0.0001296
+     - 8.405e-05
+     - 0.0001086
+     - 1.2
    * - stage1_pole_frequency (GHz)
-     - 3.016
-     - 3.085
-     - 2.911
-     - 3.012
-     - 6.932
+     - 3.607
+     - 3.439
+     - 4.278
+     - 3.875
+     - 4.137
    * - stage1_pole_quality
-     - 0.368
-     - 0.371
-     - 0.239
-     - 0.345
-     - 0.625
-   * - interstage_ip3 (V peak)
-     - 0.675
-     - 0.664
-     - 0.588
-     - 0.685
-     - 0.555
+     - 0.4753
+     - 0.4598
+     - 0.3606
+     - 0.4656
+     - 0.5839
+   * - interstage_ip3 (V)
+     - 0.7918
+     - 0.7683
+     - 0.6758
+     - 0.8212
+     - 0.778
    * - stage2_gain (mS)
-     - 25.06
-     - 0.0053
-     - 0.001356
-     - 34.36
-     - 35.62
+     - 23.36
+     - 15.22
+     - 0.001513
+     - 29.46
+     - 32.6
    * - stage2_zero_frequency (GHz)
-     - 1.593
-     - 0.0002875
-     - 7.287e-05
-     - 2.546
-     - 2.973
+     - 2.065
+     - 1.387
+     - 0.000103
+     - 2.535
+     - 3.571
    * - stage2_pole_frequency (GHz)
-     - 6.910
-     - 6.495
-     - 4.971
-     - 7.195
-     - 9.616
+     - 9.477
+     - 10.94
+     - 7.358
+     - 8.792
+     - 9.593
    * - stage2_pole_quality
-     - 0.412
-     - 0.333
-     - 0.383
-     - 0.489
-     - 0.432
+     - 0.5028
+     - 0.406
+     - 0.3584
+     - 0.5583
+     - 0.7209
    * - rout (ohm)
-     - 108.0
-     - 110.1
-     - 123.9
-     - 108.8
-     - 94.9
+     - 61.55
+     - 63.42
+     - 67.2
+     - 60.59
+     - 57.04
    * - noise_density (nV/sqrt(Hz))
-     - 0.452
-     - 0.514
-     - 0.441
-     - 0.392
-     - 0.480
+     - 0.4523
+     - 0.513
+     - 0.4402
+     - 0.3933
+     - 0.479
 
-Against the transistors the model's S21 lies within 0.07 dB at 6.5 GHz and within 0.09 dB from
+Against the transistors the model's S21 lies within 0.05 dB at 6.5 GHz and within 0.06 dB from
 3.5 to 9.5 GHz at every corner, and its NF at 6.5 GHz within 0.05 dB. Its highest S11 in the band
-is 0.35 to 3.2 dB away from the transistors', since rfin's die-side capacitance, apart from the
+is 0.6 to 3.9 dB away from the transistors', since rfin's die-side capacitance, apart from the
 pad, stays inside the macro, where a series R, L and C cannot follow it. A system simulation that
 needs the input match should use the Touchstone views (Views below) for S11. Where a section's fit
-puts its zero far below the band, as stage 1's at four corners and stage 2's at ss_hot and
-ss_cold, the gain and zero together act as a differentiator in the band.
+puts its zero far below the band, as stage 1's at four corners and stage 2's at ss_cold, the gain
+and zero together act as a differentiator in the band.
 
 ``make twotone`` ran two tones about 4, 6 and 9 GHz on the extracted macro at the five corners
-(``doc/runs/twotone.txt``). The transistors' IIP3 rises by 2.6 to 3.7 dB from 4 to 9 GHz, from
-between -9.04 and -7.13 dBm to between -5.63 and -4.11 dBm at -30 dBm a tone. The model's lies
-0.08 to 0.53 dB above it at every corner and frequency.
+(``doc/runs/twotone.txt``). The transistors' IIP3 rises by 2.2 to 3.8 dB from 4 to 9 GHz, from
+between -6.85 and -5.91 dBm to between -4.36 and -2.85 dBm at -30 dBm a tone. The model's lies
+0.03 to 0.27 dB above it at every corner and frequency.
 
 Views
 -----
@@ -1165,7 +1172,7 @@ coil pins above it, rfin to the left and rfout to the right. The bias block is t
 clockwise below the core, and its logic ports end on the left edge. The fast-settle line from
 the bias block to xt is 26 um of Metal5, left of every supply strap. The decoupling lies in two rows
 along the lower edge and a column right of the bias block, with its damping resistors between
-them. The straps are sized for 22 mA, the whole supply current at ff, bcs passives, 85 C,
+them. The straps are sized for 23 mA, the whole supply current at ff, bcs passives, 85 C,
 1.32 V and code 15. A site 39 um wide left of the core, across rfin's strap, holds the input
 protection, diodevdd_4kv above the strap and diodevss_2kv below it.
 

@@ -343,7 +343,8 @@ Model IIP3 flat with frequency
 ------------------------------
 
 The first model put its cubic term at rfin, ahead of its gain, so its IIP3 at rfin was the same
-at every frequency. The transistors' rises by 2.6 to 3.7 dB from 4 to 9 GHz (``make twotone``),
+at every frequency. The transistors' rose by 2.6 to 3.7 dB from 4 to 9 GHz (``make twotone`` before the gain was
+flattened),
 since the gain ahead of stage 2, where most products arise, falls across the band. The gain was
 then split in two sections with the cubic term between them.
 
@@ -355,7 +356,8 @@ against the transistors' -7.67 and -5.06 dBm, 1.13 dB apart at 9 GHz. The bench 
 cascade at every point of the fit from 3 to 10 GHz, and fits stage 1 to an interstage response
 that falls as the intercept rises, equal at 6 GHz to the response at stage 2's gate. The cascade
 runs reach 20.1 GHz for the sums of the highest tones. The same runs of ss_cold then give -7.53
-and -4.94 dBm, and the model lies within 0.53 dB of the transistors at all fifteen points. The
+and -4.94 dBm, and the model lay within 0.53 dB of the transistors at all fifteen points. On the flattened circuit
+it lies 0.03 to 0.27 dB above them (``doc/runs/twotone.txt``). The
 bench's time stays at about 10 s a corner in ``signoff sim``, of which the two added two-tone
 runs of the model take about 0.6 s each.
 

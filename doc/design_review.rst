@@ -30,21 +30,21 @@ First review
      - M1's DC is fed through the coil L3, so its load resistor takes no headroom, and stage 2's
        load is 20 ohm in series with LP. The corner ff_hot keeps the low-headroom case as a row.
      - Every row at ff_hot and ss_hot. ``make review-headroom`` gives VDS - VDSAT of M1 and M2 at
-       ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.17 V, for
-       M2, against the rule of 0.15 V.
+       ss and ff, bcs and wcs, code 15 hot and code 0 cold, at 1.08 V. The least is 0.30 V, for
+       M1, against the rule of 0.15 V.
    * - 2
      - The gain split did not reach 10 dB at ss_hot with 4 mA a stage and a 92 ohm load.
      - high
      - Stage 1 carries 5.5 mA and stage 2 5.2 mA at ss_hot, with a 383 ohm load on stage 1 beside
        L3 and shunt peaking on stage 2.
-     - s21_band at every corner (11.07 dB at ss_cold in CI's signoff run). ``make review-stages``
+     - s21_band at every corner (11.23 dB at ss_cold in CI's signoff run). ``make review-stages``
        gives 15.0 dB and 12.1 dB for stage 1 and 0.5 dB and 1.8 dB for stage 2 at 3.5 and
        9.5 GHz at ss_hot, with S21 of 16.9 and 14.3 dB.
    * - 3
      - The noise budget did not close at ss_hot.
      - high
      - The larger stage-1 current of finding 2.
-     - nf_band at every corner (3.72 dB at ss_hot in CI's signoff run). ``make review-stages``
+     - nf_band at every corner (3.76 dB at ss_hot in CI's signoff run). ``make review-stages``
        gives the NF at the stage-1 output and at rfout. Stage 2 adds 6 % of the added noise at
        3.5 GHz and 17 % at 9.5 GHz.
    * - 4
@@ -119,7 +119,7 @@ The second review worked two cases through the plan by reading alone. Both held 
        is the sense legs' alone: an NMOS of the amplifier length, a PMOS (its corner moves the
        reference current) and an rppd resistor. Their weights were fitted to the fifteen points.
      - Project row trim_points: the committed table at all fifteen points, at most 1.0 dB after
-       trim (0.23 dB in CI's signoff run). ``make review-trim`` records the points.
+       trim (0.10 dB in CI's signoff run). ``make review-trim`` records the points.
    * - 2
      - K and \|delta\| can pass while the amplifier has a growing internal mode, which the AC runs
        and the slow start-up transient do not show.
@@ -155,7 +155,7 @@ clone. Its findings are numbered on from the first review.
        2.0 dB lost on the extraction's finger-by-finger devices and 0.9 dB on the wiring.
        Stage 2 now takes the same bias current as stage 1, 30 % more than before, which gave
        0.9 dB for about 1.2 mW at tt.
-     - s21_band and core_s21_band on the extracted core at every corner (11.07 dB at ss_cold in CI's
+     - s21_band and core_s21_band on the extracted core at every corner (11.23 dB at ss_cold in CI's
        signoff run of the macro). ``make crossings`` runs the sp bench on the extracted macro at
        the crossings.
    * - 11
@@ -172,7 +172,7 @@ clone. Its findings are numbered on from the first review.
        geometries first stated gave twice the expression's inductance (design notes, Coil
        geometries at half their inductance).
      - Project row s21_band_coil_capacitance: the sp bench at every corner with every coil's
-       estimated capacitance, lowest S21 at least 10 dB (10.86 dB at ss_cold in CI's signoff
+       estimated capacitance, lowest S21 at least 10 dB (10.95 dB at ss_cold in CI's signoff
        run).
    * - 12
      - Mb1 and Mb2 were single fingers mirroring 24-finger stages, so one small device's
@@ -182,7 +182,7 @@ clone. Its findings are numbered on from the first review.
        ten mismatch samples at tt the worst error after trim fell from 0.51 to 0.28 dB with the
        same seeds on the schematic. Four fingers gave 0.26 dB, so two were kept. Each diode is
        drawn in its stage's row, with dummy fingers at both ends and between it and the stage.
-     - trim_mismatch (0.29 dB on the extracted macro in CI's signoff run) and ``make
+     - trim_mismatch (0.27 dB on the extracted macro in CI's signoff run) and ``make
        trim-mismatch-crossings`` (0.38 dB over ten samples each at sf and fs).
    * - 13
      - With PDK_ROOT unset the trim and review scripts fell back to a fixed kit path.
@@ -266,7 +266,7 @@ clash with the rows above.
        at tt against 432.9 uA before. The trim table was rebuilt on both extracted blocks, and
        the worst error after trim at the fifteen points is 0.23 dB. The headroom run gives the
        resistor branch 0.126 V of margin, against 0.146 V before.
-     - lvs of the bias block in its own configuration, power (14.35 mW at tt in CI's signoff
+     - lvs of the bias block in its own configuration, power (14.86 mW at tt in CI's signoff
        run), trim and trim_points, and ``make review-headroom``.
 
 Review of the macro top
@@ -299,10 +299,10 @@ sign-off command's manual. The review numbered its five findings 19 to 23, and t
        supply is bounded at 0.5 dB. The top's decoupling bank holds the changes below that
        (design notes, Bond wire in the supply loop).
      - The package rows at every corner: S21, S11, K, \|delta\|, both changes and the ringing
-       with either connection (in CI's signoff run the changes are at most 0.08 dB of S21 and
-       0.30 dB of S11, K is 1.99 or more and the ringing share 1.3e-5 or less). Fault D removes
+       with either connection (in CI's signoff run the changes are at most 0.18 dB of S21 and
+       0.43 dB of S11, K is 2.10 or more and the ringing share 1.2e-5 or less). Fault D removes
        the bank from the top's schematic and its layout script and is caught by
-       package_s11_change (1.84 to 3.27 dB over the five corners in the faults check of CI's
+       package_s11_change (5.30 to 6.71 dB over the five corners in the faults check of CI's
        signoff run).
    * - 24
      - The trim, trim_points and model commands wrote their own decks with hierarchical names,
@@ -417,7 +417,7 @@ findings 24 to 28, and they are numbered 25 to 29 here.
        0.24 pF, with an input shunt of 75 fF and a larger C1, chosen so that rfin alone and a 1 nH
        wire with 100 fF at the package pin both hold -10 dB (datasheet, Input port).
      - ``make input-port`` at 0, 0.3, 0.6, 1 and 1.5 nH and the 1 nH application at every corner
-       (``doc/runs/input_port.txt``), -10.65 dB at worst in the application. s11_band_stretch at
+       (``doc/runs/input_port.txt``), -11.68 dB at worst in the application. s11_band_stretch at
        rfin alone in CI.
    * - 29
      - A fault's build redrew all three blocks, and the step adds a KLayout device extraction,
@@ -427,7 +427,7 @@ findings 24 to 28, and they are numbered 25 to 29 here.
        top (``make redraw-lna_core``, ``redraw-bias``, ``redraw-perwa_lna``, 9 to 14 s each).
        All four zaps run in one HBM deck, with steps of at most 1 ns, which took the deck from
        74 to 27 s at ss_cold and moved its rows by less than 5 mV.
-     - .ci/run prints its wall time, 462 s on a clean clone with the ring bench by the
+     - .ci/run prints its wall time, 377 s on a clean clone with the ring bench by the
        trapezoidal rule and the configurations side by side (design notes, CI over ten minutes).
 
 Planted circuit fault and the model
@@ -436,7 +436,7 @@ Planted circuit fault and the model
 The second planted circuit fault connects the input transformer's secondary the other way round,
 so that the mutual inductance subtracts from the two windings in place of adding to them. The
 model is refitted to the faulted transistors at each corner, so it follows them and model_s21
-stays met. The fault is caught by s21_band, whose lowest S21 falls to 7.96 dB at ss_cold in the
+stays met. The fault is caught by s21_band, whose lowest S21 falls to 8.35 dB at ss_cold in the
 faults check of CI's signoff run. The model's own figures move as below (``make model-cards``
 without the fault and ``make fault-b-model`` with it, both on the extracted macro at code 8).
 
@@ -450,28 +450,28 @@ without the fault and ``make fault-b-model`` with it, both on the extracted macr
      - With
    * - S21 at 6.5 GHz (dB)
      - tt
-     - 16.11
-     - 14.21
+     - 15.97
+     - 14.16
    * - S21 at 6.5 GHz (dB)
      - ss_cold
-     - 13.17
-     - 11.25
+     - 12.78
+     - 10.91
    * - IIP3 at 6 GHz (dBm)
      - tt
-     - -6.20
-     - -4.02
+     - -5.19
+     - -3.93
    * - IIP3 at 6 GHz (dBm)
      - ff_hot
-     - -8.01
-     - -5.34
+     - -5.05
+     - -3.56
    * - Highest S11, 3.5 to 9.5 GHz (dB)
      - tt
-     - -11.56
-     - -4.96
+     - -11.63
+     - -5.05
    * - Highest \|S21 at 6.5 GHz, model minus transistors\| (dB)
      - all five
-     - 0.060
-     - 0.004
+     - 0.042
+     - 0.014
 
 Behind rfin's die-side capacitance the input looks capacitive across the whole band with and
 without the fault, so the fit sets the input's series inductance to zero or nearly so in both.

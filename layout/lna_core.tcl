@@ -40,9 +40,11 @@ set bus_top 4.1
 set resistor_gap 1.4
 
 # Wiring for the current at ff, bcs passives, 85 C, 1.32 V and code 15
-# An sp run with its operating point at code 15 gives 21.6 mA from the supply, M1 10.2 mA, M2
+# An sp run with its operating point at code 15 gave 21.6 mA from the supply, M1 10.2 mA, M2
 # 9.6 mA and each mirror 0.83 mA. The wiring is sized for 10.4 mA a stage and 0.85 mA a mirror,
-# 22.5 mA in all. The kit's SG13G2 Process Specification (section 2.15, Maximum Current Densities)
+# 22.5 mA in all. With the 20 ohm stage-2 load a transient after a 1 ms ramp gives 22.9 mA, and
+# M2 takes 10.9 mA through LP. Its drain strips then carry 0.91 mA each, 0.30 mA of it in Metal1,
+# and every other element below holds that current too. The kit's SG13G2 Process Specification (section 2.15, Maximum Current Densities)
 # allows 0.3 mA a contact, 1.2 mA/um in rppd, 1 mA/um in Metal1 (0.36 mA up to 0.36 um wide),
 # 2 mA/um in Metal2 to Metal5 (0.6 mA up to 0.3 um), 15 mA/um in TopMetal1, 0.4 mA a Via1 to Via4
 # and 1.4 mA a TopVia1. The 2.6 um TopMetal1 bus, the drain plates and the load stacks follow.

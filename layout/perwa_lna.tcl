@@ -27,11 +27,11 @@ set riser_settle {130.84 131.14}
 set riser_ib1 {129.34 130.34}
 set riser_ib2 {127.84 128.84}
 
-# Supply current at ff, bcs passives, 85 C, 1.32 V and code 15: 22 mA in all
+# Supply current at ff, bcs passives, 85 C, 1.32 V and code 15: 23 mA in all
 # The kit's SG13G2 Process Specification allows 15 mA/um in TopMetal1, 2 mA/um in Metal5, 1.4 mA a
 # TopVia1 and 0.4 mA a Via4; its technology LEF gives TopMetal2 16 mA/um and TopVia2 10 mA a cut.
 # vss reaches the core's 2.6 um TopMetal1 ground bus (39 mA) from the right edge. vdd has a pin on
-# the right edge and one on the upper edge, where the feed coils of both stages return, so all 22 mA
+# the right edge and one on the upper edge, where the feed coils of both stages return, so all 23 mA
 # may pass between them: a 3 um TopMetal1 strap under the core (45 mA), four TopVia2 cuts at each
 # end of a 4.4 um TopMetal2 jumper over the core (70 mA), and 4.4 um of TopMetal1 up to the edge.
 set vdd_strap {125 146.6 270.6 149.6}

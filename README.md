@@ -59,40 +59,53 @@ coil and model details that an integrator and a test engineer need.
 
 | Figure | Source | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 13.68 | 12.27 | 10.89 | 14.55 | 14.15 |
-| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.49 | 12.08 | 10.69 | 14.35 | 13.96 |
-| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.19 | 3.80 | 3.06 | 2.59 | 3.52 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.90 | -10.53 | -10.31 | -11.28 | -11.02 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.20 | 2.38 | 2.19 | 2.06 | 2.40 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.939 | 0.922 | 0.921 | 0.954 | 0.955 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at least 10 | 14.18 | 12.80 | 11.23 | 15.00 | 15.03 |
+| The same with each coil's estimated self-capacitance (dB) | extracted | at least 10 | 13.90 | 12.53 | 10.95 | 14.73 | 14.77 |
+| Gain ripple, highest minus lowest S21, 3.5 to 9.5 GHz (dB) | extracted | at most 2.2 | 2.05 | 2.09 | 2.03 | 1.94 | 1.85 |
+| Group delay variation, highest minus lowest, 3.5 to 9.5 GHz (ps) | extracted | printed | 20.3 | 22.1 | 25.9 | 19.4 | 15.8 |
+| Band delay, group delay weighted by \|S21\|^2, 3.5 to 9.5 GHz (ps) | extracted | printed | 71.6 | 70.6 | 70.6 | 72.7 | 72.8 |
+| Highest NF, 3.5 to 9.5 GHz (dB) | extracted | at most 5.5 | 3.14 | 3.76 | 3.03 | 2.54 | 3.46 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | extracted | at most -6 | -11.05 | -10.60 | -10.43 | -10.54 | -10.42 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | above 1 | 2.38 | 2.56 | 2.50 | 2.25 | 2.50 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | extracted | below 1 | 0.949 | 0.935 | 0.936 | 0.962 | 0.961 |
 | Supply current with pd high, 10 us to 1 ms after pd rises, -40 and 85 C (uA) | extracted | at most 2 | 0.002 / 0.321 | 0.000 / 0.071 | 0.000 / 0.071 | 0.009 / 1.248 | 0.006 / 1.115 |
 | Wake-up after pd falls, -40 and 85 C (us) | extracted | at most 1 | 0.39 / 0.39 | 0.68 / 0.58 | 0.68 / 0.58 | 0.31 / 0.29 | 0.33 / 0.38 |
-| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.035 | 0.022 | 0.039 | 0.047 | 0.060 |
-| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -6.20 | -5.98 | -6.20 | -6.14 | -8.01 |
-| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.19 | 1.12 | 1.26 | 1.27 | 1.11 |
-| rfin above vdd, 2 kV HBM at rfin (V) | extracted | at most 8.6 | 6.09 | 6.06 | 6.13 | 6.13 | 6.06 |
+| \|S21 at 6.5 GHz, model minus transistors\| (dB) | model | at most 0.5 | 0.028 | 0.028 | 0.042 | 0.028 | 0.023 |
+| IIP3 at 6 GHz, two tones (dBm) | model | stretch, at least -12 | -5.19 | -5.17 | -5.63 | -4.87 | -5.05 |
+| IIP3 at 4 and 9 GHz, two tones (dBm) | model | printed | -6.43 / -3.02 | -6.74 / -2.84 | -6.56 / -4.22 | -5.71 / -3.00 | -6.19 / -2.61 |
+| M1's gate beyond vdd or below vss, 2 kV HBM at rfin (V) | extracted | at most 1.65 | 1.19 | 1.12 | 1.27 | 1.27 | 1.12 |
+| rfin above vdd, 2 kV HBM at rfin (V) | extracted | at most 8.6 | 6.10 | 6.07 | 6.13 | 6.13 | 6.07 |
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
-| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.35 mW |
-| Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.09 mA or more |
-| The same on the extracted bias block in its own configuration (bias_startup) | extracted | at least 2 mA | 7.09 mA or more |
-| Lowest S21 in the macro's own configuration, every corner (macro_s21_band) | extracted | at least 10 dB | 10.89 dB |
+| Power at tt, 1.2 V, 27 C, from a transient after a 1 ms ramp | extracted | at most 16 mW | 14.86 mW |
+| Supply current after a 1 ms ramp, every corner at -40 and 85 C | extracted | at least 2 mA | 7.27 mA or more |
+| The same on the extracted bias block in its own configuration (bias_startup) | extracted | at least 2 mA | 7.27 mA or more |
+| Lowest S21 in the macro's own configuration, every corner (macro_s21_band) | extracted | at least 10 dB | 11.23 dB |
 | Supply current after a 1 ms ramp with pd high, every corner at -40 and 85 C (project row) | extracted | at most 2 uA | 1.25 uA or less |
-| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.17 dB or less |
-| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.25 dB |
-| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.17 dB |
-| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 1.00 and 1.06 dB |
+| S21 error at 6.5 GHz after trim, tt, ss, ff at 1.2 V and 27 C | extracted | at most 1.0 dB | 0.10 dB or less |
+| The same over ten mismatch samples at tt | extracted | at most 1.0 dB | 0.27 dB |
+| The committed table at all fifteen table points (project row) | extracted | at most 1.0 dB | 0.10 dB |
+| S21 spread before trim, ss with wcs and ff with bcs passives, 27 C (printed) | extracted | | 1.15 and 1.22 dB |
+
+The gain ripple row is a project row. An impulse-radio receiver takes the whole band at once,
+so the gain is held within 2.2 dB from 3.5 to 9.5 GHz at every corner, and the model's IIP3 follows
+the transistors' within 0.3 dB at 4, 6 and 9 GHz (`make twotone`, `doc/runs/twotone.txt`). The band
+delay is the delay that the ranging receiver calibrates out. It changes by at most 0.14 ps from -40
+to 85 C and by 0.45 ps over ten mismatch samples at tt (`make ranging-delay`,
+`doc/runs/ranging_delay.txt`, and the datasheet's Ranging delay section).
+
+![S21 and group delay across the band at the five corners](doc/plots/gain_delay.png)
 
 Every figure includes the integrator's 32 fF bond pad at rfin. The stretch row for S11, at most
 -10 dB, is met at every corner behind rfin's die-side capacitance of about 0.24 pF, which the
 datasheet states (Input port). Behind a bond wire from the package pin, the S21 and S11 rows hold
-at every corner up to 1 nH, and 1 nH with 100 fF at the package pin gives at most -10.65 dB of S11
-and at least 10.84 dB of S21 (`make input-port`, `doc/runs/input_port.txt`). The HBM rows are the
+at every corner up to 1 nH, and 1 nH with 100 fF at the package pin gives at most -11.68 dB of S11
+and at least 11.27 dB of S21 (`make input-port`, `doc/runs/input_port.txt`). The HBM rows are the
 macro's own excess beyond the rails in a 2 kV zap at rfin (design notes, Limits of the HBM rows). The macro's own
 configuration, `signoff run signoff/perwa_lna.toml`, passes DRC, LVS, extraction and the LEF check
 on the drawn top. The core's configuration, `signoff run signoff/lna_core.toml`, passes DRC, LVS
-and extraction on the core, and its lowest S21 with the bias block as a schematic is 10.98 dB at
+and extraction on the core, and its lowest S21 with the bias block as a schematic is 11.31 dB at
 ss_cold (core_s21_band). The bias block's, `signoff run signoff/bias.toml`, passes the same on the
 bias block, and its start-up rows hold on the extracted block with the core as a schematic. Five
 planted circuit faults, the feedback resistor ten times its value, the input transformer's
@@ -118,17 +131,18 @@ path, and the bank adds no current in power-down in simulation. The package benc
 each with 0.1 ohm a nanohenry, and compares each figure with the same run on an ideal supply.
 Each package row judges the worse of the two connections. The table gives CI's
 signoff run on the extracted macro. Without the bank (fault D in the same run), the highest S11
-changes by 1.84 to 3.27 dB and the lowest S21 by 0.61 to 0.87 dB over the five corners.
+changes by 5.30 to 6.71 dB and the lowest S21 by 3.47 to 3.72 dB over the five corners, and K
+falls to -0.05.
 
 | Figure, the worse of the bump and the wire on vdd | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 13.61 | 12.20 | 10.82 | 14.47 | 14.07 |
-| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.60 | -10.31 | -10.20 | -11.52 | -11.07 |
-| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.13 | 2.30 | 2.13 | 1.99 | 2.32 |
-| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.939 | 0.922 | 0.921 | 0.954 | 0.955 |
-| Change of the lowest S21 from an ideal supply (dB) | at most 0.5 | 0.08 | 0.07 | 0.06 | 0.07 | 0.08 |
-| Change of the highest S11 from an ideal supply (dB) | at most 0.5 | 0.30 | 0.22 | 0.11 | 0.25 | 0.23 |
-| Output 7 to 8 ns after a 40 ps pulse, share of the first peak | below 0.01 | 7.2e-06 | 6.7e-06 | 1.3e-05 | 9.0e-06 | 1.3e-05 |
+| Lowest S21, 3.5 to 9.5 GHz (dB) | at least 10 | 14.00 | 12.64 | 11.08 | 14.83 | 14.85 |
+| Highest S11, 3.5 to 9.5 GHz (dB) | at most -6 | -11.41 | -10.20 | -10.18 | -10.94 | -10.77 |
+| Lowest Rollett K, 0.1 to 20 GHz, codes 0, 8, 15 | above 1 | 2.22 | 2.39 | 2.36 | 2.10 | 2.31 |
+| Highest \|delta\|, 0.1 to 20 GHz, codes 0, 8, 15 | below 1 | 0.949 | 0.935 | 0.936 | 0.962 | 0.961 |
+| Change of the lowest S21 from an ideal supply (dB) | at most 0.5 | 0.17 | 0.17 | 0.15 | 0.17 | 0.18 |
+| Change of the highest S11 from an ideal supply (dB) | at most 0.5 | 0.39 | 0.40 | 0.25 | 0.41 | 0.43 |
+| Output 7 to 8 ns after a 40 ps pulse, share of the first peak | below 0.01 | 9.2e-06 | 8.0e-06 | 1.1e-05 | 1.2e-05 | 9.0e-06 |
 
 ## Layout
 
@@ -145,7 +159,7 @@ Metal5, 26 um long and left of every supply strap. Six of the decoupling's MIM c
 a row along the lower edge and three in a column right of the bias block. Four damping resistors
 stand along the column's left edge and the row's upper edge, and a TopMetal1 bar joins their vss
 ends and reaches the vss strap on TopMetal2. The straps are
-sized for 22 mA, the whole supply current at ff, bcs passives, 85 C, 1.32 V and code 15. vss
+sized for 23 mA, the whole supply current at ff, bcs passives, 85 C, 1.32 V and code 15. vss
 reaches the core's 2.6 um TopMetal1 ground bus from the right edge, and a 3 um TopMetal1 strap
 and a 4.4 um TopMetal2 jumper join the two vdd pins.
 
@@ -228,8 +242,8 @@ both passive corners, sf and fs at both temperature ends, both supplies and both
 corners, ss cold at 1.32 V, every CI corner at codes 0, 15 and its own table code, the wake-up
 at ff, bcs, 85 C and 1.32 V and at ss, wcs, -40 C and 1.08 V, and the wake-up at codes 0 and 15
 at every CI corner, cold and hot). Its record is `doc/runs/crossings.txt`. One case misses:
-code 0 at ss_cold gives 9.00 dB of S21. No slow part is trimmed to code 0, since the
-table gives the slow table points codes 6 to 13, and the case stands in `signoff/pending`.
+code 0 at ss_cold gives 9.31 dB of S21. No slow part is trimmed to code 0, since the
+table gives the slow table points codes 6 to 14, and the case stands in `signoff/pending`.
 Against the same run on the separate extracted blocks, the macro's S21 is 0.01 to 0.04 dB lower
 in every sp case and its highest S11 moves by -0.21 to +0.10 dB, while the start-up currents,
 power-down currents and wake-up times agree within the table's last digit.

@@ -252,6 +252,19 @@ proc decap {name xc yc} {
     device $name cap_cmim [list w $side l $side doports 0] $xc $yc
 }
 
+# Plate joins to the capacitor one pitch to the right and to the one a pitch above
+proc join_right {xc yc} {
+    global plate pitch half
+    rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
+    rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
+}
+
+proc join_up {xc yc} {
+    global plate pitch half
+    rect m6 {$xc + 5} {$yc + $plate - 1} {$xc + 9} {$yc + $pitch - $plate + 1}
+    rect m5 {$xc - 12} {$yc + $half - 1} {$xc - 2} {$yc + $pitch - $half + 1}
+}
+
 # Row, joined left to right. The Metal5 fingers are 20 um wide, since the damping node's current
 # runs along the row to its resistors.
 set yc [expr {$row_y + $half}]
@@ -259,8 +272,7 @@ for {set k 0} {$k < 7} {incr k} {
     set xc [expr {$column_x + $half - $k * $pitch}]
     decap decouple[expr {$k < 6 ? $k + 1 : 10}] $xc $yc
     if {$k > 0} {
-        rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
-        rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
+        join_right $xc $yc
     }
 }
 
@@ -271,8 +283,7 @@ for {set k 0} {$k < 3} {incr k} {
     set yc [expr {$column_y + $half + $k * $pitch}]
     decap decouple[expr {$k + 7}] $xc $yc
     if {$k > 0} {
-        rect m6 {$xc + 5} {$yc - $pitch + $plate - 1} {$xc + 9} {$yc - $plate + 1}
-        rect m5 {$xc - 12} {$yc - $pitch + $half - 1} {$xc - 2} {$yc - $half + 1}
+        join_up $xc [expr {$yc - $pitch}]
     }
 }
 
@@ -345,11 +356,9 @@ for {set k 0} {$k < 7} {incr k} {
     set yc [expr {$row_y + $half}]
     decap decouple[expr {$k + 11}] $xc $yc
     if {$k > 0} {
-        rect m6 {$xc + $plate - 1} {$yc + 4} {$xc + $pitch - $plate + 1} {$yc + 8}
-        rect m5 {$xc + $half - 1} {$yc - 10} {$xc + $pitch - $half + 1} {$yc + 10}
+        join_right $xc $yc
     }
-    rect m6 {$xc + 5} {$yc + $plate - 1} {$xc + 9} {$yc + $pitch - $plate + 1}
-    rect m5 {$xc - 12} {$yc + $half - 1} {$xc - 2} {$yc + $pitch - $half + 1}
+    join_up $xc $yc
 }
 # End supply decoupling
 

@@ -69,6 +69,12 @@ def write_run(folder, delay_ps, point, temperature=None, seed=1, mismatch=False)
     ]) + "\n")
 
 
+def remove_run(folder):
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+
+
 def write_record_runs(folder, corner_delays=CORNER_DELAYS, sample_delays=SAMPLE_DELAYS, cold=COLD_DELAYS,
                       hot=HOT_DELAYS, seeds=range(1, 11)):
     runs = folder / "corners" / "spec" / "sp"
@@ -163,9 +169,7 @@ def test_largest_temperature_change_either_way(tmp_path, cold_ff, hot_ff):
                                  "temperature/spec/sp/ff_hot_temp_85.0"])
 def test_missing_run_fails(tmp_path, run):
     write_record_runs(tmp_path)
-    for path in (tmp_path / run).iterdir():
-        path.unlink()
-    (tmp_path / run).rmdir()
+    remove_run(tmp_path / run)
     with pytest.raises(ranging.RangingError, match=f"no run {Path(run).name}"):
         ranging.table(tmp_path)
     result = run_cli("table", str(tmp_path))
@@ -203,9 +207,7 @@ def test_garbled_run_fails(tmp_path):
 def test_run_at_the_wrong_temperature_fails(tmp_path):
     write_record_runs(tmp_path)
     run = tmp_path / "temperature" / "spec" / "sp" / "tt_temp_85.0"
-    for path in run.iterdir():
-        path.unlink()
-    run.rmdir()
+    remove_run(run)
     write_run(run, 64.0, POINTS["tt"], temperature=27.0)
     with pytest.raises(ranging.RangingError, match="ran at 27 C and 1.2 V, expected 85 C and 1.2 V"):
         ranging.table(tmp_path)
@@ -220,9 +222,7 @@ def test_repeated_seeds_fail(tmp_path):
 def test_sample_without_mismatch_fails(tmp_path):
     write_record_runs(tmp_path)
     run = tmp_path / "corners" / "spec" / "sp" / "tt_sample_3"
-    for path in run.iterdir():
-        path.unlink()
-    run.rmdir()
+    remove_run(run)
     write_run(run, 64.0, POINTS["tt"], seed=3)
     with pytest.raises(ranging.RangingError, match="expected mos_tt_mismatch"):
         ranging.table(tmp_path)
@@ -231,9 +231,7 @@ def test_sample_without_mismatch_fails(tmp_path):
 def test_corner_with_mismatch_fails(tmp_path):
     write_record_runs(tmp_path)
     run = tmp_path / "corners" / "spec" / "sp" / "tt"
-    for path in run.iterdir():
-        path.unlink()
-    run.rmdir()
+    remove_run(run)
     write_run(run, 64.0, POINTS["tt"], mismatch=True)
     with pytest.raises(ranging.RangingError, match="expected mos_tt"):
         ranging.table(tmp_path)

@@ -111,7 +111,8 @@ Operating conditions
      - 1.08 to 1.32 V
    * - Supply wiring
      - 0.3 nH (a flip-chip bump) to 2 nH and 0.2 ohm (a bond wire) in series with vdd. vss is
-       the RF ground
+       the RF ground of both ports, and rfin's source returns to it with no inductance between
+       them (Supply and package)
    * - Input wiring
      - Up to 0.6 nH from the package pin to rfin, or 1 nH with 100 fF at the package pin
        (Input port)
@@ -353,16 +354,18 @@ or code after calibration is not covered.
 Supply and package
 ------------------
 
-vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
-it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
-about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
-vdd, so that connection lies in the RF path of both stages. The top therefore carries 27.7 pF of
-MIM decoupling between vdd and vss, seventeen capacitors of 33 by 33 um, all behind 1.5 ohm of rppd
-(four 6 ohm resistors in parallel). The bank resonates below the band with either connection,
-near 1.75 GHz with the bump and near 0.68 GHz with the wire, and the resistance damps both. The
-bank's size is set by the stage-2 load, whose branch through LP returns a share of the output
-current to vdd at the bottom of the band (design notes, Gain tilt across the band). The
-kit's MIM model has no leakage path, so the bank adds no current in power-down in simulation.
+vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return are
+referred to it. Every figure takes rfin's source returned to vss with no inductance between them.
+Inductance in that return, such as down-bonds, lowers K and can take it below 1, so it is not
+covered. The vdd pin may be connected by a flip-chip bump of about 0.3 nH or by a bond wire of up
+to 2 nH and 0.2 ohm. L3 and LP return the stage currents to vdd, so that connection lies in the RF
+path of both stages. The top therefore carries 27.7 pF of MIM decoupling between vdd and vss,
+seventeen capacitors of 33 by 33 um, all behind 1.5 ohm of rppd (four 6 ohm resistors in
+parallel). The bank resonates below the band with either connection, near 1.75 GHz with the bump
+and near 0.68 GHz with the wire, and the resistance damps both. The bank's size is set by the
+stage-2 load, whose branch through LP returns a share of the output current to vdd at the bottom
+of the band (design notes, Gain tilt across the band). The kit's MIM model has no leakage path, so
+the bank adds no current in power-down in simulation.
 
 The package bench (``benches/sp_package.sp``) runs the sp bench with the bump and then the wire in
 series with vdd, each with 0.1 ohm of resistance a nanohenry, and compares each figure at the

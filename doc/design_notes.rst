@@ -81,7 +81,7 @@ by about 15 %, the slowest point needed code 15 with nothing to spare for mismat
 at ss_cold read 9.72 dB again. The DAC law is now I = Inom (24 + code)/32, from 0.75 to 1.22 of
 nominal with the same current at code 8, which leaves one to two codes at each end of the table.
 Code 0 at ss_cold stays below 10 dB and is listed as open. No slow part is trimmed to it, since
-the table gives the slow table points codes 6 to 13.
+the table gives the slow table points codes 6 to 14.
 
 Identification rule at a finer step
 -----------------------------------

@@ -120,19 +120,20 @@ benches on the extracted macro.
 
 ## Supply and package
 
-vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return sit on
-it, through the paddle or several down-bonds. The vdd pin may be connected by a flip-chip bump of
-about 0.3 nH or by a bond wire of up to 2 nH and 0.2 ohm. L3 and LP return the stage currents to
-vdd, so that connection sits in the RF path, and the top therefore carries 27.7 pF of MIM
-decoupling between vdd and vss, all of it behind 1.5 ohm of rppd, which damps the bank's resonance
-with the bump near 1.75 GHz and with the wire near 0.68 GHz. The kit's MIM model has no leakage
-path, and the bank adds no current in power-down in simulation. The package bench
-(`benches/sp_package.sp`) runs the sp bench with the bump and then the wire in series with vdd,
-each with 0.1 ohm a nanohenry, and compares each figure with the same run on an ideal supply.
-Each package row judges the worse of the two connections. The table gives CI's
-signoff run on the extracted macro. Without the bank (fault D in the same run), the highest S11
-changes by 5.30 to 6.71 dB and the lowest S21 by 3.47 to 3.72 dB over the five corners, and K
-falls to -0.05.
+vss is the RF ground. Both RF ports, the mixer's 100 fF and the integrator's ground return are
+referred to it. Every figure takes rfin's source returned to vss with no inductance between them.
+Inductance in that return, such as down-bonds, lowers K and can take it below 1, so it is not
+covered. The vdd pin may be connected by a flip-chip bump of about 0.3 nH or by a bond wire of up
+to 2 nH and 0.2 ohm. L3 and LP return the stage currents to vdd, so that connection sits in the RF
+path, and the top therefore carries 27.7 pF of MIM decoupling between vdd and vss, all of it
+behind 1.5 ohm of rppd, which damps the bank's resonance with the bump near 1.75 GHz and with the
+wire near 0.68 GHz. The kit's MIM model has no leakage path, and the bank adds no current in
+power-down in simulation. The package bench (`benches/sp_package.sp`) runs the sp bench with the
+bump and then the wire in series with vdd, each with 0.1 ohm a nanohenry, and compares each figure
+with the same run on an ideal supply. Each package row judges the worse of the two connections.
+The table gives CI's signoff run on the extracted macro. Without the bank (fault D in the same
+run), the highest S11 changes by 5.30 to 6.71 dB and the lowest S21 by 3.47 to 3.72 dB over the
+five corners, and K falls to -0.05.
 
 | Figure, the worse of the bump and the wire on vdd | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
